@@ -1,0 +1,118 @@
+"""Figures of the compute bench: wrong or unchecked bits, access time, sensing margin."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import pattern
+from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at, worst
+
+FUNCTIONS = ("AND", "NAND", "OR", "NOR", "XOR")
+OFFSET_SIGMA_MV = 8.0      # the specification's offset limit, counted five times in the margin
+ACCESS_LIMIT_NS = 3.0      # outputs are first sampled this long after the later wordline
+
+
+def logic_level(value, vdd):
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    return None
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    outputs = [f"v(y_{name}{column})" for name in FUNCTIONS for column in range(pattern.WIDTH)]
+    waves = read_wrdata(folder / "compute.txt", expect=["v(xdut.sae)"] + outputs)
+    time = waves.time * 1e9
+    sae = waves["v(xdut.sae)"]
+    half = vdd / 2
+
+    cycles = pattern.COMPUTE_SEQUENCE
+    rows = pattern.initial_rows()
+    expected = pattern.expected(cycles, rows)
+    wanted_computes = {(c, a, b) for c in range(pattern.WIDTH) for a in (0, 1) for b in (0, 1)}
+    wanted_reads = {(c, v) for c in range(pattern.WIDTH) for v in (0, 1)}
+    seen_computes, seen_reads = set(), set()
+
+    errors = 0
+    access, distances, one_cell_drops = {}, {}, []
+    stored = dict(rows)
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "write":
+            stored[cycle.a] = cycle.d
+        if index not in expected:
+            continue
+        edge = pattern.edge_ns(index)
+        selected = {cycle.a} | ({cycle.b} if cycle.op == "compute" else set())
+        rwl = max(crossing(time, waves[f"v(xdut.rwl{row})"], half, "rise", edge, edge + 5) for row in selected)
+        strobe = crossing(time, sae, half, "rise", edge, edge + 5)
+        next_edge = edge + pattern.PERIOD_NS
+        later = crossings(time, sae, half, "rise")
+        later = [t for t in later if next_edge < t < next_edge + 5]
+        window_end = later[0] - 0.05 if later else time[-1]
+
+        # every output stays right from the access limit until the next SAE
+        samples = [rwl + ACCESS_LIMIT_NS, (rwl + ACCESS_LIMIT_NS + window_end) / 2, window_end]
+        for name in FUNCTIONS:
+            word = expected[index][name]
+            for column in range(pattern.WIDTH):
+                trace = waves[f"v(y_{name}{column})"]
+                want = pattern.bit(word, column)
+                if any(logic_level(value_at(time, trace, t), vdd) != want for t in samples):
+                    errors += 1
+        for column in range(pattern.WIDTH):
+            a = pattern.bit(stored[cycle.a], column)
+            if cycle.op == "read":
+                seen_reads.add((column, a))
+            else:
+                seen_computes.add((column, a, pattern.bit(stored[cycle.b], column)))
+
+        # last output edge after the later wordline
+        last = None
+        for trace_name in (f"v(y_{name}{column})" for name in FUNCTIONS for column in range(pattern.WIDTH)):
+            edges = [t for t in crossings(time, waves[trace_name], half, "either") if rwl <= t <= rwl + 5]
+            if edges:
+                last = max(edges) if last is None else max(last, max(edges))
+        if last is not None:
+            access[f"cycle {index}"] = last - rwl
+
+        # distances at the amplifier inputs at SAE; NOR mode only where its decision is used
+        two_rows = cycle.op == "compute" and cycle.a != cycle.b
+        for column in range(pattern.WIDTH):
+            group = column // 4
+            line = value_at(time, waves[f"v(xdut.rbl{column})"], strobe)
+            reference_and = value_at(time, waves[f"v(xdut.ref_and{group})"], strobe)
+            distances[f"cycle {index} column {column} AND"] = abs(line - reference_and) * 1e3
+            if two_rows:
+                reference_nor = value_at(time, waves[f"v(xdut.ref_nor{group})"], strobe)
+                distances[f"cycle {index} column {column} NOR"] = abs(line - reference_nor) * 1e3
+                a = pattern.bit(stored[cycle.a], column)
+                b = pattern.bit(stored[cycle.b], column)
+                if a + b == 1:
+                    one_cell_drops.append((vdd - line) * 1e3)
+
+    unchecked = len(wanted_computes - seen_computes) * len(FUNCTIONS) + len(wanted_reads - seen_reads)
+    if not access:
+        raise MeasureError("no output changed in any read or compute cycle")
+    if not one_cell_drops:
+        raise MeasureError("no compute cycle had a column with one conducting cell")
+    slowest, t_access = worst(access, largest=True)
+    closest, distance = worst(distances, largest=False)
+    print(f"errors = {errors + unchecked}")
+    print(f"unchecked_cases = {unchecked}")
+    print(f"t_access_ns = {t_access:.4f}")
+    print(f"margin_mv = {distance - 5 * OFFSET_SIGMA_MV:.2f}")
+    print(f"dv1_min_mv = {min(one_cell_drops):.1f}")
+    print(f"dv1_max_mv = {max(one_cell_drops):.1f}")
+    print(f"# slowest access in {slowest}, closest level in {closest}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"compute_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,216 @@
+"""Stimulus and expected outputs of the macro benches."""
+import sys
+from dataclasses import dataclass, field
+
+PERIOD_NS = 10.0
+FIRST_EDGE_NS = 5.0
+EDGE_NS = 0.1
+HOLD_NS = 0.2          # input change after CLK's rising edge (50% to 50%)
+SOURCE_OHM = 500       # host driver impedance
+PIN_LOAD_F = "10f"
+
+OPS = {"idle": 0, "read": 1, "compute": 2, "write": 3}
+WIDTH = 16
+ROWS = 16
+
+# written rows; rows 1 and 3 are the complements of rows 0 and 2
+ROW0 = 0b0011001100110011
+ROW2 = 0b0101010101010101
+WRITTEN = {0: ROW0, 1: ROW0 ^ 0xFFFF, 2: ROW2, 3: ROW2 ^ 0xFFFF}
+
+# unwritten rows hold 0 in columns 0-7 and 1 in columns 8-15
+FILL = 0xFF00
+
+
+@dataclass
+class Cycle:
+    op: str
+    a: int = 0
+    b: int = 0
+    d: int = 0
+    pd_req: int = 0
+
+
+COMPUTE_SEQUENCE = [
+    Cycle("write", a=0, d=WRITTEN[0]),
+    Cycle("write", a=1, d=WRITTEN[1]),
+    Cycle("write", a=2, d=WRITTEN[2]),
+    Cycle("write", a=3, d=WRITTEN[3]),
+    Cycle("compute", a=0, b=2),
+    Cycle("compute", a=0, b=3),
+    Cycle("compute", a=2, b=2),
+    Cycle("compute", a=1, b=2),
+    Cycle("compute", a=1, b=3),
+    Cycle("read", a=0, b=1),
+    Cycle("read", a=1, b=0),
+]
+
+
+def edge_ns(index, first=FIRST_EDGE_NS):
+    return first + PERIOD_NS * index
+
+
+def initial_rows():
+    """Stored words before the bench: written rows start inverted so every write flips every bit."""
+    rows = {row: FILL for row in range(ROWS)}
+    for row, word in WRITTEN.items():
+        rows[row] = word ^ 0xFFFF
+    return rows
+
+
+def bit(word, column):
+    return (word >> column) & 1
+
+
+def expected(cycles, rows):
+    """Walk the cycles over a copy of rows; return {cycle index: {function: word}} for reads and computes."""
+    rows = dict(rows)
+    result = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.pd_req:
+            continue
+        if cycle.op == "write":
+            rows[cycle.a] = cycle.d
+        elif cycle.op == "read":
+            word = rows[cycle.a]
+            result[index] = {"AND": word, "NAND": word ^ 0xFFFF, "OR": word, "NOR": word ^ 0xFFFF, "XOR": 0}
+        elif cycle.op == "compute":
+            a, b = rows[cycle.a], rows[cycle.b]
+            result[index] = {"AND": a & b, "NAND": (a & b) ^ 0xFFFF, "OR": a | b,
+                             "NOR": (a | b) ^ 0xFFFF, "XOR": a ^ b}
+    return result
+
+
+def cases_covered(cycles, rows):
+    """The (column, a, b) compute cases and (column, value) read cases that the cycles exercise."""
+    rows = dict(rows)
+    computes, reads = set(), set()
+    for cycle in cycles:
+        if cycle.pd_req:
+            continue
+        if cycle.op == "write":
+            rows[cycle.a] = cycle.d
+        elif cycle.op == "read":
+            reads |= {(column, bit(rows[cycle.a], column)) for column in range(WIDTH)}
+        elif cycle.op == "compute":
+            computes |= {(column, bit(rows[cycle.a], column), bit(rows[cycle.b], column)) for column in range(WIDTH)}
+    return computes, reads
+
+
+def pwl(points):
+    return " ".join(f"{time:.4f}n {value}" for time, value in points)
+
+
+def step_points(values, change_ns, end_ns, high="{vdd}"):
+    """PWL points of a pin that takes values[k] from change_ns[k] on."""
+    points = []
+    level = lambda value: high if value else "0"
+    points.append((0.0, level(values[0])))
+    for value, previous, time in zip(values[1:], values, change_ns[1:]):
+        if value != previous:
+            points.append((time - EDGE_NS / 2, level(previous)))
+            points.append((time + EDGE_NS / 2, level(value)))
+    points.append((end_ns, level(values[-1])))
+    return points
+
+
+def clock_points(cycles, end_ns, first=FIRST_EDGE_NS):
+    points = [(0.0, "0")]
+    for index in range(cycles):
+        rise = edge_ns(index, first)
+        fall = rise + PERIOD_NS / 2
+        points += [(rise - EDGE_NS / 2, "0"), (rise + EDGE_NS / 2, "{vdd}"),
+                   (fall - EDGE_NS / 2, "{vdd}"), (fall + EDGE_NS / 2, "0")]
+    points.append((end_ns, "0"))
+    return points
+
+
+def pin(name, points):
+    return [f"V{name} {name}_src 0 PWL({pwl(points)})",
+            f"R{name} {name}_src {name} {SOURCE_OHM}",
+            f"C{name} {name} 0 {PIN_LOAD_F}"]
+
+
+def stimulus(cycles, end_ns, reset_ns=2.0, first=FIRST_EDGE_NS, changes=None):
+    """SPICE lines driving every input pin for the given cycles.
+
+    Inputs of cycle k change HOLD_NS after edge k-1 unless changes gives the times.
+    Without reset_ns, RST_N is high from the start.
+    """
+    if changes is None:
+        changes = [0.0] + [edge_ns(index, first) + HOLD_NS for index in range(len(cycles) - 1)]
+    lines = []
+    lines += pin("CLK", clock_points(len(cycles), end_ns, first))
+    if reset_ns is None:
+        lines += pin("RST_N", [(0.0, "{vdd}"), (end_ns, "{vdd}")])
+    else:
+        lines += pin("RST_N", [(0.0, "0"), (reset_ns, "0"), (reset_ns + EDGE_NS, "{vdd}"), (end_ns, "{vdd}")])
+    op = [OPS[cycle.op] for cycle in cycles]
+    lines += pin("OP1", step_points([value >> 1 & 1 for value in op], changes, end_ns))
+    lines += pin("OP0", step_points([value & 1 for value in op], changes, end_ns))
+    lines += pin("PD_REQ", step_points([cycle.pd_req for cycle in cycles], changes, end_ns))
+    for i in range(4):
+        lines += pin(f"A{i}", step_points([cycle.a >> i & 1 for cycle in cycles], changes, end_ns))
+        lines += pin(f"B{i}", step_points([cycle.b >> i & 1 for cycle in cycles], changes, end_ns))
+    for i in range(WIDTH):
+        lines += pin(f"D{i}", step_points([cycle.d >> i & 1 for cycle in cycles], changes, end_ns))
+    return lines
+
+
+def storage_ic(rows):
+    """.ic lines setting every cell's latch."""
+    lines = []
+    for row in range(ROWS):
+        for column in range(WIDTH):
+            value = bit(rows[row], column)
+            q, qb = ("{vdd}", "0") if value else ("0", "{vdd}")
+            lines.append(f".ic v(xdut.xcol{column}.xc{row}.q)={q} v(xdut.xcol{column}.xc{row}.qb)={qb}")
+    return lines
+
+
+def compute_include():
+    end_ns = edge_ns(len(COMPUTE_SEQUENCE)) + 1.0
+    lines = ["* generated by benches/pattern.py, do not edit", f".param tstop={end_ns}n"]
+    lines += stimulus(COMPUTE_SEQUENCE, end_ns)
+    lines += storage_ic(initial_rows())
+    return lines
+
+
+POWER_SEQUENCE = [Cycle("compute", a=a, b=b) for a, b in ((0, 2), (1, 3), (0, 3), (1, 2), (0, 2), (1, 3))]
+
+
+def power_include():
+    end_ns = edge_ns(len(POWER_SEQUENCE))
+    rows = initial_rows()
+    rows.update(WRITTEN)
+    lines = ["* generated by benches/pattern.py, do not edit", f".param tstop={end_ns}n"]
+    lines += stimulus(POWER_SEQUENCE, end_ns)
+    lines += storage_ic(rows)
+    return lines
+
+
+if __name__ == "__main__":
+    target = {"compute": compute_include, "power": power_include}[sys.argv[1]]
+    with open(sys.argv[2], "w") as stream:
+        stream.write("\n".join(target()) + "\n")
+
+
+FUNCTIONS = ("AND", "NAND", "OR", "NOR", "XOR")
+
+
+def macro_lines(supply="supply"):
+    """The macro instance and its output pin loads."""
+    a = " ".join(f"A{i}" for i in range(3, -1, -1))
+    b = " ".join(f"B{i}" for i in range(3, -1, -1))
+    d = " ".join(f"D{i}" for i in range(WIDTH - 1, -1, -1))
+    lines = [f"XDUT CLK RST_N OP1 OP0 {a} {b}", f"+ {d}", "+ PD_REQ READY"]
+    for name in FUNCTIONS:
+        lines.append("+ " + " ".join(f"Y_{name}{i}" for i in range(WIDTH - 1, -1, -1)))
+    lines.append(f"+ {supply} 0 blazerow")
+    lines.append("CREADY READY 0 10f")
+    lines += [f"CY_{name}{i} Y_{name}{i} 0 10f" for name in FUNCTIONS for i in range(WIDTH)]
+    return lines
+
+
+def output_vectors():
+    return [f"v(y_{name}{column})" for name in FUNCTIONS for column in range(WIDTH)]

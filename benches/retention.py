@@ -1,0 +1,222 @@
+"""Retention bench: leakage in power-down, wake-up time and retained bits.
+
+Runs as a command bench. An operating point of the array in power-down gives the
+levels that VGND, the read bitlines and the reference lines settle to, which take
+microseconds to reach in a transient. The macro transient then starts from them.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import pattern
+from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at
+
+SETUP_NS = 1.0             # datasheet setup time, used for the late release
+LEAK_WINDOW_NS = (6.0, 14.0)
+COMPUTE = pattern.Cycle("compute", a=0, b=2)
+
+
+def stored_rows():
+    rows = pattern.initial_rows()
+    rows.update(pattern.WRITTEN)
+    return rows
+
+
+def run(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?im)^error|simulation interrupted|timestep too small", text):
+        raise MeasureError(f"ngspice failed on {path}; see {log}")
+    return text
+
+
+def header():
+    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {ROOT / 'cells/column.spice'}", ".option num_threads=1"]
+
+
+def settled_levels(folder, supply_pd):
+    """Operating point of the array, replicas and power gate with power-down bias."""
+    rows = stored_rows()
+    lines = ["blazerow array in power-down, operating point"] + header()
+    lines.append(f"VDD supply 0 {supply_pd}")
+    lines.append("XPG 0 vgnd supply 0 power_gate")
+    for group in range(4):
+        lines.append(f"XREP{group} 0 ref_and{group} ref_nor{group} supply supply 0 replica")
+    idle = " ".join(["0"] * 16)
+    feet = " ".join(["supply"] * 16)
+    for column in range(pattern.WIDTH):
+        lines.append(f"XCOL{column} rbl{column} supply supply {idle} {idle} {feet} supply supply vgnd 0 column")
+    for row in range(pattern.ROWS):
+        for column in range(pattern.WIDTH):
+            high, low = ("{0}".format(supply_pd), "0.3") if pattern.bit(rows[row], column) else ("0.3", "{0}".format(supply_pd))
+            lines.append(f".nodeset v(xcol{column}.xc{row}.q)={high} v(xcol{column}.xc{row}.qb)={low}")
+    probes = ["v(vgnd)"] + [f"v(rbl{c})" for c in range(16)] + [f"v(ref_and{g})" for g in range(4)] + \
+             [f"v(ref_nor{g})" for g in range(4)] + [f"v(xcol{c}.xc{r}.q)" for r in range(16) for c in range(16)]
+    lines += [".control", "op"] + [f"print {probe}" for probe in probes] + [".endc", ".end"]
+    text = run("\n".join(lines) + "\n", folder, "settle")
+    levels = {}
+    for probe in probes:
+        found = re.search(rf"(?m)^{re.escape(probe)} = (\S+)", text)
+        if not found:
+            raise MeasureError(f"the power-down operating point printed no {probe}")
+        levels[probe] = float(found[1])
+    for row in range(pattern.ROWS):
+        for column in range(pattern.WIDTH):
+            q = levels[f"v(xcol{column}.xc{row}.q)"]
+            if (q > supply_pd / 2) != bool(pattern.bit(rows[row], column)):
+                raise MeasureError(f"the power-down operating point lost cell row {row} column {column}")
+    return levels
+
+
+def controller_state_ic(vdd):
+    """.ic lines that put the controller's power-down flip-flop in the set state with CLK low."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    found = re.search(r"(?m)^(X\S+) pd_q CLK PD_REQ RST_N VDD VSS sg13g2_dfrbpq_1$", netlist)
+    if not found:
+        raise MeasureError("no sg13g2_dfrbpq_1 drives pd_q in the controller netlist")
+    flop = f"xdut.xctl.{found[1].lower()}"
+    nodes = {"net5": vdd, "net2": 0, "net1": 0, "net6": 0, "net4": vdd, "clkneg": vdd, "clkpos": 0, "db": 0}
+    lines = [f".ic v({flop}.{node})={value}" for node, value in nodes.items()]
+    lines += [f".ic v(xdut.xctl.pd_q)={vdd} v(xdut.pg_en)=0 v(xdut.pre)={vdd} v(xdut.ready)=0",
+              f".ic v(xdut.xdw.pren)=0 v(xdut.pre_b)={vdd}"]
+    return lines
+
+
+def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd):
+    rows = stored_rows()
+    vgnd = levels["v(vgnd)"]
+    lines = ["blazerow wake-up from power-down"] + header() + [f".include {ROOT / 'cells/blazerow.spice'}"]
+    if supply_pd == vdd:
+        lines.append("VDD supply 0 {vdd}")
+    else:
+        ramp = changes[1] - 2.0
+        lines.append(f"VDD supply 0 PWL(0 {supply_pd} {ramp - 1.0}n {supply_pd} {ramp}n {{vdd}})")
+    lines += pattern.macro_lines()
+    lines += pattern.stimulus(cycles, end_ns, reset_ns=None, first=first, changes=changes)
+    for row in range(pattern.ROWS):
+        for column in range(pattern.WIDTH):
+            q, qb = (supply_pd, vgnd) if pattern.bit(rows[row], column) else (vgnd, supply_pd)
+            lines.append(f".ic v(xdut.xcol{column}.xc{row}.q)={q} v(xdut.xcol{column}.xc{row}.qb)={qb}")
+    lines.append(f".ic v(xdut.vgnd)={vgnd}")
+    lines += [f".ic v(xdut.rbl{c})={levels[f'v(rbl{c})']}" for c in range(16)]
+    lines += [f".ic v(xdut.ref_and{g})={levels[f'v(ref_and{g})']} v(xdut.ref_nor{g})={levels[f'v(ref_nor{g})']}"
+              for g in range(4)]
+    lines += [f".ic v(xdut.wbl{c})={supply_pd} v(xdut.wblb{c})={supply_pd}" for c in range(16)]
+    lines += [f".ic v(xdut.foot{r})={supply_pd}" for r in range(16)]
+    lines += controller_state_ic(supply_pd)
+    saves = ["vdd#branch", "v(pd_req)", "v(xdut.sae)"] + [f"v(xdut.rwl{r})" for r in range(16)] + \
+        pattern.output_vectors() + [f"v(xdut.xcol{c}.xc{r}.q)" for r in range(16) for c in range(16)]
+    lines += [f".tran 50p {end_ns}n 0 200p uic", ".control", "save " + " ".join(saves), "run",
+              "set wr_singlescale", "set wr_vecnames", "wrdata wake.txt " + " ".join(saves), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def first_compute(waves, edge, vdd, release):
+    """Check the compute after wake-up; return the time its outputs settled, after the release."""
+    time = waves.time * 1e9
+    half = vdd / 2
+    rows = stored_rows()
+    want = pattern.expected([COMPUTE], rows)[0]
+    rwl = max(crossing(time, waves[f"v(xdut.rwl{row})"], half, "rise", edge, edge + 5) for row in (COMPUTE.a, COMPUTE.b))
+    strobe = crossing(time, waves["v(xdut.sae)"], half, "rise", edge, edge + 5)
+    samples = [rwl + 3.0, time[-1]]
+    wrong = 0
+    settled = strobe
+    for name in pattern.FUNCTIONS:
+        for column in range(pattern.WIDTH):
+            trace = waves[f"v(y_{name.lower()}{column})"]
+            expected = pattern.bit(want[name], column)
+            for t in samples:
+                value = value_at(time, trace, t)
+                if not ((value > 0.8 * vdd) if expected else (value < 0.2 * vdd)):
+                    wrong += 1
+            edges = [t for t in crossings(time, trace, half, "either") if edge <= t <= samples[0]]
+            if edges:
+                settled = max(settled, max(edges))
+    if wrong:
+        raise MeasureError(f"the first compute after wake-up has {wrong} wrong output samples")
+    return settled - release
+
+
+def lost(waves, supply):
+    time = waves.time
+    rows = stored_rows()
+    count = 0
+    for row in range(pattern.ROWS):
+        for column in range(pattern.WIDTH):
+            q = waves[f"v(xdut.xcol{column}.xc{row}.q)"][-1]
+            stored = pattern.bit(rows[row], column)
+            if not ((q > 0.8 * supply) if stored else (q < 0.2 * supply)):
+                count += 1
+    return count
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--supply-pd", type=float, help="supply during power-down (default: the corner's)")
+    arguments = parser.parse_args()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    supply_pd = arguments.supply_pd if arguments.supply_pd else vdd
+    levels = settled_levels(folder, supply_pd)
+    print(f"vgnd_pd_mv = {levels['v(vgnd)'] * 1e3:.1f}")
+
+    power_down = pattern.Cycle("idle", pd_req=1)
+    awake = pattern.Cycle("idle")
+
+    # release just after a rising edge: the longest wake-up
+    first = 15.0
+    cycles = [power_down, awake, COMPUTE]
+    changes = [0.0, first + pattern.HOLD_NS, first + pattern.PERIOD_NS + pattern.HOLD_NS]
+    end = first + 2 * pattern.PERIOD_NS + 8.0
+    run(macro_deck(levels, cycles, changes, first, end, supply_pd, vdd), folder, "wake_late")
+    (folder / "wake.txt").rename(folder / "wake_late.txt")
+    waves = read_wrdata(folder / "wake_late.txt", expect=["vdd#branch", "v(pd_req)"])
+    time = waves.time * 1e9
+    release = crossing(time, waves["v(pd_req)"], vdd / 2, "fall", 0, end)
+    t_wake = first_compute(waves, first + 2 * pattern.PERIOD_NS, vdd, release)
+    lost_bits = lost(waves, vdd)
+    if supply_pd == vdd:
+        start, stop = LEAK_WINDOW_NS
+        inside = (time >= start) & (time <= stop)
+        middle = (start + stop) / 2
+        current = -waves["vdd#branch"]
+        halves = [current[inside & (time < middle)].mean(), current[inside & (time >= middle)].mean()]
+        if min(halves) <= 0 or max(halves) > 1.2 * min(halves):
+            raise MeasureError(f"power-down supply current not settled: {halves[0]:.3e} then {halves[1]:.3e} A")
+        print(f"i_leak_ua = {current[inside].mean() * 1e6:.4f}")
+
+        # release one setup time before a rising edge: the shortest settling
+        first = 5.0
+        changes = [0.0, first + pattern.PERIOD_NS - SETUP_NS, first + pattern.PERIOD_NS + pattern.HOLD_NS]
+        end = first + 2 * pattern.PERIOD_NS + 8.0
+        run(macro_deck(levels, cycles, changes, first, end, supply_pd, vdd), folder, "wake_early")
+        (folder / "wake.txt").rename(folder / "wake_early.txt")
+        waves = read_wrdata(folder / "wake_early.txt", expect=["vdd#branch", "v(pd_req)"])
+        time = waves.time * 1e9
+        release = crossing(time, waves["v(pd_req)"], vdd / 2, "fall", 0, end)
+        t_early = first_compute(waves, first + 2 * pattern.PERIOD_NS, vdd, release)
+        lost_bits += lost(waves, vdd)
+        print(f"t_wake_early_ns = {t_early:.3f}")
+        t_wake = max(t_wake, t_early)
+    print(f"t_wake_ns = {t_wake:.3f}")
+    print(f"lost_bits = {lost_bits}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, ValueError, OSError) as error:
+        print(f"retention: {error}", file=sys.stderr)
+        sys.exit(1)

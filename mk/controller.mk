@@ -1,0 +1,24 @@
+# Controller: synthesis, SPICE netlist and reset test
+
+CONTROLLER_DIR := build/controller
+CONTROLLER_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CONTROLLER_PORTS := CLK RST_N OP1 OP0 PD_REQ A3 A2 A1 A0 B3 B2 B1 B0 \
+                    PRE RD_EN WR_EN EN_B PG_EN SAME READY VDD VSS
+
+.PHONY: controller controller-reset
+
+controller: $(CONTROLLER_DIR)/controller.spice
+
+$(CONTROLLER_DIR)/controller.v: rtl/controller.sv scripts/synth_controller.tcl \
+                                $(CONTROLLER_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	mkdir -p $(CONTROLLER_DIR)
+	TMPDIR=/tmp yosys -q -w "Latch inferred" -l $(CONTROLLER_DIR)/synth.log -c scripts/synth_controller.tcl
+
+$(CONTROLLER_DIR)/controller.spice: $(CONTROLLER_DIR)/controller.v scripts/verilog_to_spice.py \
+                                    $(CONTROLLER_CELLS)/spice/sg13g2_stdcell.spice
+	python3 scripts/verilog_to_spice.py --top controller \
+	  --cells $(CONTROLLER_CELLS)/spice/sg13g2_stdcell.spice \
+	  --ports "$(CONTROLLER_PORTS)" $< $@
+
+controller-reset: $(CONTROLLER_DIR)/controller.v
+	benches/controller_reset.sh

@@ -1,0 +1,6 @@
+# Controller place and route
+
+.PHONY: flow
+
+flow:
+	benches/flow.sh
