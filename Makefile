@@ -1,0 +1,50 @@
+# blazerow build and checks
+
+PYTHON ?= python3
+SIGNOFF_CONFIG := signoff/blazerow.toml
+
+.PHONY: all stimulus tables test compute signoff check leakage mismatch clean
+
+all: stimulus controller
+
+include mk/controller.mk
+include mk/flow.mk
+
+# bench stimulus
+stimulus: build/stimulus/compute.inc build/stimulus/power.inc
+
+build/stimulus/%.inc: benches/pattern.py
+	mkdir -p build/stimulus
+	$(PYTHON) benches/pattern.py $* $@
+
+# sizing tables, committed with their generator
+tables:
+	$(PYTHON) scripts/sizing_tables.py
+
+# measurement code tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# main job: the compute bench at the typical corner
+compute: all
+	signoff sim $(SIGNOFF_CONFIG) compute --corner typical --out build/compute
+
+# whole sign-off
+signoff: all
+	signoff run $(SIGNOFF_CONFIG)
+
+# retention leakage of each block in its power-down state, fast corner
+leakage: all
+	$(PYTHON) benches/block_leakage.py
+
+# read-port and replica mismatch of one column, 30 samples at sf, -40 C
+mismatch: all
+	signoff sim $(SIGNOFF_CONFIG) sensing --corner sf --samples 30 --out build/mismatch
+
+clean:
+	rm -rf build
+
+# the README's test command: measurement tests, then the whole sign-off
+check: all
+	$(PYTHON) -m pytest -q tests
+	signoff run $(SIGNOFF_CONFIG)
