@@ -17,8 +17,13 @@ sys.path.insert(0, str(ROOT))
 from benches import pattern
 from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at
 
-SETUP_NS = 1.0             # datasheet setup time, used for the late release
-LEAK_WINDOW_NS = (6.0, 14.0)
+SETUP_NS = 1.0             # datasheet setup time, used for the early release
+LEAK_END_NS = 3000.0
+LEAK_WINDOWS_NS = ((2000.0, 2500.0), (2500.0, 3000.0))
+# Cold corners still drift after microseconds, by a few nA. A change between the two
+# windows of under 5 % or under 10 nA (half a percent of the leakage limit) counts as settled.
+LEAK_SETTLED = 0.05
+LEAK_SETTLED_A = 10e-9
 COMPUTE = pattern.Cycle("compute", a=0, b=2)
 
 
@@ -93,7 +98,7 @@ def controller_state_ic(vdd):
     return lines
 
 
-def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd):
+def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=False):
     rows = stored_rows()
     vgnd = levels["v(vgnd)"]
     lines = ["blazerow wake-up from power-down"] + header() + [f".include {ROOT / 'cells/blazerow.spice'}"]
@@ -103,7 +108,12 @@ def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd):
         ramp = changes[1] - 2.0
         lines.append(f"VDD supply 0 PWL(0 {supply_pd} {ramp - 1.0}n {supply_pd} {ramp}n {{vdd}})")
     lines += pattern.macro_lines()
-    lines += pattern.stimulus(cycles, end_ns, reset_ns=None, first=first, changes=changes)
+    stimulus = pattern.stimulus(cycles, end_ns, reset_ns=None, first=first, changes=changes)
+    if leak:
+        # the clock stays low all through a leakage run
+        stimulus = [line for line in stimulus if not line.startswith("VCLK ")]
+        stimulus.append(f"VCLK CLK_src 0 PWL(0 0 {end_ns}n 0)")
+    lines += stimulus
     for row in range(pattern.ROWS):
         for column in range(pattern.WIDTH):
             q, qb = (supply_pd, vgnd) if pattern.bit(rows[row], column) else (vgnd, supply_pd)
@@ -115,11 +125,37 @@ def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd):
     lines += [f".ic v(xdut.wbl{c})={supply_pd} v(xdut.wblb{c})={supply_pd}" for c in range(16)]
     lines += [f".ic v(xdut.foot{r})={supply_pd}" for r in range(16)]
     lines += controller_state_ic(supply_pd)
-    saves = ["vdd#branch", "v(pd_req)", "v(xdut.sae)"] + [f"v(xdut.rwl{r})" for r in range(16)] + \
-        pattern.output_vectors() + [f"v(xdut.xcol{c}.xc{r}.q)" for r in range(16) for c in range(16)]
-    lines += [f".tran 50p {end_ns}n 0 200p uic", ".control", "save " + " ".join(saves), "run",
+    if leak:
+        # Nothing switches, so the steps can grow until the floating nodes have settled.
+        saves = ["vdd#branch"]
+        lines.append(f".tran 1n {end_ns}n 0 20n uic")
+    else:
+        saves = ["vdd#branch", "v(pd_req)", "v(xdut.sae)"] + [f"v(xdut.rwl{r})" for r in range(16)] + \
+            pattern.output_vectors() + [f"v(xdut.xcol{c}.xc{r}.q)" for r in range(16) for c in range(16)]
+        lines.append(f".tran 50p {end_ns}n 0 200p uic")
+    lines += [".control", "save " + " ".join(saves), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata wake.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def leakage(levels, supply_pd, vdd, folder):
+    """Supply current of the macro held in power-down until every floating node has settled."""
+    hold = [pattern.Cycle("idle", pd_req=1)]
+    run(macro_deck(levels, hold, [0.0], LEAK_END_NS, LEAK_END_NS, supply_pd, vdd, leak=True), folder, "leak")
+    (folder / "wake.txt").rename(folder / "leak.txt")
+    waves = read_wrdata(folder / "leak.txt", expect=["vdd#branch"])
+    time = waves.time * 1e9
+    current = -waves["vdd#branch"]
+    means = []
+    for start, stop in LEAK_WINDOWS_NS:
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 5:
+            raise MeasureError(f"only {inside.sum()} points between {start} and {stop} ns of the leakage run")
+        means.append(float(current[inside].mean()))
+    change = abs(means[1] - means[0])
+    if min(means) <= 0 or (change > LEAK_SETTLED * means[1] and change > LEAK_SETTLED_A):
+        raise MeasureError(f"power-down supply current not settled: {means[0]:.4e} then {means[1]:.4e} A")
+    return means[1]
 
 
 def first_compute(waves, edge, vdd, release):
@@ -188,14 +224,7 @@ def main():
     t_wake = first_compute(waves, first + 2 * pattern.PERIOD_NS, vdd, release)
     lost_bits = lost(waves, vdd)
     if supply_pd == vdd:
-        start, stop = LEAK_WINDOW_NS
-        inside = (time >= start) & (time <= stop)
-        middle = (start + stop) / 2
-        current = -waves["vdd#branch"]
-        halves = [current[inside & (time < middle)].mean(), current[inside & (time >= middle)].mean()]
-        if min(halves) <= 0 or max(halves) > 1.2 * min(halves):
-            raise MeasureError(f"power-down supply current not settled: {halves[0]:.3e} then {halves[1]:.3e} A")
-        print(f"i_leak_ua = {current[inside].mean() * 1e6:.4f}")
+        print(f"i_leak_ua = {leakage(levels, supply_pd, vdd, folder) * 1e6:.4f}")
 
         # release one setup time before a rising edge: the shortest settling
         first = 5.0

@@ -7,7 +7,7 @@
 * SAE has taken the lines about 0.5 V down.
 XMIP drain_p INP tail VSS sg13_lv_nmos w=6u l=0.2u ad=2.04p as=2.04p pd=12.68u ps=12.68u    $ gm/ID about 12 at 0.7 V common mode (gmid_nmos)
 XMIN drain_n INN tail VSS sg13_lv_nmos w=6u l=0.2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMT tail SAE VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u    $ keeps SAE's load at 64 um of gate
+XMT tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ 12 nA/um input pair leaks through it in power-down
 
 * cross-coupled latch
 XMLNP latch_p latch_n drain_p VSS sg13_lv_nmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u    $ regenerates in about 50 ps
@@ -18,14 +18,14 @@ XMLPN latch_n latch_p VDD VDD sg13_lv_pmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68
 * latch completion
 * The kickback of SAE and the still falling lines can take both inputs close to
 * threshold, and then the input pair no longer carries the latch to the rails.
-* About 80 ps after SAE, once the decision is set, these devices ground both
+* About 120 ps after SAE, once the decision is set, these devices ground both
 * latch sources alike and the cross-coupled pair finishes alone.
 XMDI sae_mid SAE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMDIP sae_mid SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMDO sae_late sae_mid VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMDOP sae_late sae_mid VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMCP drain_p sae_late VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMCN drain_n sae_late VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMCP drain_p sae_late VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u    $ leaks all through power-down
+XMCN drain_n sae_late VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
 * reset while SAE is low
 XMRLP latch_p SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -55,5 +55,5 @@ CDN drain_n VSS 0.3f
 CLP latch_p VSS 0.3f
 CLN latch_n VSS 0.3f
 CTAIL tail VSS 0.3f
-CMID sae_mid VSS 1f    $ sets the completion delay
+CMID sae_mid VSS 3f    $ sets the completion delay
 .ends
