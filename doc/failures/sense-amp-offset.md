@@ -1,0 +1,30 @@
+# Sense amplifier offset above the specification's limit
+
+The offset bench runs one amplifier with 10 fF and 10 kOhm on each input, sweeps INP past INN at the AND-mode level (about 1.10 V) and the NOR-mode level (about 0.87 V), and reports the larger of the two offsets. Over 30 fixed-seed mismatch samples at typical, every variant below missed the specification's 8 mV sigma. The offset at the AND-mode level is about 1.5 times that at the NOR-mode level, because the input pair runs in strong inversion there.
+
+Runs with mismatch on only part of the amplifier (input pair 6/0.2 um, latch NMOS 1.5/0.2 um, tail 1 um) split the 10.8 mV as follows.
+
+| Devices with mismatch | Sigma (mV) |
+|---|---|
+| input pair only | 5.3 |
+| latch NMOS only | 8.0 |
+| latch PMOS only | 0.9 |
+| completion devices only | 0.9 |
+| all but the input pair | 8.1 |
+
+The latch NMOS dominate. Their threshold and length mismatch sets the current that discharges the latch nodes, and the input pair's gain before the latch takes over is only about 1.3 at the AND-mode level.
+
+| Variant (change from the row above it or from the base) | Sigma (mV) |
+|---|---|
+| base: input 6/0.2, tail 2 um, latch NMOS 1.5/0.2, PMOS 1/0.2, completion after 80 ps | 12.1 |
+| tail 1 um, completion after 120 ps | 10.8 |
+| same with latch devices of 0.4 um length | 10.7 |
+| same as 10.8 with input 6/0.4 | 13.2 |
+| same as 10.8 with tail 0.5 um | 12.6 |
+| tail 0.3 um, completion later still | 13.9 |
+| tail 0.5 um, latch NMOS 2/0.3, PMOS 1/0.3 | 11.4 |
+| latch NMOS 4/0.13 | 13.3 |
+| input 8/0.2, latch NMOS 3/0.13 | 11.8 |
+| 10.8 variant with smaller output buffers for leakage (the design as built) | 11.2 |
+
+None of these moves the figure much, so sizing alone will not reach 8 mV at the AND-mode level. The row stays in signoff/pending with the best figure. Raising the gain before the latch (a larger trigger voltage for the latch NMOS, or a second integration stage) is the next step.
