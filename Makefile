@@ -39,7 +39,7 @@ leakage: all
 
 # read-port and replica mismatch of one column, 30 samples at sf, -40 C
 mismatch: all
-	signoff sim $(SIGNOFF_CONFIG) sensing --corner sf --samples 30 --out build/mismatch
+	$(PYTHON) scripts/mismatch_run.py --samples 30 --process sf --vdd 1.08 --temp -40
 
 clean:
 	rm -rf build

@@ -1,0 +1,49 @@
+# blazerow datasheet
+
+blazerow is a 16 x 16 SRAM macro with 9T cells on IHP SG13G2 (sg13_lv devices). It reads and writes one 16-bit word per cycle, and in a compute cycle it returns AND, NAND, OR, NOR and XOR of two stored words on five output buses. A retention power-down keeps all 256 bits on a clamped cell ground, and the macro is ready again on the first rising clock edge after release.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK | input | clock, one operation per period (100 MHz nominal) |
+| RST_N | input | asynchronous reset of the controller, active low |
+| OP[1:0] | input | 0 idle, 1 read, 2 compute, 3 write |
+| A[3:0] | input | row to read or write, first row of a compute |
+| B[3:0] | input | second row of a compute; ignored in read and write |
+| D[15:0] | input | write data |
+| PD_REQ | input | power-down request, high for as long as the macro sleeps |
+| READY | output | high when the macro accepts operations |
+| Y_AND[15:0] | output | AND of rows A and B; in a read, the word in row A |
+| Y_NAND[15:0] | output | NAND of rows A and B; in a read, its complement |
+| Y_OR[15:0], Y_NOR[15:0], Y_XOR[15:0] | output | OR, NOR and XOR of rows A and B |
+
+Every output drives up to 10 fF. In a compute with A equal to B only one row is read, and the outputs are still correct (OR equals AND, NOR equals NAND, XOR is 0).
+
+## Operation
+
+Inputs are sampled on the rising edge of CLK. The macro catches A, B and D in input latches that close at the rising edge and stay closed until the wordlines and the sense enable are low again, so a host may change its inputs shortly after the edge (the compute bench changes them 0.2 ns after it). Outputs of a read or compute are valid one access time after the rising edge and hold until the sense enable of the next read or compute.
+
+| Parameter | Value | Condition |
+|---|---|---|
+| setup of A, B, D, OP, PD_REQ before CLK rises | 1 ns | all corners |
+| hold of A, B, D, OP after CLK rises | 0.2 ns | as run by the compute bench |
+| CLK high and low time | 5 ns | 100 MHz |
+| access time, RWL to last output | 1.14 ns | typical, compute bench, schematic |
+
+A write raises the write wordline of row A during the high phase of CLK. The row's footer turns off while it is written, so the cell flips without fighting its own pull-down.
+
+## Power-down
+
+PD_REQ high at a rising edge lets the current cycle finish, then drops READY, turns the power gate off and turns precharge off. The cell ground VGND rises until the diode clamp holds it, about 0.18 V at slow, 85 C and 0.26 V at slow, -40 C (retention bench). The periphery stays on VDD in a parked state. When PD_REQ falls the power gate turns on at once through gates and precharge returns together with it. READY rises on the first rising edge after release, and the first operation may be issued on the edge after that.
+
+| Parameter | Figure | Limit | Condition and run |
+|---|---|---|---|
+| release to first correct compute | 22.3 ns | 30 ns | slow, -40 and 85 C, retention bench |
+| release one setup time before an edge, to first correct compute | 13.4 ns | | slow, retention bench |
+| bits lost over power-down and wake-up | 0 | 0 | slow, -40 and 85 C, retention bench |
+
+## Area
+
+The column has not been drawn yet, so no area is given. It stands in signoff/pending with the drawn column.
