@@ -19,20 +19,29 @@ A compute cycle turns on two read wordlines at once. Each column's read bitline 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads and junction areas. The column is not drawn or extracted yet, and the behavioural model is not built, so the rows that the specification holds on the extracted column or on the model are reported here on the schematic and stay open in signoff/pending. The run that made each figure is named as `signoff sim signoff/blazerow.toml BENCH --corner CORNER`.
+Every figure below comes from the schematic with estimated wire loads and junction areas, simulated in ngspice with the controller as the kit's standard-cell transistors. The column is not drawn or extracted yet, and the behavioural model is not built, so the rows that the specification holds on the extracted column or on the model are reported here on the schematic, and the model's rows stay open in signoff/pending. Each figure was made by `signoff sim signoff/blazerow.toml BENCH --corner CORNER` with the bench and corner given; where a row spans corners, the worst is shown.
 
-| Row | Limit | Figure | Corner | Source | Run |
+| Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| function_typical (wrong or unchecked bits) | 0 | 0 | typical | schematic | compute, typical |
-| access_time | 3.0 ns | 1.14 ns | typical | schematic | compute, typical |
-| margin (less five 8 mV sigmas) | 20 mV | 62 mV | typical | schematic | compute, typical |
-| one-cell drop at SAE | 180 to 300 mV | 228 to 234 mV | typical | schematic | compute, typical |
-| offset_sigma | 8 mV | 11.2 mV (not met) | typical, 30 samples | schematic | offset, typical |
-| power | 1.5 mW | 0.46 mW | typical | schematic | power, typical |
-| leakage | 2 uA | see below | fast | schematic | retention, fast |
-| flow_setup_slack / flow_hold_slack | 0 ns | 1.80 / 0.22 ns | own slow and fast | standard cells | flow |
+| function_typical, wrong or unchecked bits | 0 | 0 | typical | schematic | compute |
+| function, wrong or unchecked bits | 0 | 0 | typical; slow at -40 and 85 C; fast, 85 C; sf, -40 C; fs, 85 C | schematic | compute |
+| access_time | 3.0 ns | 1.88 ns | slow, -40 C (1.88 ns at 85 C) | schematic | compute |
+| access_time_stretch | 2.0 ns | 1.88 ns | slow, -40 C | schematic | compute |
+| margin, less five 8 mV sigmas | 20 mV | 45.2 mV | sf, -40 C (typical 62 mV) | schematic | compute |
+| offset_sigma | 8 mV | 11.2 mV, not met | typical, 30 samples | schematic | offset |
+| wake_time | 30 ns | 22.3 ns | slow, -40 and 85 C | schematic | retention |
+| wake_retained, lost bits | 0 | 0 | slow, -40 and 85 C | schematic | retention |
+| leakage | 2 uA | 1.78 uA | fast | schematic | retention |
+| leak_retained, lost bits | 0 | 0 | fast | schematic | retention |
+| retention_0v9 (stretch), lost bits | 0 | 0 | slow and fast | schematic | retention_0v9 |
+| power | 1.5 mW | 0.46 mW | typical | schematic | power |
+| controller_reset, unknown outputs | 0 | 0 | gate netlist in Icarus | standard cells | controller |
+| flow_violations | 0 | 0 | own slow and fast | standard cells | flow |
+| flow_setup_slack, flow_hold_slack | 0 ns | 1.80 ns, 0.22 ns | own slow and fast, 5% derate | standard cells | flow |
+| model_agreement | 15% | not built | | | |
+| controller_bench | 0 | not built | | | |
 
-Figures at the other corners are in the datasheet (doc/datasheet.md) with the runs that made them.
+The one-cell drop at sense enable lies between 191 mV (slow, 85 C) and 257 mV (fast, 85 C) in the compute bench, inside the 180 to 300 mV window that the sensing budget sets.
 
 ## Running it
 

@@ -31,6 +31,8 @@ Inputs are sampled on the rising edge of CLK. The macro catches A, B and D in in
 | hold of A, B, D, OP after CLK rises | 0.2 ns | as run by the compute bench |
 | CLK high and low time | 5 ns | 100 MHz |
 | access time, RWL to last output | 1.14 ns | typical, compute bench, schematic |
+| access time, RWL to last output | 1.88 ns | slow, -40 and 85 C, compute bench, schematic |
+| access time, RWL to last output | 0.86 ns | fast, 85 C, compute bench, schematic |
 
 A write raises the write wordline of row A during the high phase of CLK. The row's footer turns off while it is written, so the cell flips without fighting its own pull-down.
 
@@ -43,6 +45,15 @@ PD_REQ high at a rising edge lets the current cycle finish, then drops READY, tu
 | release to first correct compute | 22.3 ns | 30 ns | slow, -40 and 85 C, retention bench |
 | release one setup time before an edge, to first correct compute | 13.4 ns | | slow, retention bench |
 | bits lost over power-down and wake-up | 0 | 0 | slow, -40 and 85 C, retention bench |
+
+## Power
+
+| Parameter | Figure | Limit | Condition and run |
+|---|---|---|---|
+| supply power in continuous compute at 100 MHz | 0.46 mW | 1.5 mW | typical, power bench |
+| supply current in power-down | 1.78 uA | 2 uA | fast, 1.32 V, 85 C, retention bench |
+
+The leakage target prints each block's share of the power-down current at the fast corner. In the last run the amplifiers took 0.42 uA, the array with its clamp 0.38 uA, the output logic and pin drivers 0.29 uA, the controller 0.17 uA and the rest of the periphery 0.51 uA.
 
 ## Area
 

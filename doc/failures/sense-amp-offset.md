@@ -26,5 +26,7 @@ The latch NMOS dominate. Their threshold and length mismatch sets the current th
 | latch NMOS 4/0.13 | 13.3 |
 | input 8/0.2, latch NMOS 3/0.13 | 11.8 |
 | 10.8 variant with smaller output buffers for leakage (the design as built) | 11.2 |
+| as built with tail 0.5 um and completion after about 400 ps | 10.3 |
+| as built with tail 0.5 um and no completion devices | 9.9 |
 
-None of these moves the figure much, so sizing alone will not reach 8 mV at the AND-mode level. The row stays in signoff/pending with the best figure. Raising the gain before the latch (a larger trigger voltage for the latch NMOS, or a second integration stage) is the next step.
+None of these moves the figure much, so sizing alone will not reach 8 mV at the AND-mode level. Without the completion devices the figure improves by about 1 mV, but the two-cell case then fails at slow, so they stay. The row stays in signoff/pending with the best figure. Raising the gain before the latch (a larger trigger voltage for the latch NMOS, or a second integration stage) is the next step.
