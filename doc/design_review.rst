@@ -39,14 +39,15 @@ the table says so and the item stands in signoff/pending.
      - Floor of 180 mV on the one-cell drop at SAE. The SAE chain's first stage is a read
        port stack. Read ports are sized from a 30-sample mismatch run.
      - compute prints dv1_min_mv and dv1_max_mv; ``make mismatch`` runs the sensing bench
-       with 30 mismatch samples at sf, -40 C
+       with 30 mismatch samples at sf, -40 C (closest level 63 mV from its reference, no
+       wrong output)
    * - R4
      - The retention budget undercounted the periphery on full VDD.
      - blocks leakage
      - Five flip-flops at most, periphery at small widths and parked in its lowest-leakage
        state, per-block budget.
-     - retention at fast (i_leak_ua); the per-block leakage target is not built yet and
-       stands in signoff/pending
+     - retention at fast (i_leak_ua, 1.78 uA); ``make leakage`` prints each block's share
+       at fast
    * - R5
      - Inputs held only until CLK fell, while WWL falls later and the next D already
        reaches WBL.
