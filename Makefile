@@ -3,9 +3,9 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/blazerow.toml
 
-.PHONY: all stimulus tables test compute signoff check leakage mismatch clean
+.PHONY: all stimulus decks tables test compute signoff check leakage mismatch clean
 
-all: stimulus controller
+all: tables stimulus decks controller
 
 include mk/controller.mk
 include mk/flow.mk
@@ -17,6 +17,12 @@ build/stimulus/%.inc: benches/pattern.py
 	mkdir -p build/stimulus
 	$(PYTHON) benches/pattern.py $* $@
 
+# generated decks
+decks: build/bench/leakage.sp
+
+build/bench/leakage.sp: scripts/leakage_deck.py
+	$(PYTHON) scripts/leakage_deck.py $@
+
 # sizing tables, committed with their generator
 tables:
 	$(PYTHON) scripts/sizing_tables.py
@@ -27,7 +33,7 @@ test:
 
 # main job: the compute bench at the typical corner
 compute: all
-	signoff sim $(SIGNOFF_CONFIG) compute --corner typical --out build/compute
+	signoff sim $(SIGNOFF_CONFIG) compute --corner typical --at temp=27 --out build/compute
 
 # whole sign-off
 signoff: all
@@ -35,7 +41,7 @@ signoff: all
 
 # retention leakage of each block in its power-down state, fast corner
 leakage: all
-	$(PYTHON) benches/block_leakage.py
+	signoff sim $(SIGNOFF_CONFIG) leakage --corner fast --out build/leakage
 
 # read-port and replica mismatch of one column, 30 samples at sf, -40 C
 mismatch: all
