@@ -198,6 +198,19 @@ def lost(waves, supply):
     return count
 
 
+def wake(levels, first, release_ns, supply_pd, vdd, folder, name):
+    """Power-down released at release_ns, READY on the next edge, a compute on the edge after."""
+    cycles = [pattern.Cycle("idle", pd_req=1), pattern.Cycle("idle"), COMPUTE]
+    changes = [0.0, release_ns, first + pattern.PERIOD_NS + pattern.HOLD_NS]
+    end = first + 2 * pattern.PERIOD_NS + 8.0
+    run(macro_deck(levels, cycles, changes, first, end, supply_pd, vdd), folder, name)
+    (folder / "wake.txt").rename(folder / f"{name}.txt")
+    waves = read_wrdata(folder / f"{name}.txt", expect=["vdd#branch", "v(pd_req)"])
+    time = waves.time * 1e9
+    release = crossing(time, waves["v(pd_req)"], vdd / 2, "fall", 0, end)
+    return first_compute(waves, first + 2 * pattern.PERIOD_NS, vdd, release), lost(waves, vdd)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--supply-pd", type=float, help="supply during power-down (default: the corner's)")
@@ -208,37 +221,19 @@ def main():
     levels = settled_levels(folder, supply_pd)
     print(f"vgnd_pd_mv = {levels['v(vgnd)'] * 1e3:.1f}")
 
-    power_down = pattern.Cycle("idle", pd_req=1)
-    awake = pattern.Cycle("idle")
-
     # release just after a rising edge: the longest wake-up
     first = 15.0
-    cycles = [power_down, awake, COMPUTE]
-    changes = [0.0, first + pattern.HOLD_NS, first + pattern.PERIOD_NS + pattern.HOLD_NS]
-    end = first + 2 * pattern.PERIOD_NS + 8.0
-    run(macro_deck(levels, cycles, changes, first, end, supply_pd, vdd), folder, "wake_late")
-    (folder / "wake.txt").rename(folder / "wake_late.txt")
-    waves = read_wrdata(folder / "wake_late.txt", expect=["vdd#branch", "v(pd_req)"])
-    time = waves.time * 1e9
-    release = crossing(time, waves["v(pd_req)"], vdd / 2, "fall", 0, end)
-    t_wake = first_compute(waves, first + 2 * pattern.PERIOD_NS, vdd, release)
-    lost_bits = lost(waves, vdd)
+    t_wake, lost_bits = wake(levels, first, first + pattern.HOLD_NS, supply_pd, vdd, folder, "wake_late")
     if supply_pd == vdd:
         print(f"i_leak_ua = {leakage(levels, supply_pd, vdd, folder) * 1e6:.4f}")
 
         # release one setup time before a rising edge: the shortest settling
         first = 5.0
-        changes = [0.0, first + pattern.PERIOD_NS - SETUP_NS, first + pattern.PERIOD_NS + pattern.HOLD_NS]
-        end = first + 2 * pattern.PERIOD_NS + 8.0
-        run(macro_deck(levels, cycles, changes, first, end, supply_pd, vdd), folder, "wake_early")
-        (folder / "wake.txt").rename(folder / "wake_early.txt")
-        waves = read_wrdata(folder / "wake_early.txt", expect=["vdd#branch", "v(pd_req)"])
-        time = waves.time * 1e9
-        release = crossing(time, waves["v(pd_req)"], vdd / 2, "fall", 0, end)
-        t_early = first_compute(waves, first + 2 * pattern.PERIOD_NS, vdd, release)
-        lost_bits += lost(waves, vdd)
+        t_early, lost_early = wake(levels, first, first + pattern.PERIOD_NS - SETUP_NS, supply_pd, vdd,
+                                   folder, "wake_early")
         print(f"t_wake_early_ns = {t_early:.3f}")
         t_wake = max(t_wake, t_early)
+        lost_bits += lost_early
     print(f"t_wake_ns = {t_wake:.3f}")
     print(f"lost_bits = {lost_bits}")
 
