@@ -1,3 +1,3 @@
-# Transit frequency in the sizing tables read high
+# Transit frequency from cgg alone reads high
 
-The first gm/ID tables computed fT from the PSP model's cgg alone. In this kit's PSP instances cgg leaves out the gate overlap capacitances, so fT came out well above what the inverter-delay table implied at short lengths. The sizing script now takes the gate capacitance as cgg plus cgsol and cgdol.
+In this kit's PSP instances the operating-point value cgg leaves out the gate overlap and fringe capacitances (cgsol and cgdol), so a transit frequency computed from cgg alone reads high, most of all at short lengths where overlap is a large share of the gate. The sizing script takes the gate capacitance as cgg plus cgsol and cgdol.
