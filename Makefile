@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/blazerow.toml
 
-.PHONY: all stimulus decks tables test compute signoff check leakage mismatch clean
+.PHONY: all stimulus decks tables test compute signoff check leakage mismatch plots clean
 
 all: tables stimulus decks controller
 
@@ -46,6 +46,10 @@ leakage: all
 # read-port and replica mismatch of one column, 30 samples at sf, -40 C
 mismatch: all
 	$(PYTHON) scripts/mismatch_run.py --samples 30 --process sf --vdd 1.08 --temp -40
+
+# figures for the README, from the last compute run at typical
+plots:
+	$(PYTHON) scripts/plot_compute.py build/compute/spec/compute/typical_temp_27.0/compute.txt doc/figures/compute_typical.png
 
 clean:
 	rm -rf build

@@ -41,6 +41,10 @@ Every figure below comes from the schematic with estimated wire loads and juncti
 | model_agreement | 15% | not built | | | |
 | controller_bench | 0 | not built | | | |
 
+![Read bitlines against their references in a two-row compute](doc/figures/compute_typical.png)
+
+The plot shows one replica group in the first two-row compute of the compute bench at typical (`make plots` after `make compute`). Each column falls at a rate set by its number of conducting cells, and the two references sit between the levels. When SAE rises, the amplifiers' input devices take their channel charge from the lines and every line drops by about 0.5 V. The drop is the same per unit capacitance on the bitlines and on the references, so the decision is kept.
+
 The one-cell drop at sense enable lies between 191 mV (slow, 85 C) and 257 mV (fast, 85 C) in the compute bench, inside the 180 to 300 mV window that the sensing budget sets.
 
 ## Running it
