@@ -32,8 +32,9 @@ the table says so and the item stands in signoff/pending.
      - Four replica groups, each serving four columns. Every capacitance of a reference
        line (port drains, wire, precharge, amplifier inputs) is twice a bitline's.
      - sensing bench at every corner (``signoff sim`` with the bench sensing): every
-       level at least 87 mV from its reference at SAE (closest at sf, -40 C); compute
-       margin_mv at every corner
+       level at least 86.8 mV from its reference at SAE over the five corners (closest at
+       sf, -40 C) and 80.6 mV at fast with a 1.08 V supply; compute margin_mv at every
+       corner
    * - R3
      - Read-port mismatch was missing from the sensing budget, and the SAE chain tracked
        the read current only partly.
