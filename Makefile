@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/blazerow.toml
 
-.PHONY: all stimulus decks tables test compute signoff check leakage mismatch plots clean
+.PHONY: all stimulus decks tables test compute signoff check leakage sensing mismatch plots clean
 
 all: tables stimulus decks controller
 
@@ -42,6 +42,10 @@ signoff: all
 # retention leakage of each block in its power-down state, fast corner
 leakage: all
 	signoff sim $(SIGNOFF_CONFIG) leakage --corner fast --out build/leakage
+
+# replica ratio and sensing levels of one replica group, at every corner
+sensing: all
+	signoff sim $(SIGNOFF_CONFIG) sensing --corner typical,slow,fast,sf,fs --out build/sensing
 
 # read-port and replica mismatch of one column, 30 samples at sf, -40 C
 mismatch: all

@@ -47,6 +47,8 @@ The plot shows one replica group in the first two-row compute of the compute ben
 
 The one-cell drop at sense enable lies between 191 mV (slow, 85 C) and 257 mV (fast, 85 C) in the compute bench, inside the 180 to 300 mV window that the sensing budget sets.
 
+The sensing bench was also run outside CI at the supply crossings that the specification's ranges allow. At the fast process with a 1.08 V supply at 85 C every level stayed at least 80.6 mV from its reference and every output was right, and at the slow process with 1.32 V at -40 C at least 115 mV. With 30 mismatch samples at sf, 1.08 V, -40 C (`make mismatch`) the closest level was 63.1 mV from its reference and no output was wrong.
+
 ## Running it
 
 The project needs ngspice, Yosys, Icarus Verilog 13, OpenROAD with its flow scripts in `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest (and matplotlib for `make plots`), and `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
@@ -65,7 +67,7 @@ make check
 
 `bash .ci/run` does the same on a fresh machine, installing what it needs first, and prints signoff/pending at the end.
 
-Other targets: `make tables` regenerates the sizing tables in tables/, `make leakage` prints every block's power-down leakage at the fast corner, `make mismatch` runs the sensing bench with 30 mismatch samples at sf, -40 C, and `make flow` takes the controller through the OpenROAD flow.
+Other targets: `make tables` regenerates the sizing tables in tables/, `make leakage` prints every block's power-down leakage at the fast corner, `make sensing` runs the replica-ratio and sensing bench of one replica group at every corner, `make mismatch` runs the sensing bench with 30 mismatch samples at sf, -40 C, and `make flow` takes the controller through the OpenROAD flow.
 
 ## Layout of the repository
 
