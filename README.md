@@ -47,7 +47,7 @@ The plot shows one replica group in the first two-row compute of the compute ben
 
 The one-cell drop at sense enable lies between 191 mV (slow, 85 C) and 257 mV (fast, 85 C) in the compute bench, inside the 180 to 300 mV window that the sensing budget sets.
 
-The sensing bench was also run outside CI at the supply crossings that the specification's ranges allow. At the fast process with a 1.08 V supply at 85 C every level stayed at least 80.6 mV from its reference and every output was right, and at the slow process with 1.32 V at -40 C at least 115 mV. With 30 mismatch samples at sf, 1.08 V, -40 C (`make mismatch`) the closest level was 63.1 mV from its reference and no output was wrong.
+The sensing bench was also run outside CI at the supply crossings that the specification's ranges allow. At the fast process with a 1.08 V supply at 85 C every level stayed at least 80.6 mV from its reference and every output was right, and at the slow process with 1.32 V at -40 C at least 114.9 mV. With 30 mismatch samples at sf, 1.08 V, -40 C (`make mismatch`) the closest level was 63.1 mV from its reference and no output was wrong.
 
 ## Running it
 
