@@ -26,6 +26,8 @@ The latch NMOS dominate. Their threshold and length mismatch sets the current th
 | latch NMOS 4/0.13 | 13.3 |
 | input 8/0.2, latch NMOS 3/0.13 | 11.8 |
 | 10.8 variant with smaller output buffers for leakage (the design as built) | 11.2 |
+| as built with 3 fF on each latch node | 10.8 |
+| as built with 6 fF on each latch node and a later completion | 10.8 |
 | as built with tail 0.5 um and completion after about 400 ps | 10.3 |
 | as built with tail 0.5 um and no completion devices | 9.9 |
 
