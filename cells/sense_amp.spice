@@ -2,15 +2,15 @@
 .subckt sense_amp INP INN SAE OUT OUTB VDD VSS
 
 * input pair
-* 1.2 um2 per device sets about 5 mV sigma for the pair (3.9 mV um per device).
-* Short and wide so that it still pulls its side down after the kickback of
-* SAE has taken the lines about 0.5 V down.
-XMIP drain_p INP tail VSS sg13_lv_nmos w=6u l=0.2u ad=2.04p as=2.04p pd=12.68u ps=12.68u    $ gm/ID about 12 at 0.7 V common mode (gmid_nmos)
+* 1.2 um2 per device; with mismatch on this pair alone the offset bench gives
+* 5.3 mV sigma. Short and wide so that it still pulls its side down after the
+* kickback of SAE has taken the lines about 0.5 V down.
+XMIP drain_p INP tail VSS sg13_lv_nmos w=6u l=0.2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMIN drain_n INN tail VSS sg13_lv_nmos w=6u l=0.2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMT tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ 12 nA/um input pair leaks through it in power-down
+XMT tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ the input pair's power-down leakage flows through it
 
 * cross-coupled latch
-XMLNP latch_p latch_n drain_p VSS sg13_lv_nmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u    $ regenerates in about 50 ps
+XMLNP latch_p latch_n drain_p VSS sg13_lv_nmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u    $ largest offset term, 8.0 mV sigma alone
 XMLNN latch_n latch_p drain_n VSS sg13_lv_nmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMLPP latch_p latch_n VDD VDD sg13_lv_pmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMLPN latch_n latch_p VDD VDD sg13_lv_pmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -18,8 +18,8 @@ XMLPN latch_n latch_p VDD VDD sg13_lv_pmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68
 * latch completion
 * The kickback of SAE and the still falling lines can take both inputs close to
 * threshold, and then the input pair no longer carries the latch to the rails.
-* About 120 ps after SAE, once the decision is set, these devices ground both
-* latch sources alike and the cross-coupled pair finishes alone.
+* Two inverter delays after SAE, once the decision is set, these devices ground
+* both latch sources alike and the cross-coupled pair finishes alone.
 XMDI sae_mid SAE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMDIP sae_mid SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMDO sae_late sae_mid VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u

@@ -4,4 +4,4 @@ In the first full compute at typical every column with both selected cells stori
 
 When SAE rises the input devices invert and draw their channel charge from the lines. With about 20 fF on a bitline and a comparable gate capacitance on its two amplifier inputs, this kickback took every line down by 0.3 to 0.6 V, and the wordlines kept discharging them. The inputs of the NOR amplifier ended near threshold, the input pair stopped conducting, and the latch stalled half way (about 0.65 V), so its output latch never set.
 
-Fix: the latch devices are short (0.2 um), SAE's last driver is twice as strong, and two completion devices ground both latch sources about 80 ps after SAE. By then the input pair has set the decision, and the cross-coupled pair finishes on its own whatever the input level. The sensing bench and the compute bench show the two-cell case resolving at every corner that was run.
+Fix: the latch devices are short (0.2 um), SAE's last driver is twice as strong, and two completion devices ground both latch sources two inverter delays after SAE. By then the input pair has set the decision, and the cross-coupled pair finishes on its own whatever the input level. The sensing bench and the compute bench show the two-cell case resolving at every corner that was run.

@@ -1,6 +1,6 @@
 # Sense amplifier offset above the specification's limit
 
-The offset bench runs one amplifier with 10 fF and 10 kOhm on each input, sweeps INP past INN at the AND-mode level (about 1.10 V) and the NOR-mode level (about 0.87 V), and reports the larger of the two offsets. Over 30 fixed-seed mismatch samples at typical, every variant below missed the specification's 8 mV sigma. The offset at the AND-mode level is about 1.5 times that at the NOR-mode level, because the input pair runs in strong inversion there.
+The offset bench runs one amplifier with 10 fF and 10 kOhm on each input, sweeps INP past INN at the AND-mode level (about 1.10 V) and the NOR-mode level (about 0.87 V), and reports the larger of the two offsets. Over 30 fixed-seed mismatch samples at typical, every variant below missed the specification's 8 mV sigma. The offset at the AND-mode level is about 1.5 times that at the NOR-mode level. We think this is because the input pair runs deeper in strong inversion there.
 
 Runs with mismatch on only part of the amplifier (input pair 6/0.2 um, latch NMOS 1.5/0.2 um, tail 1 um) split the 10.8 mV as follows.
 
@@ -12,12 +12,12 @@ Runs with mismatch on only part of the amplifier (input pair 6/0.2 um, latch NMO
 | completion devices only | 0.9 |
 | all but the input pair | 8.1 |
 
-The latch NMOS dominate. Their threshold and length mismatch sets the current that discharges the latch nodes, and the input pair's gain before the latch takes over is only about 1.3 at the AND-mode level.
+The latch NMOS dominate. Their threshold and length mismatch sets the current that discharges the latch nodes, and the input pair's gain before the latch takes over is small. The latch pair's own threshold mismatch is about 10 mV sigma, so a gain of about 1.3 would explain the 8.0 mV.
 
 | Variant (change from the row above it or from the base) | Sigma (mV) |
 |---|---|
-| base: input 6/0.2, tail 2 um, latch NMOS 1.5/0.2, PMOS 1/0.2, completion after 80 ps | 12.1 |
-| tail 1 um, completion after 120 ps | 10.8 |
+| base: input 6/0.2, tail 2 um, latch NMOS 1.5/0.2, PMOS 1/0.2, completion delay inverter loaded with 1 fF | 12.1 |
+| tail 1 um, completion delay loaded with 3 fF | 10.8 |
 | same with latch devices of 0.4 um length | 10.7 |
 | same as 10.8 with input 6/0.4 | 13.2 |
 | same as 10.8 with tail 0.5 um | 12.6 |
@@ -27,8 +27,8 @@ The latch NMOS dominate. Their threshold and length mismatch sets the current th
 | input 8/0.2, latch NMOS 3/0.13 | 11.8 |
 | 10.8 variant with smaller output buffers for leakage (the design as built) | 11.2 |
 | as built with 3 fF on each latch node | 10.8 |
-| as built with 6 fF on each latch node and a later completion | 10.8 |
-| as built with tail 0.5 um and completion after about 400 ps | 10.3 |
+| as built with 6 fF on each latch node and 5 fF on the completion delay | 10.8 |
+| as built with tail 0.5 um and completion delay loaded with 12 fF | 10.3 |
 | as built with tail 0.5 um and no completion devices | 9.9 |
 
 None of these moves the figure much, so sizing alone will not reach 8 mV at the AND-mode level. Without the completion devices the figure improves by about 1 mV, but the two-cell case then fails at slow, so they stay. The row stays in signoff/pending with the best figure. Raising the gain before the latch (a larger trigger voltage for the latch NMOS, or a second integration stage) is the next step.
