@@ -15,9 +15,9 @@ XAC1 WBL WWL Q VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1
 XAC2 WBLB WWL QB VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 
 * read port, wordline device next to RBL
-* Long channels set about 11 uA per port at tt (read_stack table) so that one
-* cell drops RBL by about 230 mV in 0.3 ns, and halve the spread of the port
-* current over corners against minimum length.
+* Long channels set about 11 uA per port at tt (read_stack table), which drops
+* RBL by about 230 mV per cell by SAE at typical (compute bench). They also narrow
+* the spread of the port current over corners from 2.6 to 2.25 (read_stack table).
 XRW RBL RWL MID VSS sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XRD MID QB VSS VSS sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
