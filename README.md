@@ -65,7 +65,7 @@ The tests run the measurement code's unit tests and then the whole sign-off, at 
 make check
 ```
 
-`bash .ci/run` does the same on a fresh machine, installing what it needs first, and prints signoff/pending at the end.
+`bash .ci/run` does the same on a fresh machine. It installs the system and Python packages it uses, checks that the simulators, the flow and the kit are present, and prints signoff/pending at the end.
 
 Other targets: `make tables` regenerates the sizing tables in tables/, `make leakage` prints every block's power-down leakage at the fast corner, `make sensing` runs the replica-ratio and sensing bench of one replica group at every corner, `make mismatch` runs the sensing bench with 30 mismatch samples at sf, -40 C, and `make flow` takes the controller through the OpenROAD flow.
 
