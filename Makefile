@@ -59,6 +59,5 @@ clean:
 	rm -rf build
 
 # the README's test command: measurement tests, then the whole sign-off
-check: all
-	$(PYTHON) -m pytest -q tests
+check: all test
 	signoff run $(SIGNOFF_CONFIG)

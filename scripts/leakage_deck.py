@@ -8,7 +8,7 @@ WIDTH = 16
 END_NS = 3000
 WINDOW_NS = (2500, 3000)
 
-# block: (count in the macro, supply node)
+# each group of blocks has its own supply source, named after the group
 GROUPS = ["array", "amps", "logic", "rows", "decoders", "writers", "latches", "timing", "buffers", "controller"]
 
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 CELLS = ["buffer", "dummy_wl", "sae_chain", "replica", "row_driver", "sense_amp", "col_logic", "bitcell"]
 FIGURES = ["dv1_mv", "and_high_mv", "and_low_mv", "nor_high_mv", "nor_low_mv"]
-WRONG = {"y_and0": 1, "y_or0": 1, "y_xor0": 0, "y_and1": 0, "y_or1": 1, "y_xor1": 1,
+EXPECTED = {"y_and0": 1, "y_or0": 1, "y_xor0": 0, "y_and1": 0, "y_or1": 1, "y_xor1": 1,
          "y_and2": 0, "y_or2": 1, "y_xor2": 1, "y_and3": 0, "y_or3": 0, "y_xor3": 0}
 
 
@@ -38,7 +38,7 @@ def run(seed, folder, process, vdd, temp):
     text = done.stdout + done.stderr
     (folder / f"sample_{seed}.log").write_text(text)
     values = {}
-    for name in FIGURES + list(WRONG):
+    for name in FIGURES + list(EXPECTED):
         found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
         if done.returncode != 0 or not found:
             raise RuntimeError(f"seed {seed}: no {name} (see {folder}/sample_{seed}.log)")
@@ -65,10 +65,10 @@ def main():
         results = list(pool.map(lambda seed: run(seed, arguments.out, arguments.process, arguments.vdd,
                                                  arguments.temp), seeds))
 
+    high = arguments.vdd / 2
     wrong = 0
     for values in results:
-        high = arguments.vdd / 2
-        wrong += sum((values[name] > high) != bool(want) for name, want in WRONG.items())
+        wrong += sum((values[name] > high) != bool(want) for name, want in EXPECTED.items())
     print(f"{arguments.samples} samples at {arguments.process}, {arguments.vdd} V, {arguments.temp} C")
     for name in FIGURES:
         column = [values[name] for values in results]
@@ -76,7 +76,7 @@ def main():
               f"sigma {statistics.stdev(column):.1f}")
     closest = min(min(values[name] for name in FIGURES[1:]) for values in results)
     print(f"closest level to its reference: {closest:.1f} mV")
-    print(f"wrong output bits: {wrong} of {len(WRONG) * arguments.samples}")
+    print(f"wrong output bits: {wrong} of {len(EXPECTED) * arguments.samples}")
 
 
 if __name__ == "__main__":
