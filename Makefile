@@ -3,9 +3,9 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/blazerow.toml
 
-.PHONY: all stimulus decks tables test compute signoff check leakage sensing mismatch plots clean
+.PHONY: all stimulus decks tables layout test compute signoff check leakage sensing mismatch plots clean
 
-all: tables stimulus decks controller
+all: tables stimulus decks controller layout
 
 include mk/controller.mk
 include mk/flow.mk
@@ -22,6 +22,13 @@ decks: build/bench/leakage.sp
 
 build/bench/leakage.sp: scripts/leakage_deck.py
 	$(PYTHON) scripts/leakage_deck.py $@
+
+# drawn column
+layout: build/gds/column.gds
+
+build/gds/column.gds: layout/column.py
+	mkdir -p build/gds
+	$(PYTHON) layout/column.py $@
 
 # sizing tables, committed with their generator
 tables:

@@ -51,7 +51,7 @@ The sensing bench was also run outside CI at the supply crossings that the speci
 
 ## Running it
 
-The project needs ngspice, Yosys, Icarus Verilog 13, OpenROAD with its flow scripts in `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest (and matplotlib for `make plots`), and `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
+The project needs ngspice, Yosys, Icarus Verilog 13, OpenROAD with its flow scripts in `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, pytest and gdstk (and matplotlib for `make plots`), and `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
 
 The main job builds the controller and the stimulus, then runs the compute bench at the typical corner and prints its figures:
 
