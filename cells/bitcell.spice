@@ -20,9 +20,4 @@ XAC2 WBLB WWL QB VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps
 * the spread of the port current over corners from 2.6 to 2.25 (read_stack table).
 XRW RBL RWL MID VSS sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XRD MID QB VSS VSS sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-
-* wire
-CQ Q VSS 0.15f
-CQB QB VSS 0.15f
-CMID MID VSS 0.05f
 .ends

@@ -24,9 +24,4 @@ XC15 WBL WBLB RBL WWL15 RWL15 FOOT15 VDD VGND VSS bitcell
 
 * precharge
 XPRE RBL PRE_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ restores a fully discharged RBL well inside the low phase
-
-* wire: RBL and the write pair run 16 cells of about 2.4 um on Metal2
-CRBL RBL VSS 5f
-CWBL WBL VSS 5f
-CWBLB WBLB VSS 5f
 .ends
