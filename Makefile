@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/blazerow.toml
 
-.PHONY: all stimulus decks tables layout test compute signoff check leakage sensing mismatch plots clean
+.PHONY: all stimulus decks tables layout layout-plot test compute signoff check leakage sensing mismatch plots clean
 
 all: tables stimulus decks controller layout
 
@@ -29,6 +29,10 @@ layout: build/gds/column.gds
 build/gds/column.gds: layout/column.py
 	mkdir -p build/gds
 	$(PYTHON) layout/column.py $@
+
+# picture of the drawn column for the README
+layout-plot: build/gds/column.gds
+	$(PYTHON) scripts/plot_layout.py build/gds/column.gds doc/figures/column_layout.png
 
 # sizing tables, committed with their generator
 tables:
