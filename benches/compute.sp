@@ -1,5 +1,4 @@
 blazerow compute bench: write four rows, compute on four pairs and A = B, read two complementary rows
-.include cells/column.spice
 .include cells/blazerow.spice
 .include build/stimulus/compute.inc
 .option num_threads=1

@@ -164,7 +164,7 @@ def storage_ic(rows):
         for column in range(WIDTH):
             value = bit(rows[row], column)
             q, qb = ("{vdd}", "0") if value else ("0", "{vdd}")
-            lines.append(f".ic v(xdut.xcol{column}.xc{row}.q)={q} v(xdut.xcol{column}.xc{row}.qb)={qb}")
+            lines.append(f".ic v(xdut.xcol{column}.xc{row}_q)={q} v(xdut.xcol{column}.xc{row}_qb)={qb}")
     return lines
 
 

@@ -1,5 +1,4 @@
 blazerow power bench: continuous two-row compute at 100 MHz
-.include cells/column.spice
 .include cells/blazerow.spice
 .include build/stimulus/power.inc
 .option num_threads=1

@@ -47,7 +47,7 @@ def run(deck, folder, name):
 
 def header():
     return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-            f".include {ROOT / 'cells/column.spice'}", ".option num_threads=1"]
+            ".option num_threads=1"]
 
 
 def settled_levels(folder, supply_pd):
@@ -65,9 +65,9 @@ def settled_levels(folder, supply_pd):
     for row in range(pattern.ROWS):
         for column in range(pattern.WIDTH):
             high, low = ("{0}".format(supply_pd), "0.3") if pattern.bit(rows[row], column) else ("0.3", "{0}".format(supply_pd))
-            lines.append(f".nodeset v(xcol{column}.xc{row}.q)={high} v(xcol{column}.xc{row}.qb)={low}")
+            lines.append(f".nodeset v(xcol{column}.xc{row}_q)={high} v(xcol{column}.xc{row}_qb)={low}")
     probes = ["v(vgnd)"] + [f"v(rbl{c})" for c in range(16)] + [f"v(ref_and{g})" for g in range(4)] + \
-             [f"v(ref_nor{g})" for g in range(4)] + [f"v(xcol{c}.xc{r}.q)" for r in range(16) for c in range(16)]
+             [f"v(ref_nor{g})" for g in range(4)] + [f"v(xcol{c}.xc{r}_q)" for r in range(16) for c in range(16)]
     lines += [".control", "op"] + [f"print {probe}" for probe in probes] + [".endc", ".end"]
     text = run("\n".join(lines) + "\n", folder, "settle")
     levels = {}
@@ -78,7 +78,7 @@ def settled_levels(folder, supply_pd):
         levels[probe] = float(found[1])
     for row in range(pattern.ROWS):
         for column in range(pattern.WIDTH):
-            q = levels[f"v(xcol{column}.xc{row}.q)"]
+            q = levels[f"v(xcol{column}.xc{row}_q)"]
             if (q > supply_pd / 2) != bool(pattern.bit(rows[row], column)):
                 raise MeasureError(f"the power-down operating point lost cell row {row} column {column}")
     return levels
@@ -117,7 +117,7 @@ def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=Fals
     for row in range(pattern.ROWS):
         for column in range(pattern.WIDTH):
             q, qb = (supply_pd, vgnd) if pattern.bit(rows[row], column) else (vgnd, supply_pd)
-            lines.append(f".ic v(xdut.xcol{column}.xc{row}.q)={q} v(xdut.xcol{column}.xc{row}.qb)={qb}")
+            lines.append(f".ic v(xdut.xcol{column}.xc{row}_q)={q} v(xdut.xcol{column}.xc{row}_qb)={qb}")
     lines.append(f".ic v(xdut.vgnd)={vgnd}")
     lines += [f".ic v(xdut.rbl{c})={levels[f'v(rbl{c})']}" for c in range(16)]
     lines += [f".ic v(xdut.ref_and{g})={levels[f'v(ref_and{g})']} v(xdut.ref_nor{g})={levels[f'v(ref_nor{g})']}"
@@ -131,7 +131,7 @@ def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=Fals
         lines.append(f".tran 1n {end_ns}n 0 20n uic")
     else:
         saves = ["vdd#branch", "v(pd_req)", "v(xdut.sae)"] + [f"v(xdut.rwl{r})" for r in range(16)] + \
-            pattern.output_vectors() + [f"v(xdut.xcol{c}.xc{r}.q)" for r in range(16) for c in range(16)]
+            pattern.output_vectors() + [f"v(xdut.xcol{c}.xc{r}_q)" for r in range(16) for c in range(16)]
         lines.append(f".tran 50p {end_ns}n 0 200p uic")
     lines += [".control", "save " + " ".join(saves), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata wake.txt " + " ".join(saves), ".endc", ".end"]
@@ -191,7 +191,7 @@ def lost(waves, supply):
     count = 0
     for row in range(pattern.ROWS):
         for column in range(pattern.WIDTH):
-            q = waves[f"v(xdut.xcol{column}.xc{row}.q)"][-1]
+            q = waves[f"v(xdut.xcol{column}.xc{row}_q)"][-1]
             stored = pattern.bit(rows[row], column)
             if not ((q > 0.8 * supply) if stored else (q < 0.2 * supply)):
                 count += 1

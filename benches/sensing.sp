@@ -1,5 +1,4 @@
 blazerow sensing bench: one replica group and four columns with n = 0, 1, 1, 2
-.include cells/column.spice
 .option num_threads=1
 
 .param tr=0.1n ton=4n
