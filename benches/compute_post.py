@@ -13,6 +13,29 @@ OFFSET_SIGMA_MV = 8.0      # the specification's offset limit, counted five time
 ACCESS_LIMIT_NS = 3.0      # outputs are first sampled this long after the later wordline
 
 
+def signed_distance(line, reference, mode, conducting):
+    """Distance of a line from its reference, negative when the line is on the wrong side.
+
+    AND mode must see no conducting cell above REF_AND and one or two below it; NOR mode
+    must see none or one above REF_NOR and two below it. Units are those of the levels.
+    """
+    if mode == "AND":
+        limit = 0
+    elif mode == "NOR":
+        limit = 1
+    else:
+        raise MeasureError(f"unknown sensing mode {mode!r}")
+    if conducting not in (0, 1, 2):
+        raise MeasureError(f"{conducting!r} conducting cells on one line")
+    if conducting <= limit:
+        return line - reference
+    return reference - line
+
+
+def margin_mv(distance_mv):
+    return distance_mv - 5 * OFFSET_SIGMA_MV
+
+
 def logic_level(value, vdd):
     if value > 0.8 * vdd:
         return 1
@@ -84,14 +107,15 @@ def main():
         for column in range(pattern.WIDTH):
             group = column // 4
             line = value_at(time, waves[f"v(xdut.rbl{column})"], strobe)
+            conducting = sum(1 - pattern.bit(stored[row], column) for row in selected)
             reference_and = value_at(time, waves[f"v(xdut.ref_and{group})"], strobe)
-            distances[f"cycle {index} column {column} AND"] = abs(line - reference_and) * 1e3
+            distances[f"cycle {index} column {column} AND"] = \
+                signed_distance(line, reference_and, "AND", conducting) * 1e3
             if two_rows:
                 reference_nor = value_at(time, waves[f"v(xdut.ref_nor{group})"], strobe)
-                distances[f"cycle {index} column {column} NOR"] = abs(line - reference_nor) * 1e3
-                a = pattern.bit(stored[cycle.a], column)
-                b = pattern.bit(stored[cycle.b], column)
-                if a + b == 1:
+                distances[f"cycle {index} column {column} NOR"] = \
+                    signed_distance(line, reference_nor, "NOR", conducting) * 1e3
+                if conducting == 1:
                     one_cell_drops.append((vdd - line) * 1e3)
 
     unchecked = len(wanted_computes - seen_computes) * len(FUNCTIONS) + len(wanted_reads - seen_reads)
@@ -104,7 +128,7 @@ def main():
     print(f"errors = {errors + unchecked}")
     print(f"unchecked_cases = {unchecked}")
     print(f"t_access_ns = {t_access:.4f}")
-    print(f"margin_mv = {distance - 5 * OFFSET_SIGMA_MV:.2f}")
+    print(f"margin_mv = {margin_mv(distance):.2f}")
     print(f"dv1_min_mv = {min(one_cell_drops):.1f}")
     print(f"dv1_max_mv = {max(one_cell_drops):.1f}")
     print(f"# slowest access in {slowest}, closest level in {closest}", file=sys.stderr)
