@@ -11,7 +11,7 @@ include mk/controller.mk
 include mk/flow.mk
 
 # bench stimulus
-stimulus: build/stimulus/compute.inc build/stimulus/power.inc
+stimulus: build/stimulus/compute.inc build/stimulus/power.inc build/stimulus/macro.inc
 
 build/stimulus/%.inc: benches/pattern.py
 	mkdir -p build/stimulus
