@@ -5,7 +5,8 @@ from dataclasses import dataclass, field
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 5.0
 EDGE_NS = 0.1
-HOLD_NS = 0.2          # input change after CLK's rising edge (50% to 50%)
+HOLD_NS = 0.2          # inputs keep the last cycle's value this long after CLK rises
+SETUP_NS = 1.0         # and take the next cycle's value this long before CLK rises
 SOURCE_OHM = 500       # host driver impedance
 PIN_LOAD_F = "10f"
 
@@ -13,10 +14,11 @@ OPS = {"idle": 0, "read": 1, "compute": 2, "write": 3}
 WIDTH = 16
 ROWS = 16
 
-# written rows; rows 1 and 3 are the complements of rows 0 and 2
+# written rows; rows 15 and 10 are the complements of rows 0 and 5, so every
+# address bit of A and B toggles inside the macro
 ROW0 = 0b0011001100110011
-ROW2 = 0b0101010101010101
-WRITTEN = {0: ROW0, 1: ROW0 ^ 0xFFFF, 2: ROW2, 3: ROW2 ^ 0xFFFF}
+ROW5 = 0b0101010101010101
+WRITTEN = {0: ROW0, 15: ROW0 ^ 0xFFFF, 5: ROW5, 10: ROW5 ^ 0xFFFF}
 
 # unwritten rows hold 0 in columns 0-7 and 1 in columns 8-15
 FILL = 0xFF00
@@ -33,16 +35,16 @@ class Cycle:
 
 COMPUTE_SEQUENCE = [
     Cycle("write", a=0, d=WRITTEN[0]),
-    Cycle("write", a=1, d=WRITTEN[1]),
-    Cycle("write", a=2, d=WRITTEN[2]),
-    Cycle("write", a=3, d=WRITTEN[3]),
-    Cycle("compute", a=0, b=2),
-    Cycle("compute", a=0, b=3),
-    Cycle("compute", a=2, b=2),
-    Cycle("compute", a=1, b=2),
-    Cycle("compute", a=1, b=3),
-    Cycle("read", a=0, b=1),
-    Cycle("read", a=1, b=0),
+    Cycle("write", a=15, d=WRITTEN[15]),
+    Cycle("write", a=5, d=WRITTEN[5]),
+    Cycle("write", a=10, d=WRITTEN[10]),
+    Cycle("compute", a=0, b=5),
+    Cycle("compute", a=0, b=10),
+    Cycle("compute", a=5, b=5),
+    Cycle("compute", a=15, b=5),
+    Cycle("compute", a=15, b=10),
+    Cycle("read", a=0, b=15),
+    Cycle("read", a=15, b=0),
 ]
 
 
@@ -131,29 +133,53 @@ def pin(name, points):
             f"C{name} {name} 0 {PIN_LOAD_F}"]
 
 
-def stimulus(cycles, end_ns, reset_ns=2.0, first=FIRST_EDGE_NS, changes=None):
+def synchronous_points(values, edges, end_ns, high="{vdd}"):
+    """PWL points of a pin sampled at each rising edge in edges.
+
+    The pin keeps value k-1 until HOLD_NS after edge k-1, then holds the complement of
+    value k and takes value k only SETUP_NS before edge k, so both datasheet limits are run.
+    """
+    level = lambda value: high if value else "0"
+    points = [(0.0, level(values[0]))]
+    current = values[0]
+    for value, previous_edge, edge in zip(values[1:], edges, edges[1:]):
+        for time, target in ((previous_edge + HOLD_NS, 1 - value), (edge - SETUP_NS, value)):
+            if target != current:
+                points.append((time - EDGE_NS / 2, level(current)))
+                points.append((time + EDGE_NS / 2, level(target)))
+                current = target
+    points.append((end_ns, level(current)))
+    return points
+
+
+def stimulus(cycles, end_ns, reset_ns=2.0, first=FIRST_EDGE_NS, pd_changes=None):
     """SPICE lines driving every input pin for the given cycles.
 
-    Inputs of cycle k change HOLD_NS after edge k-1 unless changes gives the times.
-    Without reset_ns, RST_N is high from the start.
+    OP, A, B and D follow synchronous_points. PD_REQ of cycle k changes HOLD_NS after
+    edge k-1 unless pd_changes gives the times. Without reset_ns, RST_N is high from the start.
     """
-    if changes is None:
-        changes = [0.0] + [edge_ns(index, first) + HOLD_NS for index in range(len(cycles) - 1)]
+    edges = [edge_ns(index, first) for index in range(len(cycles))]
+    if pd_changes is None:
+        pd_changes = [0.0] + [edge + HOLD_NS for edge in edges[:-1]]
     lines = []
     lines += pin("CLK", clock_points(len(cycles), end_ns, first))
+
+    # RST_N and PD_REQ act without the clock (RST_N clears the controller, a falling
+    # PD_REQ turns the power gate on through gates), so neither is ever driven to a wrong value.
     if reset_ns is None:
         lines += pin("RST_N", [(0.0, "{vdd}"), (end_ns, "{vdd}")])
     else:
         lines += pin("RST_N", [(0.0, "0"), (reset_ns, "0"), (reset_ns + EDGE_NS, "{vdd}"), (end_ns, "{vdd}")])
+    lines += pin("PD_REQ", step_points([cycle.pd_req for cycle in cycles], pd_changes, end_ns))
+
     op = [OPS[cycle.op] for cycle in cycles]
-    lines += pin("OP1", step_points([value >> 1 & 1 for value in op], changes, end_ns))
-    lines += pin("OP0", step_points([value & 1 for value in op], changes, end_ns))
-    lines += pin("PD_REQ", step_points([cycle.pd_req for cycle in cycles], changes, end_ns))
+    lines += pin("OP1", synchronous_points([value >> 1 & 1 for value in op], edges, end_ns))
+    lines += pin("OP0", synchronous_points([value & 1 for value in op], edges, end_ns))
     for i in range(4):
-        lines += pin(f"A{i}", step_points([cycle.a >> i & 1 for cycle in cycles], changes, end_ns))
-        lines += pin(f"B{i}", step_points([cycle.b >> i & 1 for cycle in cycles], changes, end_ns))
+        lines += pin(f"A{i}", synchronous_points([cycle.a >> i & 1 for cycle in cycles], edges, end_ns))
+        lines += pin(f"B{i}", synchronous_points([cycle.b >> i & 1 for cycle in cycles], edges, end_ns))
     for i in range(WIDTH):
-        lines += pin(f"D{i}", step_points([cycle.d >> i & 1 for cycle in cycles], changes, end_ns))
+        lines += pin(f"D{i}", synchronous_points([cycle.d >> i & 1 for cycle in cycles], edges, end_ns))
     return lines
 
 
@@ -176,7 +202,7 @@ def compute_include():
     return lines
 
 
-POWER_SEQUENCE = [Cycle("compute", a=a, b=b) for a, b in ((0, 2), (1, 3), (0, 3), (1, 2), (0, 2), (1, 3))]
+POWER_SEQUENCE = [Cycle("compute", a=a, b=b) for a, b in ((0, 5), (15, 10), (0, 10), (15, 5), (0, 5), (15, 10))]
 
 
 def power_include():

@@ -17,14 +17,13 @@ sys.path.insert(0, str(ROOT))
 from benches import pattern
 from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at
 
-SETUP_NS = 1.0             # datasheet setup time, used for the early release
 LEAK_END_NS = 3000.0
 LEAK_WINDOWS_NS = ((2000.0, 2500.0), (2500.0, 3000.0))
 # Cold corners still drift after microseconds, by a few nA. A change between the two
 # windows of under 5 % or under 10 nA (half a percent of the leakage limit) counts as settled.
 LEAK_SETTLED = 0.05
 LEAK_SETTLED_A = 10e-9
-COMPUTE = pattern.Cycle("compute", a=0, b=2)
+COMPUTE = pattern.Cycle("compute", a=0, b=5)
 
 
 def stored_rows():
@@ -108,7 +107,7 @@ def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=Fals
         ramp = changes[1] - 2.0
         lines.append(f"VDD supply 0 PWL(0 {supply_pd} {ramp - 1.0}n {supply_pd} {ramp}n {{vdd}})")
     lines += pattern.macro_lines()
-    stimulus = pattern.stimulus(cycles, end_ns, reset_ns=None, first=first, changes=changes)
+    stimulus = pattern.stimulus(cycles, end_ns, reset_ns=None, first=first, pd_changes=changes)
     if leak:
         # the clock stays low all through a leakage run
         stimulus = [line for line in stimulus if not line.startswith("VCLK ")]
@@ -229,7 +228,7 @@ def main():
 
         # release one setup time before a rising edge: the shortest settling
         first = 5.0
-        t_early, lost_early = wake(levels, first, first + pattern.PERIOD_NS - SETUP_NS, supply_pd, vdd,
+        t_early, lost_early = wake(levels, first, first + pattern.PERIOD_NS - pattern.SETUP_NS, supply_pd, vdd,
                                    folder, "wake_early")
         print(f"t_wake_early_ns = {t_early:.3f}")
         t_wake = max(t_wake, t_early)
