@@ -48,7 +48,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     outputs = [f"v(y_{name}{column})" for name in FUNCTIONS for column in range(pattern.WIDTH)]
-    waves = read_wrdata(folder / "compute.txt", expect=["v(xdut.sae)"] + outputs)
+    waves = read_wrdata(folder / "compute.txt", expect=["v(clk)", "v(xdut.sae)"] + outputs)
     time = waves.time * 1e9
     sae = waves["v(xdut.sae)"]
     half = vdd / 2
@@ -61,7 +61,7 @@ def main():
     seen_computes, seen_reads = set(), set()
 
     errors = 0
-    access, distances, one_cell_drops = {}, {}, []
+    access, clock_to_output, distances, one_cell_drops = {}, {}, {}, []
     stored = dict(rows)
     for index, cycle in enumerate(cycles):
         if cycle.op == "write":
@@ -70,6 +70,7 @@ def main():
             continue
         edge = pattern.edge_ns(index)
         selected = {cycle.a} | ({cycle.b} if cycle.op == "compute" else set())
+        clock = crossing(time, waves["v(clk)"], half, "rise", edge - 1, edge + 1)
         rwl = max(crossing(time, waves[f"v(xdut.rwl{row})"], half, "rise", edge, edge + 5) for row in selected)
         strobe = crossing(time, sae, half, "rise", edge, edge + 5)
         next_edge = edge + pattern.PERIOD_NS
@@ -93,7 +94,7 @@ def main():
             else:
                 seen_computes.add((column, a, pattern.bit(stored[cycle.b], column)))
 
-        # last output edge after the later wordline
+        # last output edge after the later wordline, and after the clock
         last = None
         for trace_name in (f"v(y_{name}{column})" for name in FUNCTIONS for column in range(pattern.WIDTH)):
             edges = [t for t in crossings(time, waves[trace_name], half, "either") if rwl <= t <= rwl + 5]
@@ -101,6 +102,7 @@ def main():
                 last = max(edges) if last is None else max(last, max(edges))
         if last is not None:
             access[f"cycle {index}"] = last - rwl
+            clock_to_output[f"cycle {index}"] = last - clock
 
         # distances at the amplifier inputs at SAE; NOR mode only where its decision is used
         two_rows = cycle.op == "compute" and cycle.a != cycle.b
@@ -124,14 +126,17 @@ def main():
     if not one_cell_drops:
         raise MeasureError("no compute cycle had a column with one conducting cell")
     slowest, t_access = worst(access, largest=True)
+    slowest_clock, t_clock_to_output = worst(clock_to_output, largest=True)
     closest, distance = worst(distances, largest=False)
     print(f"errors = {errors + unchecked}")
     print(f"unchecked_cases = {unchecked}")
     print(f"t_access_ns = {t_access:.4f}")
+    print(f"t_clk_out_ns = {t_clock_to_output:.4f}")
     print(f"margin_mv = {margin_mv(distance):.2f}")
     print(f"dv1_min_mv = {min(one_cell_drops):.1f}")
     print(f"dv1_max_mv = {max(one_cell_drops):.1f}")
-    print(f"# slowest access in {slowest}, closest level in {closest}", file=sys.stderr)
+    print(f"# slowest access in {slowest}, slowest clock to output in {slowest_clock}, "
+          f"closest level in {closest}", file=sys.stderr)
 
 
 if __name__ == "__main__":
