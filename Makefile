@@ -11,11 +11,15 @@ include mk/controller.mk
 include mk/flow.mk
 
 # bench stimulus
-stimulus: build/stimulus/compute.inc build/stimulus/power.inc build/stimulus/macro.inc
+stimulus: build/stimulus/compute.inc build/stimulus/power.inc build/stimulus/macro.inc build/stimulus/decoder.inc
 
 build/stimulus/%.inc: benches/pattern.py
 	mkdir -p build/stimulus
 	$(PYTHON) benches/pattern.py $* $@
+
+build/stimulus/decoder.inc: benches/decoder_pattern.py benches/pattern.py
+	mkdir -p build/stimulus
+	$(PYTHON) benches/decoder_pattern.py $@
 
 # generated decks
 decks: build/bench/leakage.sp
