@@ -103,6 +103,8 @@ def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=Fals
     lines = ["blazerow wake-up from power-down"] + header() + [f".include {ROOT / 'cells/blazerow.spice'}"]
     if supply_pd == vdd:
         lines.append("VDD supply 0 {vdd}")
+    elif leak:
+        lines.append(f"VDD supply 0 {supply_pd}")
     else:
         ramp = changes[1] - 2.0
         lines.append(f"VDD supply 0 PWL(0 {supply_pd} {ramp - 1.0}n {supply_pd} {ramp}n {{vdd}})")
@@ -126,7 +128,7 @@ def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=Fals
     lines += controller_state_ic(supply_pd)
     if leak:
         # Nothing switches, so the steps can grow until the floating nodes have settled.
-        saves = ["vdd#branch"]
+        saves = ["vdd#branch", "v(supply)", "v(xdut.vgnd)"] + storage_nodes()
         lines.append(f".tran 1n {end_ns}n 0 20n uic")
     else:
         saves = ["vdd#branch", "v(pd_req)", "v(xdut.sae)"] + [f"v(xdut.rwl{r})" for r in range(16)] + \
@@ -137,12 +139,39 @@ def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=Fals
     return "\n".join(lines) + "\n"
 
 
+def storage_nodes():
+    return [f"v(xdut.xcol{c}.xc{r}.{node})" for r in range(pattern.ROWS) for c in range(pattern.WIDTH)
+            for node in ("q", "qb")]
+
+
+def flipped(waves):
+    """Cells whose latch at the end of the record is not clearly on the stored side.
+
+    A cell holds between the supply and VGND, which sits a few hundred mV up in power-down,
+    so the two storage nodes are compared with each other and not with ground.
+    """
+    swing = waves["v(supply)"][-1] - waves["v(xdut.vgnd)"][-1]
+    if swing <= 0:
+        raise MeasureError(f"no hold voltage across the cells at the end of {waves.path}")
+    rows = stored_rows()
+    count = 0
+    for row in range(pattern.ROWS):
+        for column in range(pattern.WIDTH):
+            difference = waves[f"v(xdut.xcol{column}.xc{row}.q)"][-1] - waves[f"v(xdut.xcol{column}.xc{row}.qb)"][-1]
+            if not pattern.bit(rows[row], column):
+                difference = -difference
+            if difference < swing / 2:
+                count += 1
+    return count
+
+
 def leakage(levels, supply_pd, vdd, folder):
-    """Supply current of the macro held in power-down until every floating node has settled."""
+    """Supply current of the macro held in power-down until every floating node has settled,
+    and the bits lost by then."""
     hold = [pattern.Cycle("idle", pd_req=1)]
     run(macro_deck(levels, hold, [0.0], LEAK_END_NS, LEAK_END_NS, supply_pd, vdd, leak=True), folder, "leak")
     (folder / "wake.txt").rename(folder / "leak.txt")
-    waves = read_wrdata(folder / "leak.txt", expect=["vdd#branch"])
+    waves = read_wrdata(folder / "leak.txt", expect=["vdd#branch", "v(supply)", "v(xdut.vgnd)"] + storage_nodes())
     time = waves.time * 1e9
     current = -waves["vdd#branch"]
     means = []
@@ -152,9 +181,10 @@ def leakage(levels, supply_pd, vdd, folder):
             raise MeasureError(f"only {inside.sum()} points between {start} and {stop} ns of the leakage run")
         means.append(float(current[inside].mean()))
     change = abs(means[1] - means[0])
-    if min(means) <= 0 or (change > LEAK_SETTLED * means[1] and change > LEAK_SETTLED_A):
+    unsettled = change > LEAK_SETTLED * means[1] and change > LEAK_SETTLED_A
+    if min(means) <= 0 or (unsettled and supply_pd == vdd):
         raise MeasureError(f"power-down supply current not settled: {means[0]:.4e} then {means[1]:.4e} A")
-    return means[1]
+    return means[1], flipped(waves)
 
 
 def first_compute(waves, edge, vdd, release):
@@ -223,8 +253,12 @@ def main():
     # release just after a rising edge: the longest wake-up
     first = 15.0
     t_wake, lost_bits = wake(levels, first, first + pattern.HOLD_NS, supply_pd, vdd, folder, "wake_late")
+
+    # every bit after the long hold
+    current, lost_leak = leakage(levels, supply_pd, vdd, folder)
+    lost_bits += lost_leak
     if supply_pd == vdd:
-        print(f"i_leak_ua = {leakage(levels, supply_pd, vdd, folder) * 1e6:.4f}")
+        print(f"i_leak_ua = {current * 1e6:.4f}")
 
         # release one setup time before a rising edge: the shortest settling
         first = 5.0
