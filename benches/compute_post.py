@@ -13,6 +13,29 @@ OFFSET_SIGMA_MV = 8.0      # the specification's offset limit, counted five time
 ACCESS_LIMIT_NS = 3.0      # outputs are first sampled this long after the later wordline
 
 
+def signed_distance(line, reference, mode, conducting):
+    """Distance of a line from its reference, negative when the line is on the wrong side.
+
+    AND mode must see no conducting cell above REF_AND and one or two below it; NOR mode
+    must see none or one above REF_NOR and two below it. Units are those of the levels.
+    """
+    if mode == "AND":
+        limit = 0
+    elif mode == "NOR":
+        limit = 1
+    else:
+        raise MeasureError(f"unknown sensing mode {mode!r}")
+    if conducting not in (0, 1, 2):
+        raise MeasureError(f"{conducting!r} conducting cells on one line")
+    if conducting <= limit:
+        return line - reference
+    return reference - line
+
+
+def margin_mv(distance_mv):
+    return distance_mv - 5 * OFFSET_SIGMA_MV
+
+
 def logic_level(value, vdd):
     if value > 0.8 * vdd:
         return 1
@@ -25,7 +48,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     outputs = [f"v(y_{name}{column})" for name in FUNCTIONS for column in range(pattern.WIDTH)]
-    waves = read_wrdata(folder / "compute.txt", expect=["v(xdut.sae)"] + outputs)
+    waves = read_wrdata(folder / "compute.txt", expect=["v(clk)", "v(xdut.sae)"] + outputs)
     time = waves.time * 1e9
     sae = waves["v(xdut.sae)"]
     half = vdd / 2
@@ -38,7 +61,7 @@ def main():
     seen_computes, seen_reads = set(), set()
 
     errors = 0
-    access, distances, one_cell_drops = {}, {}, []
+    access, clock_to_output, distances, one_cell_drops = {}, {}, {}, []
     stored = dict(rows)
     for index, cycle in enumerate(cycles):
         if cycle.op == "write":
@@ -47,6 +70,7 @@ def main():
             continue
         edge = pattern.edge_ns(index)
         selected = {cycle.a} | ({cycle.b} if cycle.op == "compute" else set())
+        clock = crossing(time, waves["v(clk)"], half, "rise", edge - 1, edge + 1)
         rwl = max(crossing(time, waves[f"v(xdut.rwl{row})"], half, "rise", edge, edge + 5) for row in selected)
         strobe = crossing(time, sae, half, "rise", edge, edge + 5)
         next_edge = edge + pattern.PERIOD_NS
@@ -70,7 +94,7 @@ def main():
             else:
                 seen_computes.add((column, a, pattern.bit(stored[cycle.b], column)))
 
-        # last output edge after the later wordline
+        # last output edge after the later wordline, and after the clock
         last = None
         for trace_name in (f"v(y_{name}{column})" for name in FUNCTIONS for column in range(pattern.WIDTH)):
             edges = [t for t in crossings(time, waves[trace_name], half, "either") if rwl <= t <= rwl + 5]
@@ -78,20 +102,22 @@ def main():
                 last = max(edges) if last is None else max(last, max(edges))
         if last is not None:
             access[f"cycle {index}"] = last - rwl
+            clock_to_output[f"cycle {index}"] = last - clock
 
         # distances at the amplifier inputs at SAE; NOR mode only where its decision is used
         two_rows = cycle.op == "compute" and cycle.a != cycle.b
         for column in range(pattern.WIDTH):
             group = column // 4
             line = value_at(time, waves[f"v(xdut.rbl{column})"], strobe)
+            conducting = sum(1 - pattern.bit(stored[row], column) for row in selected)
             reference_and = value_at(time, waves[f"v(xdut.ref_and{group})"], strobe)
-            distances[f"cycle {index} column {column} AND"] = abs(line - reference_and) * 1e3
+            distances[f"cycle {index} column {column} AND"] = \
+                signed_distance(line, reference_and, "AND", conducting) * 1e3
             if two_rows:
                 reference_nor = value_at(time, waves[f"v(xdut.ref_nor{group})"], strobe)
-                distances[f"cycle {index} column {column} NOR"] = abs(line - reference_nor) * 1e3
-                a = pattern.bit(stored[cycle.a], column)
-                b = pattern.bit(stored[cycle.b], column)
-                if a + b == 1:
+                distances[f"cycle {index} column {column} NOR"] = \
+                    signed_distance(line, reference_nor, "NOR", conducting) * 1e3
+                if conducting == 1:
                     one_cell_drops.append((vdd - line) * 1e3)
 
     unchecked = len(wanted_computes - seen_computes) * len(FUNCTIONS) + len(wanted_reads - seen_reads)
@@ -100,14 +126,17 @@ def main():
     if not one_cell_drops:
         raise MeasureError("no compute cycle had a column with one conducting cell")
     slowest, t_access = worst(access, largest=True)
+    slowest_clock, t_clock_to_output = worst(clock_to_output, largest=True)
     closest, distance = worst(distances, largest=False)
     print(f"errors = {errors + unchecked}")
     print(f"unchecked_cases = {unchecked}")
     print(f"t_access_ns = {t_access:.4f}")
-    print(f"margin_mv = {distance - 5 * OFFSET_SIGMA_MV:.2f}")
+    print(f"t_clk_out_ns = {t_clock_to_output:.4f}")
+    print(f"margin_mv = {margin_mv(distance):.2f}")
     print(f"dv1_min_mv = {min(one_cell_drops):.1f}")
     print(f"dv1_max_mv = {max(one_cell_drops):.1f}")
-    print(f"# slowest access in {slowest}, closest level in {closest}", file=sys.stderr)
+    print(f"# slowest access in {slowest}, slowest clock to output in {slowest_clock}, "
+          f"closest level in {closest}", file=sys.stderr)
 
 
 if __name__ == "__main__":
