@@ -140,7 +140,7 @@ def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=Fals
 
 
 def storage_nodes():
-    return [f"v(xdut.xcol{c}.xc{r}.{node})" for r in range(pattern.ROWS) for c in range(pattern.WIDTH)
+    return [f"v(xdut.xcol{c}.xc{r}_{node})" for r in range(pattern.ROWS) for c in range(pattern.WIDTH)
             for node in ("q", "qb")]
 
 
@@ -157,7 +157,7 @@ def flipped(waves):
     count = 0
     for row in range(pattern.ROWS):
         for column in range(pattern.WIDTH):
-            difference = waves[f"v(xdut.xcol{column}.xc{row}.q)"][-1] - waves[f"v(xdut.xcol{column}.xc{row}.qb)"][-1]
+            difference = waves[f"v(xdut.xcol{column}.xc{row}_q)"][-1] - waves[f"v(xdut.xcol{column}.xc{row}_qb)"][-1]
             if not pattern.bit(rows[row], column):
                 difference = -difference
             if difference < swing / 2:
