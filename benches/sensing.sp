@@ -154,17 +154,18 @@ XSAL23 supply supply SAE LOUT23 LOUTB23 supply 0 sense_amp
 .ic v(rbl2)={vdd}
 .ic v(rbl3)={vdd}
 .ic v(ref_and)={vdd} v(ref_nor)={vdd}
+.ic v(xsae.x)={vdd} v(xsae.y)=0 v(xsae.z)={vdd} v(sae)=0
 
 .tran 10p 7n 0 50p uic
-.meas tran t_rwl when v(rwl1)={vdd/2} rise=1
-.meas tran t_sae when v(sae)={vdd/2} rise=1
+.meas tran t_rwl when v(rwl1)={vdd/2} rise=1 td=0.5n
+.meas tran t_sae when v(sae)={vdd/2} rise=1 td=0.5n
 .meas tran t_dev param='(t_sae-t_rwl)*1e12'
-.meas tran rbl0 find v(rbl0) when v(sae)={vdd/2} rise=1
-.meas tran rbl1 find v(rbl1) when v(sae)={vdd/2} rise=1
-.meas tran rbl2 find v(rbl2) when v(sae)={vdd/2} rise=1
-.meas tran rbl3 find v(rbl3) when v(sae)={vdd/2} rise=1
-.meas tran ref_and find v(ref_and) when v(sae)={vdd/2} rise=1
-.meas tran ref_nor find v(ref_nor) when v(sae)={vdd/2} rise=1
+.meas tran rbl0 find v(rbl0) when v(sae)={vdd/2} rise=1 td=0.5n
+.meas tran rbl1 find v(rbl1) when v(sae)={vdd/2} rise=1 td=0.5n
+.meas tran rbl2 find v(rbl2) when v(sae)={vdd/2} rise=1 td=0.5n
+.meas tran rbl3 find v(rbl3) when v(sae)={vdd/2} rise=1 td=0.5n
+.meas tran ref_and find v(ref_and) when v(sae)={vdd/2} rise=1 td=0.5n
+.meas tran ref_nor find v(ref_nor) when v(sae)={vdd/2} rise=1 td=0.5n
 .meas tran dv1_mv param='(vdd-0.5*rbl1-0.5*rbl2)*1e3'
 .meas tran and_high_mv param='(rbl0-ref_and)*1e3'
 .meas tran and_low_mv param='(ref_and-max(rbl1,rbl2))*1e3'
@@ -185,4 +186,11 @@ XSAL23 supply supply SAE LOUT23 LOUTB23 supply 0 sense_amp
 .meas tran y_and3 find v(y_and3) at=6n
 .meas tran y_or3 find v(y_or3) at=6n
 .meas tran y_xor3 find v(y_xor3) at=6n
+
+* closest level to its reference, and wrong outputs against the stored pattern
+.meas tran closest_mv param='min(min(and_high_mv, and_low_mv), min(nor_high_mv, nor_low_mv))'
+.meas tran errors param='(y_and0 < 0.8*vdd) + (y_or0 < 0.8*vdd) + (y_xor0 > 0.2*vdd)
++ + (y_and1 > 0.2*vdd) + (y_or1 < 0.8*vdd) + (y_xor1 < 0.8*vdd)
++ + (y_and2 > 0.2*vdd) + (y_or2 < 0.8*vdd) + (y_xor2 < 0.8*vdd)
++ + (y_and3 > 0.2*vdd) + (y_or3 > 0.2*vdd) + (y_xor3 > 0.2*vdd)'
 .end
