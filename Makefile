@@ -47,9 +47,9 @@ leakage: all
 sensing: all
 	signoff sim $(SIGNOFF_CONFIG) sensing --corner typical,slow,fast,sf,fs --out build/sensing
 
-# read-port and replica mismatch of one column, 30 samples at sf, -40 C
+# the sensing bench's mismatch rows: 30 samples at sf, both temperature ends, two at a time
 mismatch: all
-	$(PYTHON) scripts/mismatch_run.py --samples 30 --process sf --vdd 1.08 --temp -40
+	signoff sim $(SIGNOFF_CONFIG) sensing --corner sf --at temp=-40,85 --samples 30 -j 2 --out build/mismatch
 
 # figures for the README, from the last compute run at typical
 plots:
