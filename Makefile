@@ -2,8 +2,9 @@
 
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/blazerow.toml
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus decks tables layout layout-plot test compute signoff check leakage sensing mismatch plots clean
+.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage sensing mismatch plots clean
 
 all: tables stimulus decks controller layout
 
@@ -38,6 +39,10 @@ build/gds/column.gds: layout/column.py
 layout-plot: build/gds/column.gds
 	$(PYTHON) scripts/plot_layout.py build/gds/column.gds doc/figures/column_layout.png
 
+# macro area estimate from the drawn column and the periphery's device widths
+area: layout controller
+	$(PYTHON) scripts/area_estimate.py build/gds/column.gds
+
 # sizing tables, committed with their generator
 tables:
 	$(PYTHON) scripts/sizing_tables.py
@@ -50,17 +55,17 @@ test:
 compute: all
 	signoff sim $(SIGNOFF_CONFIG) compute --corner typical --at temp=27 --out build/compute
 
-# whole sign-off
+# whole sign-off of every configuration; each runs even if another fails
 signoff: all
-	signoff run $(SIGNOFF_CONFIG)
+	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # retention leakage of each block in its power-down state, fast corner
 leakage: all
 	signoff sim $(SIGNOFF_CONFIG) leakage --corner fast --out build/leakage
 
-# replica ratio and sensing levels of one replica group, at every corner
+# replica ratio and sensing levels of one replica group, every corner at both temperature ends
 sensing: all
-	signoff sim $(SIGNOFF_CONFIG) sensing --corner typical,slow,fast,sf,fs --out build/sensing
+	signoff sim $(SIGNOFF_CONFIG) sensing --corner typical,slow,fast,sf,fs --at temp=-40,85 --samples 0 -j 2 --out build/sensing
 
 # the sensing bench's mismatch rows: 30 samples at sf, both temperature ends, two at a time
 mismatch: all
@@ -75,4 +80,4 @@ clean:
 
 # the README's test command: measurement tests, then the whole sign-off
 check: all test
-	signoff run $(SIGNOFF_CONFIG)
+	$(MAKE) --no-print-directory signoff
