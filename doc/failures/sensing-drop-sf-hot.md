@@ -46,3 +46,22 @@ With 30 mismatch samples at sf (`make mismatch`, which runs `signoff sim signoff
 | closest | 70.5 | 84.4 | 8.3 | 71.0 | 79.9 | 6.2 |
 
 Power-down leakage at fast rose from 1.770 to 1.841 uA in the per-block deck (`signoff sim signoff/blazerow.toml leakage --corner fast`). The timing group went from 133.7 to 173.5 nA: each of the six stacks has its wordline device off with the full supply across it, and long devices leak more in this kit. The output logic went from 288.1 to 318.8 nA only because the amplifiers came out of the deck's start-up with the other data latched (Y_AND0 low instead of high), so that part depends on the last read and not on the chain. The retention bench at fast (`signoff sim signoff/blazerow.toml retention --corner fast`) now measures 1.85 uA against the 2 uA limit, with no bit lost, against 1.78 uA before. Gating both devices of each tracking stack with DWL would stack them in power-down; it was not tried here.
+
+## With the extracted column
+
+The figures above are on the column's schematic with estimated wire loads. With the drawn column extracted, and the replica matched to it (replica note), the sensing bench (`signoff sim signoff/blazerow.toml sensing --samples 0 --corner CORNER --at temp=T`) gives the following.
+
+| Corner | Temp (C) | dv1 (mV) | t_dev (ps) | closest (mV) |
+|---|---|---|---|---|
+| typical | -40 | 241.3 | 482 | 108.4 |
+| typical | 85 | 222.6 | 638 | 98.3 |
+| slow | -40 | 235.9 | 786 | 111.5 |
+| slow | 85 | 210.7 | 983 | 100.9 |
+| fast | -40 | 260.0 | 344 | 105.3 |
+| fast | 85 | 256.9 | 481 | 97.6 |
+| sf | -40 | 222.1 | 654 | 87.9 |
+| sf | 85 | 195.5 | 819 | 82.8 |
+| fs | -40 | 253.5 | 575 | 116.4 |
+| fs | 85 | 223.8 | 727 | 99.6 |
+
+With 30 mismatch samples at sf (`make mismatch`) the closest level was 64.9 mV at -40 C and 63.3 mV at 85 C, and no output was wrong.
