@@ -127,9 +127,10 @@ def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=Fals
     lines += [f".ic v(xdut.foot{r})={supply_pd}" for r in range(16)]
     lines += controller_state_ic(supply_pd)
     if leak:
-        # Nothing switches, so the steps can grow until the floating nodes have settled.
+        # Nothing switches, but steps of 5 ns or more stop with "timestep too small" at
+        # slow, -40 C while the uic start settles, so the step is held to 1 ns.
         saves = ["vdd#branch", "v(supply)", "v(xdut.vgnd)"] + storage_nodes()
-        lines.append(f".tran 1n {end_ns}n 0 20n uic")
+        lines.append(f".tran 1n {end_ns}n 0 1n uic")
     else:
         saves = ["vdd#branch", "v(pd_req)", "v(xdut.sae)"] + [f"v(xdut.rwl{r})" for r in range(16)] + \
             pattern.output_vectors() + [f"v(xdut.xcol{c}.xc{r}_q)" for r in range(16) for c in range(16)]
