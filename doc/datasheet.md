@@ -57,4 +57,8 @@ The leakage target prints each block's share of the power-down current at the fa
 
 ## Area
 
-The column has not been drawn yet, so no area is given. It stands in signoff/pending with the drawn column.
+The read column (16 cells and the RBL precharge) is drawn and measures 6.30 x 44.17 um, 278.3 um2 (signoff's column.area_um2 in `signoff run signoff/column.toml`). The bit cell pitch is 6.30 x 2.62 um, 16.5 um2. The row height is set by the two 1 um read-port gates in series, and the column is wider than it needs to be because RBL keeps 1 um from the supply tracks on either side.
+
+![Drawn read column](figures/column_layout.png)
+
+The rest of the macro is not drawn, so its area is an estimate (`make area`). The array is the drawn column sixteen times, 4,453 um2. Every other block is counted at the kit's standard-cell density, which the synthesised controller gives as 1.94 um2 per um of device width (323 um2 of standard cells for 166 um of width). The periphery's 1,529 um of device width then takes 2,972 um2, and with the controller's 323 um2 the periphery comes to 3,295 um2. The 32 sense amplifiers are half of it. Array and periphery add up to 7,748 um2. This leaves out the wiring between blocks and the supply and pin rings. With the periphery placed at 70% utilisation, as a standard-cell block usually is, the macro comes to about 9,160 um2, roughly 101 x 91 um if the periphery keeps to the array's width.
