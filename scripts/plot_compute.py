@@ -24,7 +24,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waves", type=Path, help="compute.txt of a compute bench run")
     parser.add_argument("out", type=Path)
-    parser.add_argument("--title", default="compute bench, typical corner, schematic")
+    parser.add_argument("--title", default="compute bench, typical corner, extracted column")
     arguments = parser.parse_args()
 
     names = list(LINES) + list(REFERENCES) + ["v(xdut.sae)"]

@@ -2,7 +2,7 @@
 
 blazerow is a 16-word by 16-bit SRAM hard macro for IHP SG13G2 (sg13_lv devices, 1.2 V) for the data memory of a low-power microcontroller. Besides plain reads and writes it computes AND, NAND, OR, NOR and XOR of two stored rows in one read cycle, and it has a retention power-down with a guaranteed wake-up.
 
-A compute cycle turns on two read wordlines at once. Each column's read bitline then falls at a rate set by the number of selected cells that store 0, and two StrongARM amplifiers per column compare it with two replica reference lines. The AND-mode amplifier tells "no cell conducts" from "one or two", the NOR-mode amplifier tells "two" from "one or none", and XOR is the static NOR of the two. The whole macro is hand-written SPICE on the kit's devices, and the controller is SystemVerilog synthesised to the kit's standard cells, which every macro bench simulates as transistors.
+A compute cycle turns on two read wordlines at once. Each column's read bitline then falls at a rate set by the number of selected cells that store 0, and two StrongARM amplifiers per column compare it with two replica reference lines. The AND-mode amplifier tells "no cell conducts" from "one or two", the NOR-mode amplifier tells "two" from "one or none", and XOR is the static NOR of the two. The whole macro is hand-written SPICE on the kit's devices, and the controller is SystemVerilog synthesised to the kit's standard cells, which every macro bench simulates as transistors. One read column (16 cells and the RBL precharge) is drawn by a gdstk script, and every macro bench simulates its extracted netlist sixteen times.
 
 ```
  A[3:0] -> input latch -> decoder A --+                     +------ 16 columns -------+
@@ -12,42 +12,78 @@ A compute cycle turns on two read wordlines at once. Each column's read bitline 
  CLK, OP, PD_REQ -> controller -> PRE, RD_EN, WR_EN, EN_B, PG_EN, SAME      precharge; D -> input latch -> write driver
                     READY
  RD_EN -> dummy wordline -+-> 4 replica groups (AND line: 1 port on 2C, NOR line: 3 ports on 2C) -> REF_AND[g], REF_NOR[g]
-                          +-> SAE chain (read-port stack) -> SAE -> 2 StrongARM amplifiers per column
+                          +-> SAE chain (read-port stacks) -> SAE -> 2 StrongARM amplifiers per column
                                                                -> output logic -> Y_AND Y_NAND Y_OR Y_NOR Y_XOR [c]
  PG_EN -> NMOS power gate with diode clamp -> VGND
 ```
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads and junction areas, simulated in ngspice with the controller as the kit's standard-cell transistors. The column is not drawn or extracted yet, and the behavioural model is not built, so the rows that the specification holds on the extracted column or on the model are reported here on the schematic, and the model's rows stay open in signoff/pending. Each figure was made by `signoff sim signoff/blazerow.toml BENCH --corner CORNER` with the bench and corner given; where a row spans corners, the worst is shown.
+The column comes from the extraction of its drawn layout (capacitance only). Every other block is the schematic with estimated wire loads and junction areas, simulated in ngspice with the controller as the kit's standard-cell transistors. The behavioural model is not built, so its rows stay open in signoff/pending.
+
+The figures below are from the sign-off of commit 59a6e86 in a fresh clone (`bash .ci/run`, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml). Where a row spans corners the worst is shown. That run's retention bench stopped at slow, -40 C in its leakage hold (leakage hold note in doc/failures), so the wake-up figures at -40 C come from the run of the mended bench named in the table.
 
 | Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| function_typical, wrong or unchecked bits | 0 | 0 | typical | schematic | compute |
-| function, wrong or unchecked bits | 0 | 0 | typical; slow at -40 and 85 C; fast, 85 C; sf, -40 C; fs, 85 C | schematic | compute |
-| access_time | 3.0 ns | 1.88 ns | slow, -40 C (1.88 ns at 85 C) | schematic | compute |
-| access_time_stretch | 2.0 ns | 1.88 ns | slow, -40 C | schematic | compute |
-| margin, less five 8 mV sigmas | 20 mV | 45.2 mV | sf, -40 C (typical 62 mV) | schematic | compute |
+| function_typical, wrong or unchecked bits | 0 | 0 | typical | extracted column | compute |
+| function, wrong or unchecked bits | 0 | 0 | typical; slow at -40 and 85 C; fast; sf; fs | extracted column | compute |
+| access_time | 3.0 ns | 2.00 ns | slow, 85 C (1.94 ns at -40 C) | extracted column | compute |
+| access_time_stretch | 2.0 ns | 2.0002 ns, missed by 0.2 ps | slow, 85 C | extracted column | compute |
+| margin, less five 8 mV sigmas | 20 mV | 50.9 mV | fs (typical 60.6 mV) | extracted column | compute |
 | offset_sigma | 8 mV | 11.2 mV, not met | typical, 30 samples | schematic | offset |
-| wake_time | 30 ns | 22.3 ns | slow, -40 and 85 C | schematic | retention |
-| wake_retained, lost bits | 0 | 0 | slow, -40 and 85 C | schematic | retention |
-| leakage | 2 uA | 1.78 uA | fast | schematic | retention |
-| leak_retained, lost bits | 0 | 0 | fast | schematic | retention |
-| retention_0v9 (stretch), lost bits | 0 | 0 | slow and fast | schematic | retention_0v9 |
-| power | 1.5 mW | 0.46 mW | typical | schematic | power |
+| wake_time | 30 ns | 22.3 ns | slow, 85 C | extracted column | retention |
+| wake_retained, lost bits | 0 | 0 | slow, 85 C | extracted column | retention |
+| leakage | 2 uA | 1.85 uA | fast | extracted column | retention |
+| leak_retained, lost bits | 0 | 0 | fast | extracted column | retention |
+| retention_0v9 (stretch), lost bits | 0 | 0 | slow and fast | extracted column | retention_0v9 |
+| power | 1.5 mW | 0.53 mW | typical | extracted column | power |
 | controller_reset, unknown outputs | 0 | 0 | gate netlist in Icarus | standard cells | controller |
 | flow_violations | 0 | 0 | own slow and fast | standard cells | flow |
-| flow_setup_slack, flow_hold_slack | 0 ns | 1.80 ns, 0.22 ns | own slow and fast, 5% derate | standard cells | flow |
+| flow_setup_slack, flow_hold_slack | 0 ns | 0.000 ns, 0.111 ns | own slow and fast, 5% derate | standard cells | flow |
 | model_agreement | 15% | not built | | | |
 | controller_bench | 0 | not built | | | |
 
+The project's own rows sit in the same configuration and in the column's.
+
+| Row | Limit | Figure | Corner | Bench |
+|---|---|---|---|---|
+| decoder, wrong, missing or extra wordlines | 0 | 0 | every corner | decoder |
+| sensing_drop, one-cell drop at SAE | 180 to 300 mV | 195.5 to 260.0 mV | every corner at -40 and 85 C (lowest at sf, 85 C) | sensing |
+| sensing_closest, closest level to its reference | 60 mV | 82.8 mV | sf, 85 C | sensing |
+| sensing_errors | 0 | 0 | every corner at -40 and 85 C | sensing |
+| sensing_mismatch_closest, every one of 30 samples | 60 mV | 63.3 mV | sf, 85 C (64.9 mV at -40 C) | sensing |
+| sensing_mismatch_errors | 0 | 0 | sf at -40 and 85 C, 30 samples | sensing |
+| bitline_development, RWL to a 180 mV one-cell drop | 700 ps | 576 ps | slow | column (signoff/column.toml) |
+
+The column passes DRC in the kit's KLayout deck with no error and matches its schematic in LVS, and its planted layout fault (the precharge drain without its via to RBL) fails LVS.
+
+### Extracted against schematic
+
+The compute bench was also run with the column's schematic and its former wire-load estimates (5 fF on each bitline, 0.15 fF on each storage node), from a copy of this tree with those estimates put back and the storage nodes named hierarchically, by `signoff sim --schematic signoff/blazerow.toml compute --corner CORNER --at temp=T`. The extracted figures at sf, 85 C come from `signoff sim signoff/blazerow.toml compute --corner sf --at temp=85`, since that point is no CI corner.
+
+| Corner | Access, extracted | Access, schematic | Margin, extracted | Margin, schematic | One-cell drop, extracted | One-cell drop, schematic |
+|---|---|---|---|---|---|---|
+| typical | 1.17 ns | 1.19 ns | 60.6 mV | 53.1 mV | 226 to 233 mV | 249 to 256 mV |
+| slow, -40 C | 1.94 ns | 1.97 ns | 65.0 mV | 59.8 mV | 235 to 240 mV | 258 to 268 mV |
+| sf, 85 C | 1.60 ns | 1.62 ns | 48.3 mV | 32.5 mV | 198 to 203 mV | 216 to 221 mV |
+
+The extracted bitline carries 6.34 fF of wire against the 5 fF estimate, so the one-cell drop is about 9% lower. The replica lines were matched to the extracted column (replica note in doc/failures), which is why the schematic's margin is now the lower one.
+
+### Margin with the measured offset
+
+margin_mv subtracts five times the specification's 8 mV sigma from the closest level, because benches share no results. The amplifier measures 11.2 mV (offset_sigma, pending). The closest level in the sign-off run was 90.9 mV from its reference (fs, 85 C), which leaves 50.9 mV with the specification's sigma and 34.9 mV with the measured one. Both are above the 20 mV of the margin row.
+
 ![Read bitlines against their references in a two-row compute](doc/figures/compute_typical.png)
 
-The plot shows one replica group in the first two-row compute of the compute bench at typical (`make plots` after `make compute`). Each column falls at a rate set by its number of conducting cells, and the two references sit between the levels. When SAE rises, the amplifiers' input devices take their channel charge from the lines and every line drops by about 0.5 V. The drop is the same per unit capacitance on the bitlines and on the references, so the decision is kept.
+The plot shows one replica group in the first two-row compute of the compute bench at typical, from the sign-off run above (`make plots` after `make compute` draws it again). Each column falls at a rate set by its number of conducting cells, and the two references sit between the levels. When SAE rises, the amplifiers' input devices take their channel charge from the lines and every line drops by about 0.5 V. The drop is the same per unit capacitance on the bitlines and on the references, so the decision is kept.
 
-The one-cell drop at sense enable lies between 191 mV (slow, 85 C) and 257 mV (fast, 85 C) in the compute bench, inside the 180 to 300 mV window that the sensing budget sets.
+The blocks were also run at the crossings of the specification's ranges (slow at 1.32 V, fast at 1.08 V, sf hot and fs cold), outside CI. Every bench worked and met its rows there; doc/crossings.md has the table with the command of each run.
 
-The sensing bench was also run outside CI at the supply crossings that the specification's ranges allow. At the fast process with a 1.08 V supply at 85 C every level stayed at least 80.6 mV from its reference and every output was right, and at the slow process with 1.32 V at -40 C at least 114.9 mV. With 30 mismatch samples at sf, 1.08 V, -40 C (`make mismatch`) the closest level was 63.1 mV from its reference and no output was wrong.
+## The drawn column
+
+![Drawn read column](doc/figures/column_layout.png)
+
+layout/column.py draws the bit cell once and steps it 16 times along RBL, mirrored in pairs so that neighbours share their contacts, with every read port in the same orientation to RBL and the precharge at the top. The column measures 6.30 x 44.17 um (278.3 um2, column.area_um2) and the bit cell 6.30 x 2.62 um. Extraction gives RBL 6.34 fF of wire and each write bitline about 13 fF. The datasheet gives an estimate of the macro's area.
 
 ## Running it
 
@@ -59,7 +95,7 @@ The main job builds the controller and the stimulus, then runs the compute bench
 make compute
 ```
 
-The tests run the measurement code's unit tests and then the whole sign-off, at every corner, with the planted fault:
+The tests run the measurement code's unit tests and then the whole sign-off of both configurations, at every corner, with the planted faults:
 
 ```
 make check
@@ -67,18 +103,21 @@ make check
 
 `bash .ci/run` does the same on a fresh machine. It installs the system and Python packages it uses, checks that the simulators, the flow and the kit are present, and prints signoff/pending at the end.
 
-Other targets: `make tables` regenerates the sizing tables in tables/, `make leakage` prints every block's power-down leakage at the fast corner, `make sensing` runs the replica-ratio and sensing bench of one replica group at every corner, `make mismatch` runs the sensing bench with 30 mismatch samples at sf, -40 C, and `make flow` takes the controller through the OpenROAD flow.
+Other targets: `make tables` regenerates the sizing tables in tables/, `make layout` draws the column into build/gds/column.gds and `make layout-plot` draws its picture, `make area` prints the macro's area estimate, `make leakage` prints every block's power-down leakage at the fast corner, `make sensing` runs the replica-ratio and sensing bench of one replica group at every corner at both temperature ends, `make mismatch` runs it with 30 mismatch samples at sf at both temperature ends, and `make flow` takes the controller through the OpenROAD flow. The decoder bench runs alone with `signoff sim signoff/blazerow.toml decoder --corner slow`.
+
+A whole run of `bash .ci/run` on this machine (8 cores) took 1667 s.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, with the reason for each size beside the device |
+| layout/ | the gdstk script that draws the read column |
 | rtl/ | the controller and its reset testbench |
 | benches/ | ngspice decks and the Python that runs or measures them |
 | meas/ | waveform measurement code, tested in tests/ |
-| scripts/ | sizing tables, controller synthesis and netlist conversion, deck generators |
+| scripts/ | sizing tables, controller synthesis and netlist conversion, deck generators, plots, area estimate |
 | flow/ | OpenROAD flow settings for the controller |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review and notes on design failures |
+| doc/ | datasheet, design review, crossing runs and notes on design failures |
 | tables/ | gm/ID, read-stack, inverter-delay and leakage tables, generated by scripts/sizing_tables.py |
