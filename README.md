@@ -21,7 +21,7 @@ A compute cycle turns on two read wordlines at once. Each column's read bitline 
 
 The column comes from the extraction of its drawn layout (capacitance only). Every other block is the schematic with estimated wire loads and junction areas, simulated in ngspice with the controller as the kit's standard-cell transistors. The behavioural model is not built, so its rows stay open in signoff/pending.
 
-The figures below are from the sign-off of commit 59a6e86 in a fresh clone (`bash .ci/run`, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml). Where a row spans corners the worst is shown. That run's retention bench stopped at slow, -40 C in its leakage hold (leakage hold note in doc/failures), so the wake-up figures at -40 C come from the run of the mended bench named in the table.
+The figures below are from the sign-off of commit 9995c5c in a fresh clone (`bash .ci/run`, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml). It ended SIGNOFF OPEN for the macro, failing only on its pending rows, and SIGNOFF PASS for the column. Where a row spans corners the worst is shown.
 
 | Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -31,8 +31,8 @@ The figures below are from the sign-off of commit 59a6e86 in a fresh clone (`bas
 | access_time_stretch | 2.0 ns | 2.0002 ns, missed by 0.2 ps | slow, 85 C | extracted column | compute |
 | margin, less five 8 mV sigmas | 20 mV | 50.9 mV | fs (typical 60.6 mV) | extracted column | compute |
 | offset_sigma | 8 mV | 11.2 mV, not met | typical, 30 samples | schematic | offset |
-| wake_time | 30 ns | 22.3 ns | slow, 85 C | extracted column | retention |
-| wake_retained, lost bits | 0 | 0 | slow, 85 C | extracted column | retention |
+| wake_time | 30 ns | 22.3 ns | slow, -40 and 85 C | extracted column | retention |
+| wake_retained, lost bits | 0 | 0 | slow, -40 and 85 C | extracted column | retention |
 | leakage | 2 uA | 1.85 uA | fast | extracted column | retention |
 | leak_retained, lost bits | 0 | 0 | fast | extracted column | retention |
 | retention_0v9 (stretch), lost bits | 0 | 0 | slow and fast | extracted column | retention_0v9 |
@@ -105,7 +105,7 @@ make check
 
 Other targets: `make tables` regenerates the sizing tables in tables/, `make layout` draws the column into build/gds/column.gds and `make layout-plot` draws its picture, `make area` prints the macro's area estimate, `make leakage` prints every block's power-down leakage at the fast corner, `make sensing` runs the replica-ratio and sensing bench of one replica group at every corner at both temperature ends, `make mismatch` runs it with 30 mismatch samples at sf at both temperature ends, and `make flow` takes the controller through the OpenROAD flow. The decoder bench runs alone with `signoff sim signoff/blazerow.toml decoder --corner slow`.
 
-A whole run of `bash .ci/run` on this machine (8 cores) took 1667 s.
+A whole run of `bash .ci/run` on this machine (8 cores) took 2133 s, above the 30 minutes that CI aims at. The retention bench's 3 us leakage holds at 1 ns steps, the decoder bench at slow (about 8 minutes) and the 60 mismatch samples of the sensing bench make up most of the excess.
 
 ## Layout of the repository
 

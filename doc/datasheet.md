@@ -25,7 +25,7 @@ Every output drives up to 10 fF. In a compute with A equal to B only one row is 
 
 Inputs are sampled on the rising edge of CLK. The macro catches A, B and D in input latches that close at the rising edge and stay closed until the wordlines and the sense enable are low again, so a host may change its inputs once the hold time has passed. The compute bench holds every synchronous input for 0.2 ns after the edge, then drives its complement, and applies the next value only 1 ns before the next edge, so every cycle it runs checks both the hold and the setup time. PD_REQ and RST_N act without the clock and must not glitch. Outputs of a read or compute are valid one clock-to-output time after the rising edge and hold until the sense enable of the next read or compute.
 
-The figures come from the compute bench with the extracted column, in the sign-off run of commit 59a6e86 (`bash .ci/run`). Access runs from the later selected read wordline at 50% to the last output at 50%, and clock to output from CLK at 50% to the last output at 50%, each in the slowest cycle.
+The figures come from the compute bench with the extracted column, in the sign-off run of commit 9995c5c (`bash .ci/run`). Access runs from the later selected read wordline at 50% to the last output at 50%, and clock to output from CLK at 50% to the last output at 50%, each in the slowest cycle.
 
 | Parameter | Typical | Slow, -40 C | Slow, 85 C | Fast |
 |---|---|---|---|---|
@@ -44,22 +44,22 @@ PD_REQ high at a rising edge lets the current cycle finish, then drops READY, tu
 
 | Parameter | Figure | Limit | Condition and run |
 |---|---|---|---|
-| release to first correct compute | 22.3 ns | 30 ns | slow, -40 and 85 C, retention bench |
-| release one setup time before an edge, to first correct compute | 13.4 ns | | slow, retention bench |
-| bits lost over power-down and wake-up | 0 | 0 | slow, -40 and 85 C, retention bench |
+| release to first correct compute | 22.3 ns | 30 ns | slow, -40 and 85 C, retention bench, sign-off run of commit 9995c5c |
+| release one setup time before an edge, to first correct compute | 13.5 ns | | slow, -40 and 85 C, same run |
+| bits lost over power-down, the 3 us leakage hold and wake-up | 0 | 0 | slow, -40 and 85 C, and fast, same run |
 
 ## Power
 
 | Parameter | Figure | Limit | Condition and run |
 |---|---|---|---|
-| supply power in continuous compute at 100 MHz | 0.53 mW | 1.5 mW | typical, power bench, sign-off run of commit 59a6e86 |
+| supply power in continuous compute at 100 MHz | 0.53 mW | 1.5 mW | typical, power bench, sign-off run of commit 9995c5c |
 | supply current in power-down | 1.85 uA | 2 uA | fast, 1.32 V, 85 C, retention bench, same run |
 
 The leakage target (`make leakage`) prints each block's share of the power-down current at the fast corner. In its run with the extracted column the amplifiers took 0.42 uA, the array with its clamp 0.38 uA, the output logic and pin drivers 0.32 uA, the timing blocks (dummy wordlines, SAE chain, replica groups and latch control) 0.17 uA, the controller 0.17 uA and the rest of the periphery 0.37 uA, 1.84 uA in all. The SAE chain's six tracking stacks leak with their full supply across them, which adds about 40 nA against the chain's single stack before.
 
 ## Sensing
 
-At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset. The sign-off run of commit 59a6e86 gave a closest level of 90.9 mV from its reference in the compute bench (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 50.9 mV. The amplifier as built measures 11.2 mV sigma at typical (offset bench, 30 samples, above the specification's 8 mV), and five of those leave 34.9 mV. Both are above the 20 mV that the specification asks for. With 30 mismatch samples of the read ports, replica ports, SAE chain and amplifiers at sf, the sensing bench's closest level was 63.3 mV at 85 C and 64.9 mV at -40 C, and no output was wrong.
+At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset. The sign-off run of commit 9995c5c gave a closest level of 90.9 mV from its reference in the compute bench (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 50.9 mV. The amplifier as built measures 11.2 mV sigma at typical (offset bench, 30 samples, above the specification's 8 mV), and five of those leave 34.9 mV. Both are above the 20 mV that the specification asks for. With 30 mismatch samples of the read ports, replica ports, SAE chain and amplifiers at sf, the sensing bench's closest level was 63.3 mV at 85 C and 64.9 mV at -40 C, and no output was wrong.
 
 ## Area
 
