@@ -35,37 +35,24 @@ module column_model #(
   // parameters
   string params_file;
   real vdd;
-  real rbl_on_ns, rbl_slope, rbl_lambda, rbl_leak;
-  real and_on_ns, and_slope, and_lambda;
-  real nor_on_ns, nor_slope, nor_lambda;
+  real rbl_on_ns, rbl_kick, rbl_leak;
+  real rbl_slope [1:2], rbl_lambda [1:2];
+  real and_on_ns, and_kick, and_slope, and_lambda;
+  real nor_on_ns, nor_kick, nor_slope, nor_lambda;
   real sae_ns, sae_fall_ns;
   real and_t0_ns, and_tau_ns, nor_t0_ns, nor_tau_ns;
   real and_sigma_mv, nor_sigma_mv;
   real logic_ns, xor_ns;
 
   function automatic real lookup(input string name);
-    integer fd, code;
-    string key;
-    real value;
-    bit found;
-    found = 0;
-    fd = $fopen(params_file, "r");
-    if (fd == 0) $fatal(1, "column_model: cannot open %s", params_file);
-    while (!$feof(fd)) begin
-      code = $fscanf(fd, "%s %f\n", key, value);
-      if (code == 2 && key == name) begin
-        lookup = value;
-        found = 1;
-      end
-    end
-    $fclose(fd);
-    if (!found) $fatal(1, "column_model: %s has no %s", params_file, name);
+    return column_params::lookup(params_file, name);
   endfunction
 
   // storage and line state
   logic [15:0] stored;
   logic [15:0] rwl_on;
   logic        dwl_and_on, dwl_nor_on;
+  logic        rbl_floating, and_floating, nor_floating;   // precharge off; the line starts lifted by its kick
   real         rbl_v, rbl_t;
   real         and_v, and_t;
   real         nor_v, nor_t;
@@ -77,6 +64,8 @@ module column_model #(
   logic same_latched;
   logic out_and, out_or;        // amplifier decisions (AND mode: RBL above REF_AND; NOR mode: RBL above REF_NOR)
   logic decided_and, decided_nor;
+  real margin_and_mv, margin_nor_mv;
+  real closest_mv;              // closest signed distance from a reference over every SAE, offset included
 
   // line voltage after dt at a discharge of slope * (1 + lambda (v - vdd)) per cell plus leakage
   function automatic real discharge(input real v0, input real dt, input integer cells, input real slope,
@@ -85,7 +74,7 @@ module column_model #(
     a = cells * slope * lambda;
     b = cells * slope * (1.0 - lambda * vdd) + leak;
     if (dt <= 0.0) return v0;
-    if (a > 1e-9) begin
+    if (a > 1e-9 || a < -1e-9) begin
       v_end = -b / a;
       v = v_end + (v0 - v_end) * $exp(-a * dt);
     end else begin
@@ -100,8 +89,11 @@ module column_model #(
     for (int i = 0; i < 16; i++) count_ones += (bits[i] === 1'b1);
   endfunction
 
+  // each count of conducting cells has its own fitted slope and lambda
   function automatic real rbl_now();
-    return discharge(rbl_v, $realtime - rbl_t, conducting, rbl_slope, rbl_lambda, leaking * rbl_leak);
+    int fit;
+    fit = conducting > 2 ? 2 : conducting < 1 ? 1 : conducting;
+    return discharge(rbl_v, $realtime - rbl_t, conducting, rbl_slope[fit], rbl_lambda[fit], leaking * rbl_leak);
   endfunction
 
   function automatic real and_now();
@@ -126,10 +118,15 @@ module column_model #(
       $fatal(1, "column_model: no +column_params=FILE");
     vdd          = lookup("vdd");
     rbl_on_ns    = lookup("rbl_on_ns");
-    rbl_slope    = lookup("rbl_slope_v_per_ns");
-    rbl_lambda   = lookup("rbl_lambda_per_v");
+    rbl_kick     = lookup("rbl_kick_v");
     rbl_leak     = lookup("rbl_leak_v_per_ns");
+    for (int n = 1; n <= 2; n++) begin
+      rbl_slope[n]  = lookup($sformatf("rbl%0d_slope_v_per_ns", n));
+      rbl_lambda[n] = lookup($sformatf("rbl%0d_lambda_per_v", n));
+    end
     and_on_ns    = lookup("and_on_ns");
+    and_kick     = lookup("and_kick_v");
+    nor_kick     = lookup("nor_kick_v");
     and_slope    = lookup("and_slope_v_per_ns");
     and_lambda   = lookup("and_lambda_per_v");
     nor_on_ns    = lookup("nor_on_ns");
@@ -155,6 +152,9 @@ module column_model #(
     rwl_on = '0;
     dwl_and_on = 0;
     dwl_nor_on = 0;
+    rbl_floating = 0;
+    and_floating = 0;
+    nor_floating = 0;
     rbl_v = vdd;
     and_v = vdd;
     nor_v = vdd;
@@ -169,6 +169,7 @@ module column_model #(
     out_or = 'x;
     decided_and = 0;
     decided_nor = 0;
+    closest_mv = 1e9;
     {y_and, y_nand, y_or, y_nor, y_xor} = 'x;
   end
 
@@ -189,19 +190,22 @@ module column_model #(
 
   // bitline: settle to now, then take the new count of conducting ports
   always @(rwl_on, pre_b, stored) begin
-    rbl_v = pre_b ? rbl_now() : vdd;
+    rbl_v = !pre_b ? vdd : !rbl_floating ? vdd + rbl_kick : rbl_now();
+    rbl_floating = pre_b;
     rbl_t = $realtime;
     conducting = count_ones(rwl_on & ~stored);
     leaking = count_ones(~rwl_on & ~stored);
   end
 
   always @(dwl_and_on, pre_b) begin
-    and_v = pre_b ? and_now() : vdd;
+    and_v = !pre_b ? vdd : !and_floating ? vdd + and_kick : and_now();
+    and_floating = pre_b;
     and_t = $realtime;
   end
 
   always @(dwl_nor_on, pre_b) begin
-    nor_v = pre_b ? nor_now() : vdd;
+    nor_v = !pre_b ? vdd : !nor_floating ? vdd + nor_kick : nor_now();
+    nor_floating = pre_b;
     nor_t = $realtime;
   end
 
@@ -219,6 +223,12 @@ module column_model #(
     dv_nor = v - nor_now() + offset_nor_mv * 1e-3;
     conducting_at_sae = conducting;
     same_latched = same;
+
+    // signed by the side each input must be on; NOR mode counts only with two rows
+    margin_and_mv = (conducting == 0 ? dv_and : -dv_and) * 1e3;
+    margin_nor_mv = same ? 1e9 : (conducting <= 1 ? dv_nor : -dv_nor) * 1e3;
+    if (readable && margin_and_mv < closest_mv) closest_mv = margin_and_mv;
+    if (readable && margin_nor_mv < closest_mv) closest_mv = margin_nor_mv;
     decided_and = 0;
     decided_nor = 0;
     fork
