@@ -138,8 +138,27 @@ def timing_block(folder, vdd):
     return read_wrdata(folder / "timing.txt", expect=vectors)
 
 
-def amplifier_block(folder, vdd, and_level, nor_level):
-    """Amplifier pairs with their output logic, inputs held either side of each reference."""
+def pwl(time_ns, values):
+    """PWL source text of a waveform, one point each 20 ps."""
+    grid = np.arange(0.0, STOP_NS, 0.02)
+    points = np.interp(grid, time_ns, values)
+    return "pwl(" + " ".join(f"{t:.2f}n {v:.5f}" for t, v in zip(grid, points)) + ")"
+
+
+def before_kickback(time_ns, line, strobe):
+    """A reference line that goes on at its slope before SAE, without the kickback of its amplifiers."""
+    slope = (np.interp(strobe, time_ns, line) - np.interp(strobe - 0.05, time_ns, line)) / 0.05
+    extended = np.interp(strobe, time_ns, line) + slope * (time_ns - strobe)
+    return np.where(time_ns > strobe, np.maximum(extended, 0.0), line)
+
+
+def amplifier_block(folder, vdd, lines_at, references, strobe):
+    """Amplifier pairs with their output logic, inputs either side of each reference.
+
+    Each input follows the line it stands for, as the column and timing blocks simulated it
+    (time in ns, level), shifted so that at SAE it sits a set step above or below the reference.
+    The lines therefore keep falling while the amplifiers decide, as they do in the macro.
+    """
     lines = header("blazerow model bench: amplifier block") + [f"VDD supply 0 {vdd}"] + read_enable(vdd)
     lines.append("XSAE DWL SAE supply 0 sae_chain")
     lines.append(f".ic v(xsae.x)={vdd} v(xsae.y)=0 v(xsae.z)={vdd} v(sae)=0")
@@ -150,11 +169,16 @@ def amplifier_block(folder, vdd, and_level, nor_level):
             index = len(cases)
             above_and = conducting == 0
             above_nor = conducting <= 1
-            line_and = and_level + (step if above_and else -step) * 1e-3
-            line_nor = nor_level + (step if above_nor else -step) * 1e-3
+            time, line = lines_at[conducting]
+            inputs = {}
+            for mode, above in (("a", above_and), ("n", above_nor)):
+                ref_time, reference = references[mode]
+                at_strobe = np.interp(strobe, ref_time, reference) + (step if above else -step) * 1e-3
+                inputs[f"l{mode}"] = (time, line - np.interp(strobe, time, line) + at_strobe)
+                inputs[f"r{mode}"] = (ref_time, reference)
             # every input has its own source, so kickback is alike on both sides
-            for node, level in (("la", line_and), ("ln", line_nor), ("ra", and_level), ("rn", nor_level)):
-                lines.append(f"V{node}{index} {node}{index}_src 0 {level:.6f}")
+            for node, (wave_time, wave) in inputs.items():
+                lines.append(f"V{node}{index} {node}{index}_src 0 {pwl(wave_time, wave)}")
                 lines.append(f"R{node}{index} {node}{index}_src {node}{index} {SOURCE_OHM}")
             lines.append(f"XSAA{index} la{index} ra{index} SAE and{index} nand{index} supply 0 sense_amp")
             lines.append(f"XSAN{index} ln{index} rn{index} SAE or{index} nor{index} supply 0 sense_amp")
@@ -403,19 +427,25 @@ def fit(folder, vdd, netlist):
     and_level = value_at(t, timing["v(ref_and0)"], sae)
     nor_level = value_at(t, timing["v(ref_nor0)"], sae)
 
-    amplifier, cases = amplifier_block(folder, vdd, and_level, nor_level)
+    lines_at = {cells: (column.time * 1e9, column[f"v(rbl_{name})"])
+                for cells, name in ((0, "leak"), (1, "one"), (2, "two"))}
+    references = {"a": (t, before_kickback(t, timing["v(ref_and0)"], sae)),
+                  "n": (t, before_kickback(t, timing["v(ref_nor0)"], sae))}
+    amplifier, cases = amplifier_block(folder, vdd, lines_at, references, sae)
     t = amplifier.time * 1e9
     sae = crossing(t, amplifier["v(sae)"], half, "rise")
     points = {"and": [], "nor": []}
-    logic, xor = [], []
+    logic = {"and": [], "nor": []}
+    xor = []
     for case in cases:
         i = case["index"]
         decided = {}
         for mode, pins in (("and", ("and", "nand")), ("nor", ("or", "nor"))):
             decided[mode] = max(crossing(t, amplifier[f"v({pin}{i})"], half, "either", sae) for pin in pins)
             points[mode].append((case["step"], decided[mode] - sae))
-        for pin, source in (("and", "and"), ("nand", "and"), ("or", "nor"), ("nor", "nor")):
-            logic.append(crossing(t, amplifier[f"v(y_{pin}{i})"], half, "either", sae) - decided[source])
+            # the slower pin of each pair, so that the model gives the last output
+            logic[mode].append(max(crossing(t, amplifier[f"v(y_{pin}{i})"], half, "either", sae)
+                                   for pin in pins) - decided[mode])
         # XOR moves only with one conducting cell, because both amplifiers start on the wrong side
         if case["conducting"] == 1:
             xor.append(crossing(t, amplifier[f"v(y_xor{i})"], half, "either", sae) - max(decided.values()))
@@ -423,8 +453,8 @@ def fit(folder, vdd, netlist):
         steps = np.array([s for s, _ in values]) * 1e-3
         delays = np.array([d for _, d in values])
         tau, t0 = np.polyfit(np.log(1.0 / steps), delays, 1)
-        params.update({f"{mode}_t0_ns": t0, f"{mode}_tau_ns": tau})
-    params.update({"logic_ns": float(np.mean(logic)), "xor_ns": float(np.mean(xor))})
+        params.update({f"{mode}_t0_ns": t0, f"{mode}_tau_ns": tau, f"{mode}_logic_ns": float(np.mean(logic[mode]))})
+    params["xor_ns"] = float(np.mean(xor))
 
     sigma = offset_block(folder, vdd, netlist, {"and": and_level, "nor": nor_level})
     params.update({"and_sigma_mv": sigma["and"], "nor_sigma_mv": sigma["nor"]})

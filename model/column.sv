@@ -42,7 +42,7 @@ module column_model #(
   real sae_ns, sae_fall_ns;
   real and_t0_ns, and_tau_ns, nor_t0_ns, nor_tau_ns;
   real and_sigma_mv, nor_sigma_mv;
-  real logic_ns, xor_ns;
+  real and_logic_ns, nor_logic_ns, xor_ns;
 
   function automatic real lookup(input string name);
     return column_params::lookup(params_file, name);
@@ -53,6 +53,7 @@ module column_model #(
   logic [15:0] rwl_on;
   logic        dwl_and_on, dwl_nor_on;
   logic        rbl_floating, and_floating, nor_floating;   // precharge off; the line starts lifted by its kick
+  logic        and_running, nor_running;                   // replica ports on since the line's last event
   real         rbl_v, rbl_t;
   real         and_v, and_t;
   real         nor_v, nor_t;
@@ -97,11 +98,11 @@ module column_model #(
   endfunction
 
   function automatic real and_now();
-    return discharge(and_v, $realtime - and_t, dwl_and_on && pre_b, and_slope, and_lambda, 0.0);
+    return discharge(and_v, $realtime - and_t, and_running, and_slope, and_lambda, 0.0);
   endfunction
 
   function automatic real nor_now();
-    return discharge(nor_v, $realtime - nor_t, dwl_nor_on && pre_b, nor_slope, nor_lambda, 0.0);
+    return discharge(nor_v, $realtime - nor_t, nor_running, nor_slope, nor_lambda, 0.0);
   endfunction
 
   // regeneration from |dv| to a full output: t0 + tau ln(1 V / |dv|)
@@ -140,7 +141,8 @@ module column_model #(
     nor_tau_ns   = lookup("nor_tau_ns");
     and_sigma_mv = lookup("and_sigma_mv");
     nor_sigma_mv = lookup("nor_sigma_mv");
-    logic_ns     = lookup("logic_ns");
+    and_logic_ns = lookup("and_logic_ns");
+    nor_logic_ns = lookup("nor_logic_ns");
     xor_ns       = lookup("xor_ns");
 
     // offsets in microvolts, from the instance's seed
@@ -155,6 +157,8 @@ module column_model #(
     rbl_floating = 0;
     and_floating = 0;
     nor_floating = 0;
+    and_running = 0;
+    nor_running = 0;
     rbl_v = vdd;
     and_v = vdd;
     nor_v = vdd;
@@ -200,12 +204,14 @@ module column_model #(
   always @(dwl_and_on, pre_b) begin
     and_v = !pre_b ? vdd : !and_floating ? vdd + and_kick : and_now();
     and_floating = pre_b;
+    and_running = dwl_and_on && pre_b;
     and_t = $realtime;
   end
 
   always @(dwl_nor_on, pre_b) begin
     nor_v = !pre_b ? vdd : !nor_floating ? vdd + nor_kick : nor_now();
     nor_floating = pre_b;
+    nor_running = dwl_nor_on && pre_b;
     nor_t = $realtime;
   end
 
@@ -259,10 +265,10 @@ module column_model #(
   always @(out_and, out_or, same_latched) begin
     logic or_value;
     or_value = same_latched ? out_and : out_or;
-    y_and  <= #(logic_ns) out_and;
-    y_nand <= #(logic_ns) !out_and;
-    y_or   <= #(logic_ns) or_value;
-    y_nor  <= #(logic_ns) !or_value;
+    y_and  <= #(and_logic_ns) out_and;
+    y_nand <= #(and_logic_ns) !out_and;
+    y_or   <= #(same_latched ? and_logic_ns : nor_logic_ns) or_value;
+    y_nor  <= #(same_latched ? and_logic_ns : nor_logic_ns) !or_value;
     y_xor  <= #(xor_ns) or_value && !out_and && !same_latched;
   end
 
