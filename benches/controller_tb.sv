@@ -1,0 +1,562 @@
+// Controller testbench: the macro's logic around sixteen column models, checked against a reference memory
+
+`timescale 1ns / 1ps
+
+module controller_tb;
+
+  // host timing, from the specification and the datasheet
+  localparam real PERIOD_NS = 10.0;
+  localparam real SETUP_NS = 1.0;
+  localparam real HOLD_NS = 0.2;
+  localparam real HIGH_CHECK_NS = 2.0;
+  localparam real ACCESS_NS = 3.0;
+  localparam real LOW_CHECK_NS = 7.0;
+
+  // Delays are scheduled on the 1 ps grid, so times are compared to half a step.
+  localparam real ROUNDING_NS = 0.0005;
+
+  localparam int SEQUENCES = 4;
+  localparam int CYCLES_PER_SEQUENCE = 1500;
+  localparam int REPORTED_FAILURES = 40;
+
+  localparam logic [1:0] OP_IDLE = 2'd0;
+  localparam logic [1:0] OP_READ = 2'd1;
+  localparam logic [1:0] OP_COMPUTE = 2'd2;
+  localparam logic [1:0] OP_WRITE = 2'd3;
+
+  // fitted delays
+  string params_file;
+  real t_rwl_ns, t_dwl_ns, t_pre_ns;
+
+  function automatic real column_parameter(input string name);
+    integer fd, found;
+    string line, key;
+    real value, result;
+    found = 0;
+    result = 0.0;
+    fd = $fopen(params_file, "r");
+    if (fd == 0) $fatal(1, "controller_tb: cannot open %s", params_file);
+    while (!$feof(fd)) begin
+      line = "";
+      if ($fgets(line, fd) > 0 && $sscanf(line, "%s %f", key, value) == 2 && key == name) begin
+        result = value;
+        found++;
+      end
+    end
+    $fclose(fd);
+    if (found != 1) $fatal(1, "controller_tb: %s holds %0d lines for %s, expected one", params_file, found, name);
+    if (!(result >= 0.0 && result < PERIOD_NS / 2.0))
+      $fatal(1, "controller_tb: %s = %f in %s is outside 0 to half a period", name, result, params_file);
+    return result;
+  endfunction
+
+  // host pins
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        pd_req = 1'b0;
+  logic [1:0]  op = OP_IDLE;
+  logic [3:0]  a = 4'd0;
+  logic [3:0]  b = 4'd0;
+  logic [15:0] d = 16'd0;
+
+  // controller
+  logic [3:0]  a_latched, b_latched;
+  logic [15:0] d_latched;
+  wire         pre, rd_en, wr_en, en_b, pg_en, same, ready;
+
+  controller dut (
+    .CLK    (clk),
+    .RST_N  (rst_n),
+    .OP     (op),
+    .PD_REQ (pd_req),
+    .A      (a_latched),
+    .B      (b_latched),
+    .PRE    (pre),
+    .RD_EN  (rd_en),
+    .WR_EN  (wr_en),
+    .EN_B   (en_b),
+    .PG_EN  (pg_en),
+    .SAME   (same),
+    .READY  (ready)
+  );
+
+  // The glue follows the macro's cells as logic, with the delays fitted for the column model.
+
+  // input latches, open while CLK, DWL, DWWL and SAE are all low
+  logic        dwl = 1'b0;
+  logic        dwwl = 1'b0;
+  logic        pre_b = 1'b0;
+  wire  [15:0] sae;
+  wire         sae_any = |sae;
+  wire         latch_open = !(clk || dwl || dwwl || sae_any);
+
+  always @(latch_open, a, b, d)
+    if (latch_open) begin
+      a_latched <= a;
+      b_latched <= b;
+      d_latched <= d;
+    end
+
+  // decoders; B only in a compute
+  wire [15:0] select_a = 16'd1 << a_latched;
+  wire [15:0] select_b = en_b ? 16'd1 << b_latched : 16'd0;
+
+  // row drivers and dummy wordlines
+  wire  [15:0] rwl_drive = {16{rd_en}} & (select_a | select_b);
+  wire  [15:0] wwl_drive = {16{wr_en}} & select_a;
+  logic [15:0] rwl = 16'd0;
+  logic [15:0] wwl = 16'd0;
+
+  always @(rwl_drive) rwl <= #(t_rwl_ns) rwl_drive;
+  always @(wwl_drive) wwl <= #(t_rwl_ns) wwl_drive;
+  always @(rd_en) dwl <= #(t_dwl_ns) rd_en;
+  always @(wr_en) dwwl <= #(t_rwl_ns) wr_en;
+
+  // precharge held off until DWL is low
+  wire precharge_off = pre || dwl;
+  always @(precharge_off) pre_b <= #(t_pre_ns) precharge_off;
+
+  // Write drivers leave both lines high outside WEN, which destroys a cell whose write wordline
+  // is on, so the model's data line is unknown then.
+  wire        write_enable = wr_en || dwwl;
+  wire [15:0] wbl = write_enable ? d_latched : 16'bx;
+
+  // columns
+  wire [15:0] y_and, y_nand, y_or, y_nor, y_xor;
+  wire [15:0][15:0] stored;
+
+  for (genvar c = 0; c < 16; c++) begin : columns
+    column_model #(.SEED(c + 1)) model (
+      .rwl    (rwl),
+      .wwl    (wwl),
+      .wbl    (wbl[c]),
+      .pre_b  (pre_b),
+      .dwl    (dwl),
+      .same   (same),
+      .pg_en  (pg_en),
+      .sae    (sae[c]),
+      .y_and  (y_and[c]),
+      .y_nand (y_nand[c]),
+      .y_or   (y_or[c]),
+      .y_nor  (y_nor[c]),
+      .y_xor  (y_xor[c])
+    );
+    assign stored[c] = model.stored;
+
+    // Workaround for column_model, which settles a line to the present with the state that
+    // starts now instead of the state held since its last update. Read bitlines would count
+    // leakage over the precharge phase, and replica lines would count the time between the end
+    // of precharge and their dummy wordline as discharge. Both are put back here: every line is
+    // at VDD when precharge ends, and a replica line holds its level until its dummy wordline.
+    real and_level, nor_level;
+
+    always @(posedge pre_b) begin
+      model.rbl_v <= model.vdd;
+      model.rbl_t <= $realtime;
+      model.and_v <= model.vdd;
+      model.and_t <= $realtime;
+      model.nor_v <= model.vdd;
+      model.nor_t <= $realtime;
+    end
+
+    always @(posedge dwl) begin
+      and_level = model.and_v;
+      nor_level = model.nor_v;
+    end
+
+    always @(posedge model.dwl_and_on) begin
+      model.and_v <= and_level;
+      model.and_t <= $realtime;
+    end
+
+    always @(posedge model.dwl_nor_on) begin
+      model.nor_v <= nor_level;
+      model.nor_t <= $realtime;
+    end
+  end
+
+  // counts
+  int failures = 0;
+  int checks = 0;
+  int cycles = 0;
+  int reads = 0, computes = 0, computes_same = 0, writes = 0, idles = 0;
+  int dropped = 0, power_downs = 0, resets = 0, first_after_wake = 0, first_after_reset = 0;
+  int retention_sweeps = 0;
+  int sequence_number = 0;
+  int cycle_in_sequence = 0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= REPORTED_FAILURES)
+        $display("FAIL at %0.3f ns, sequence %0d, cycle %0d: %s", $realtime, sequence_number,
+                 cycle_in_sequence, what);
+    end
+  endtask
+
+  task automatic check_word(input logic [15:0] value, input logic [15:0] expected, input string name);
+    check(value === expected, $sformatf("%s = %h, expected %h", name, value, expected));
+  endtask
+
+  // reference
+  logic [15:0] memory [16];
+  logic        pd_state = 1'b0;
+  logic [1:0]  cycle_kind = OP_IDLE;
+  logic [3:0]  cycle_a, cycle_b;
+  logic [15:0] expect_and, expect_or;
+  logic        started = 1'b0;
+
+  function automatic logic [15:0] memory_column_bits(input int column);
+    logic [15:0] bits;
+    for (int row = 0; row < 16; row++) bits[row] = memory[row][column];
+    return bits;
+  endfunction
+
+  // output hold: from the access time of a read or compute until the next SAE
+  logic        window_open = 1'b0;
+  logic        window_compute;
+  logic [15:0] window_and, window_or;
+
+  task automatic check_outputs(input logic compute, input logic [15:0] word_and,
+                               input logic [15:0] word_or, input string when);
+    check_word(y_and, word_and, {"Y_AND ", when});
+    check_word(y_nand, ~word_and, {"Y_NAND ", when});
+    if (compute) begin
+      check_word(y_or, word_or, {"Y_OR ", when});
+      check_word(y_nor, ~word_or, {"Y_NOR ", when});
+      check_word(y_xor, word_or & ~word_and, {"Y_XOR ", when});
+    end else begin
+      check((^{y_or, y_nor, y_xor}) !== 1'bx, $sformatf("Y_OR, Y_NOR or Y_XOR unknown %s", when));
+    end
+  endtask
+
+  always @(y_and, y_nand, y_or, y_nor, y_xor)
+    if (window_open) check(1'b0, "outputs changed before the next SAE");
+
+  always @(posedge sae_any)
+    if (window_open) begin
+      check_outputs(window_compute, window_and, window_or, "when the next SAE rises");
+      window_open = 1'b0;
+    end
+
+  // clock edges
+  realtime clock_rise_time = -1.0;
+  realtime clock_fall_time = -1.0;
+
+  always @(posedge clk) begin
+    clock_rise_time = $realtime;
+    if (started) check(rwl === 16'd0 && wwl === 16'd0, "wordline high at a rising edge");
+  end
+
+  always @(negedge clk) clock_fall_time = $realtime;
+
+  // wordlines rise in the high phase and fall no later than the wordline delay after CLK falls
+  logic [15:0] rwl_before = 16'd0;
+  logic [15:0] wwl_before = 16'd0;
+
+  always @(rwl, wwl) begin
+    for (int row = 0; row < 16; row++) begin
+      if (rwl[row] === 1'b1 && rwl_before[row] !== 1'b1 || wwl[row] === 1'b1 && wwl_before[row] !== 1'b1)
+        check(clk === 1'b1, $sformatf("wordline of row %0d rose while CLK was low", row));
+      if (rwl[row] !== 1'b1 && rwl_before[row] === 1'b1 || wwl[row] !== 1'b1 && wwl_before[row] === 1'b1)
+        check(clk === 1'b1 || $realtime <= clock_fall_time + t_rwl_ns + ROUNDING_NS,
+              $sformatf("wordline of row %0d fell %0.3f ns after CLK fell", row,
+                        $realtime - clock_fall_time));
+      if (rwl[row] !== 1'b0 && rwl[row] !== 1'b1 || wwl[row] !== 1'b0 && wwl[row] !== 1'b1)
+        check(!started, $sformatf("wordline of row %0d unknown", row));
+    end
+    rwl_before = rwl;
+    wwl_before = wwl;
+  end
+
+  // Precharge (PRE_B low) never overlaps a read wordline. Each interval is judged when it ends,
+  // against the other signal's open interval and its last closed one; touching ends are allowed.
+  wire     rwl_any = |rwl;
+  realtime rwl_rise = -1.0, rwl_last_rise = -1.0, rwl_last_fall = -1.0;
+  realtime precharge_start = -1.0, precharge_last_start = -1.0, precharge_last_end = -1.0;
+
+  always @(posedge rwl_any) rwl_rise = $realtime;
+
+  always @(negedge rwl_any) begin
+    check(!(pre_b !== 1'b1 && precharge_start < $realtime)
+          && !(precharge_last_start < $realtime && precharge_last_end > rwl_rise),
+          "precharge on while a read wordline was high");
+    rwl_last_rise = rwl_rise;
+    rwl_last_fall = $realtime;
+  end
+
+  always @(negedge pre_b) precharge_start = $realtime;
+
+  always @(posedge pre_b) begin
+    if (started)
+      check(!(rwl_any === 1'b1 && rwl_rise < $realtime)
+            && !(rwl_last_rise < $realtime && rwl_last_fall > precharge_start),
+            "read wordline high while precharge was on");
+    precharge_last_start = precharge_start;
+    precharge_last_end = $realtime;
+  end
+
+  // READY changes only on a rising edge
+  always @(ready)
+    if (started) check($realtime == clock_rise_time, "READY changed away from a rising edge");
+
+  // random source
+  integer seed;
+
+  function automatic int pick(input int count);
+    return $unsigned($random(seed)) % count;
+  endfunction
+
+  function automatic logic [15:0] random_word();
+    case (pick(8))
+      0: return 16'h0000;
+      1: return 16'hffff;
+      2: return pick(2) ? 16'h5555 : 16'haaaa;
+      default: return $random(seed);
+    endcase
+  endfunction
+
+  // One rising edge, entered at the hold limit of the previous one, whose cycle it checks.
+  // PD_REQ and RST_N must not glitch, so each moves at most once, either at the hold limit or one
+  // setup time before the edge.
+  task automatic edge_cycle(input logic [1:0] next_op, input logic [3:0] next_a, input logic [3:0] next_b,
+                            input logic [15:0] next_d, input logic next_pd, input logic pd_late,
+                            input logic next_rst_n, input logic rst_late);
+    logic issued, power_down;
+
+    // hold limit
+    if (pick(2)) begin
+      op = ~op;
+      a = ~a;
+      b = ~b;
+      d = ~d;
+    end else begin
+      op = pick(4);
+      a = pick(16);
+      b = pick(16);
+      d = $random(seed);
+    end
+    if (!pd_late) pd_req = next_pd;
+    if (!rst_late) rst_n = next_rst_n;
+
+    // high phase of the previous cycle
+    #(HIGH_CHECK_NS - HOLD_NS);
+    if (started) begin
+      logic [15:0] rows_read, rows_written;
+      rows_read = 16'd0;
+      rows_written = 16'd0;
+      if (cycle_kind == OP_READ) rows_read = 16'd1 << cycle_a;
+      if (cycle_kind == OP_COMPUTE) rows_read = (16'd1 << cycle_a) | (16'd1 << cycle_b);
+      if (cycle_kind == OP_WRITE) rows_written = 16'd1 << cycle_a;
+      power_down = pd_state && pd_req;
+      check(rd_en === (cycle_kind == OP_READ || cycle_kind == OP_COMPUTE), "RD_EN in the high phase");
+      check(wr_en === (cycle_kind == OP_WRITE), "WR_EN in the high phase");
+      check(en_b === (cycle_kind == OP_COMPUTE), "EN_B in the high phase");
+      check(same === (cycle_kind == OP_READ || cycle_kind == OP_COMPUTE && cycle_a == cycle_b),
+            "SAME in the high phase");
+      check_word(rwl, rows_read, "RWL in the high phase");
+      check_word(wwl, rows_written, "WWL in the high phase");
+      check(pre_b === (cycle_kind == OP_READ || cycle_kind == OP_COMPUTE || power_down),
+            "PRE_B in the high phase");
+      check(ready === !pd_state, "READY in the high phase");
+      check(pg_en === !power_down, "PG_EN in the high phase");
+    end
+
+    // outputs of the previous cycle
+    #(ACCESS_NS - HIGH_CHECK_NS);
+    if (started && (cycle_kind == OP_READ || cycle_kind == OP_COMPUTE)) begin
+      check_outputs(cycle_kind == OP_COMPUTE, expect_and, expect_or, "at the access time");
+      window_open = 1'b1;
+      window_compute = cycle_kind == OP_COMPUTE;
+      window_and = expect_and;
+      window_or = expect_or;
+    end
+
+    // low phase of the previous cycle
+    #(PERIOD_NS / 2.0 - ACCESS_NS);
+    clk = 1'b0;
+    #(LOW_CHECK_NS - PERIOD_NS / 2.0);
+    if (started) begin
+      power_down = pd_state && pd_req;
+      check(rwl === 16'd0 && wwl === 16'd0, "wordlines low in the low phase");
+      check(pre_b === power_down, "PRE_B in the low phase");
+      check(ready === !pd_state, "READY in the low phase");
+      check(pg_en === !power_down, "PG_EN in the low phase");
+      for (int column = 0; column < 16; column++)
+        check(stored[column] === memory_column_bits(column),
+              $sformatf("column %0d holds %h, expected %h", column, stored[column],
+                        memory_column_bits(column)));
+    end
+
+    // setup
+    #(PERIOD_NS - SETUP_NS - LOW_CHECK_NS);
+    op = next_op;
+    a = next_a;
+    b = next_b;
+    d = next_d;
+    if (pd_late) pd_req = next_pd;
+    if (rst_late) rst_n = next_rst_n;
+
+    // edge: READY and PG_EN as the host sees them, then the reference takes the operation
+    #(SETUP_NS);
+    if (started) begin
+      check(ready === !pd_state, "READY before the rising edge");
+      check(pg_en === !(pd_state && pd_req), "PG_EN before the rising edge");
+    end
+    issued = rst_n && !pd_req && !pd_state;
+    pd_state = rst_n && pd_req;
+    cycle_kind = issued ? op : OP_IDLE;
+    cycle_a = a;
+    cycle_b = b;
+    if (op != OP_IDLE && !issued) dropped++;
+    case (cycle_kind)
+      OP_READ: begin
+        expect_and = memory[a];
+        expect_or = memory[a];
+        reads++;
+      end
+      OP_COMPUTE: begin
+        expect_and = memory[a] & memory[b];
+        expect_or = memory[a] | memory[b];
+        computes++;
+        if (a == b) computes_same++;
+      end
+      OP_WRITE: begin
+        memory[a] = d;
+        writes++;
+      end
+      default: idles++;
+    endcase
+    clk = 1'b1;
+    cycles++;
+    cycle_in_sequence++;
+    #(HOLD_NS);
+  endtask
+
+  // operations that the host expects to be issued
+  task automatic operation(input logic [1:0] kind, input logic [3:0] row_a, input logic [3:0] row_b,
+                           input logic [15:0] data);
+    edge_cycle(kind, row_a, row_b, data, 1'b0, pick(2), 1'b1, 1'b0);
+  endtask
+
+  task automatic random_operation(input logic rst_late);
+    logic [3:0] row_a;
+    int roll;
+    row_a = pick(16);
+    roll = pick(3);
+    if (roll == 0) edge_cycle(OP_READ, row_a, pick(16), $random(seed), 1'b0, 1'b0, 1'b1, rst_late);
+    else if (roll == 1)
+      edge_cycle(OP_COMPUTE, row_a, pick(5) == 0 ? row_a : pick(16), $random(seed), 1'b0, 1'b0, 1'b1, rst_late);
+    else edge_cycle(OP_WRITE, row_a, pick(16), random_word(), 1'b0, 1'b0, 1'b1, rst_late);
+  endtask
+
+  // an operation or idle that the controller must drop
+  task automatic ignored_edge(input logic next_pd, input logic pd_late, input logic next_rst_n,
+                              input logic rst_late);
+    if (pick(3) == 0) edge_cycle(OP_IDLE, pick(16), pick(16), $random(seed), next_pd, pd_late, next_rst_n, rst_late);
+    else edge_cycle(pick(4), pick(16), pick(16), $random(seed), next_pd, pd_late, next_rst_n, rst_late);
+  endtask
+
+  // every row read once, in random order
+  task automatic retention_sweep();
+    int order [16];
+    for (int row = 0; row < 16; row++) order[row] = row;
+    for (int row = 15; row > 0; row--) begin
+      int other, keep;
+      other = pick(row + 1);
+      keep = order[row];
+      order[row] = order[other];
+      order[other] = keep;
+    end
+    for (int row = 0; row < 16; row++) operation(OP_READ, order[row], pick(16), $random(seed));
+    retention_sweeps++;
+  endtask
+
+  // PD_REQ high for one or more edges, then the first operation on the edge after READY rises
+  task automatic power_down_cycle();
+    int edges;
+    edges = pick(8) == 0 ? 8 + pick(13) : 1 + pick(4);
+    ignored_edge(1'b1, pick(2), 1'b1, 1'b0);
+    repeat (edges - 1) ignored_edge(1'b1, 1'b0, 1'b1, 1'b0);
+    ignored_edge(1'b0, pick(2), 1'b1, 1'b0);
+    random_operation(1'b0);
+    first_after_wake++;
+    power_downs++;
+    if (pick(4) == 0) retention_sweep();
+  endtask
+
+  // RST_N asserted just after an idle edge, then the first operation on the edge of its release
+  // (released one setup time before) or on the edge after it (released at the hold limit)
+  task automatic reset_cycle();
+    int edges;
+    logic release_late;
+    edges = 1 + pick(3);
+    release_late = pick(2);
+    operation(OP_IDLE, pick(16), pick(16), $random(seed));
+    repeat (edges) ignored_edge(1'b0, 1'b0, 1'b0, 1'b0);
+    random_operation(release_late);
+    first_after_reset++;
+    resets++;
+  endtask
+
+  task automatic run_sequence(input int sequence_seed);
+    int roll;
+    seed = sequence_seed;
+    cycle_in_sequence = 0;
+
+    // reset after an idle edge, then every row written
+    if (started) operation(OP_IDLE, pick(16), pick(16), $random(seed));
+    repeat (2) ignored_edge(1'b0, 1'b0, 1'b0, 1'b0);
+    edge_cycle(OP_IDLE, 4'd0, 4'd0, 16'd0, 1'b0, 1'b0, 1'b1, 1'b1);
+    started = 1'b1;
+    for (int row = 0; row < 16; row++) operation(OP_WRITE, row, pick(16), random_word());
+
+    // random operations
+    while (cycle_in_sequence < CYCLES_PER_SEQUENCE) begin
+      roll = pick(100);
+      if (roll < 28) operation(OP_COMPUTE, pick(16), pick(16), $random(seed));
+      else if (roll < 34) begin
+        logic [3:0] row;
+        row = pick(16);
+        operation(OP_COMPUTE, row, row, $random(seed));
+      end
+      else if (roll < 56) operation(OP_READ, pick(16), pick(16), $random(seed));
+      else if (roll < 80) operation(OP_WRITE, pick(16), pick(16), random_word());
+      else if (roll < 92) operation(OP_IDLE, pick(16), pick(16), $random(seed));
+      else if (roll < 98) power_down_cycle();
+      else reset_cycle();
+    end
+  endtask
+
+  initial begin
+    if (!$value$plusargs("column_params=%s", params_file))
+      $fatal(1, "controller_tb: no +column_params=FILE");
+    t_rwl_ns = column_parameter("t_rwl_ns");
+    t_dwl_ns = column_parameter("t_dwl_ns");
+    t_pre_ns = column_parameter("t_pre_ns");
+    for (int row = 0; row < 16; row++) memory[row] = 16'bx;
+
+    #(HOLD_NS);
+    for (int n = 0; n < SEQUENCES; n++) begin
+      sequence_number = n + 1;
+      run_sequence(1000 * (n + 1) + 7);
+    end
+
+    // last cycle and last window
+    edge_cycle(OP_IDLE, 4'd0, 4'd0, 16'd0, 1'b0, 1'b0, 1'b1, 1'b0);
+    if (window_open) check_outputs(window_compute, window_and, window_or, "at the end");
+
+    $display("# sequences %0d, seeds 1007 to %0d", SEQUENCES, 1000 * SEQUENCES + 7);
+    $display("# cycles %0d", cycles);
+    $display("# checks %0d", checks);
+    $display("# reads %0d, computes %0d (%0d with A equal to B), writes %0d, idle %0d", reads, computes,
+             computes_same, writes, idles);
+    $display("# power-downs %0d, resets %0d, first operations after wake %0d and after reset %0d",
+             power_downs, resets, first_after_wake, first_after_reset);
+    $display("# operations presented and dropped %0d, retention sweeps %0d", dropped, retention_sweeps);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
