@@ -1,11 +1,11 @@
-# Controller: synthesis, SPICE netlist and reset test
+# Controller: synthesis, SPICE netlist, reset test and testbench
 
 CONTROLLER_DIR := build/controller
 CONTROLLER_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONTROLLER_PORTS := CLK RST_N OP1 OP0 PD_REQ A3 A2 A1 A0 B3 B2 B1 B0 \
                     PRE RD_EN WR_EN EN_B PG_EN SAME READY VDD VSS
 
-.PHONY: controller controller-reset
+.PHONY: controller controller-reset controller-bench
 
 controller: $(CONTROLLER_DIR)/controller.spice
 
@@ -22,3 +22,7 @@ $(CONTROLLER_DIR)/controller.spice: $(CONTROLLER_DIR)/controller.v scripts/veril
 
 controller-reset: $(CONTROLLER_DIR)/controller.v
 	benches/controller_reset.sh
+
+# COLUMN_PARAMS names the column model's parameter file
+controller-bench: $(CONTROLLER_DIR)/controller.v
+	bash benches/controller.sh
