@@ -28,12 +28,14 @@ XG3 VSS DWWL VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps
 
 * precharge hold: PRE_B = PRE or DWL
 * Precharge stays off after CLK falls until DWL, and so every wordline, is low.
-XPN1 PREN PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* PRE and RD_EN rise together, so the PRE pull-down and the PRE_B pull-up are
+* sized to turn precharge off before the selected wordlines rise.
+XPN1 PREN PRE VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XPN2 PREN DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPP1 PM PRE VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XPP2 PREN DWL PM VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XPBN PRE_B PREN VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ 32 precharge gates and 150 um of wire
-XPBP PRE_B PREN VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPBP PRE_B PREN VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u    $ PRE_B at 50% 40 to 70 ps ahead of RWL
 
 * write-enable hold: WEN = WR_EN or DWWL
 * The write drivers keep driving until the written row's WWL is low, because a
