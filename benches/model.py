@@ -220,8 +220,8 @@ def amplifier_variants(netlist):
             size = dict(re.findall(r"(\w+)=([^\s]+)", line))
             devices.append({"name": fields[0], "gate": fields[2], "type": fields[5],
                             "w": spice_number(size["w"]), "l": spice_number(size["l"])})
-    if len(devices) < 6:
-        raise MeasureError(f"the sense_amp subcircuit has only {len(devices)} kit devices")
+    if not devices:
+        raise MeasureError("the sense_amp subcircuit has no kit device")
 
     subcircuits = []
     for index, device in enumerate(devices):

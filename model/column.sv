@@ -5,12 +5,12 @@
 // from block simulations of the transistors (the file is named by +column_params=FILE).
 //
 // The offset of each amplifier is drawn once, at time zero, from a normal distribution with the
-// fitted sigma and the instance's SEED. The fitted sigma is not a Monte Carlo figure. benches/model.py
-// inserts a 1 mV threshold shift on the gate of each amplifier device in turn, measures how far that
-// moves the decision against a 1 mV input step, and adds the shifts in quadrature with the kit's
-// threshold mismatch, 3.9 mV um (NMOS) and 2.2 mV um (PMOS) over the square root of the gate area.
-// The kit's mobility and size mismatch terms are left out, which the offset bench's own figure at
-// typical bounds.
+// fitted sigma and the instance's SEED. The sigma is not a Monte Carlo figure. benches/model.py
+// shifts the threshold of each amplifier device by +1 mV and -1 mV in its own copy of the
+// amplifier, compares the split of the latch nodes with that of a +-1 mV input, and adds the
+// resulting input-referred shifts in quadrature, each times the kit's threshold mismatch for that
+// device (3.9 mV um for NMOS and 2.2 mV um for PMOS, over the square root of the gate area). The
+// kit's mobility and size mismatch terms are left out.
 
 `timescale 1ns / 1ps
 
