@@ -18,6 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import pattern
 from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at
 
 RISE_NS = 0.1
@@ -63,7 +64,7 @@ def storage_node(netlist, column, row, side):
     """Storage node of a cell: flat in the extracted column, hierarchical in the schematic one."""
     flat = re.search(r"(?im)^\.subckt column\b.*?^\.ends", netlist, re.S)
     if flat and re.search(rf"(?i)\bxc{row}_{side}\b", flat[0]):
-        return f"v(xcol{column}.xc{row}_{side})"
+        return pattern.cell_node(column, row, side, top="")
     return f"v(xcol{column}.xc{row}.{side})"
 
 

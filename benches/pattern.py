@@ -183,6 +183,11 @@ def stimulus(cycles, end_ns, reset_ns=2.0, first=FIRST_EDGE_NS, pd_changes=None)
     return lines
 
 
+def cell_node(column, row, side, top="xdut."):
+    """Storage node (side q or qb) of a cell; extraction leaves the column's nets flat."""
+    return f"v({top}xcol{column}.xc{row}_{side})"
+
+
 def storage_ic(rows):
     """.ic lines setting every cell's latch."""
     lines = []
@@ -190,7 +195,7 @@ def storage_ic(rows):
         for column in range(WIDTH):
             value = bit(rows[row], column)
             q, qb = ("{vdd}", "0") if value else ("0", "{vdd}")
-            lines.append(f".ic v(xdut.xcol{column}.xc{row}_q)={q} v(xdut.xcol{column}.xc{row}_qb)={qb}")
+            lines.append(f".ic {cell_node(column, row, 'q')}={q} {cell_node(column, row, 'qb')}={qb}")
     return lines
 
 

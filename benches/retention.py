@@ -64,9 +64,11 @@ def settled_levels(folder, supply_pd):
     for row in range(pattern.ROWS):
         for column in range(pattern.WIDTH):
             high, low = ("{0}".format(supply_pd), "0.3") if pattern.bit(rows[row], column) else ("0.3", "{0}".format(supply_pd))
-            lines.append(f".nodeset v(xcol{column}.xc{row}_q)={high} v(xcol{column}.xc{row}_qb)={low}")
+            lines.append(f".nodeset {pattern.cell_node(column, row, 'q', top='')}={high} "
+                         f"{pattern.cell_node(column, row, 'qb', top='')}={low}")
     probes = ["v(vgnd)"] + [f"v(rbl{c})" for c in range(16)] + [f"v(ref_and{g})" for g in range(4)] + \
-             [f"v(ref_nor{g})" for g in range(4)] + [f"v(xcol{c}.xc{r}_q)" for r in range(16) for c in range(16)]
+             [f"v(ref_nor{g})" for g in range(4)] + \
+        [pattern.cell_node(c, r, "q", top="") for r in range(16) for c in range(16)]
     lines += [".control", "op"] + [f"print {probe}" for probe in probes] + [".endc", ".end"]
     text = run("\n".join(lines) + "\n", folder, "settle")
     levels = {}
@@ -77,7 +79,7 @@ def settled_levels(folder, supply_pd):
         levels[probe] = float(found[1])
     for row in range(pattern.ROWS):
         for column in range(pattern.WIDTH):
-            q = levels[f"v(xcol{column}.xc{row}_q)"]
+            q = levels[pattern.cell_node(column, row, "q", top="")]
             if (q > supply_pd / 2) != bool(pattern.bit(rows[row], column)):
                 raise MeasureError(f"the power-down operating point lost cell row {row} column {column}")
     return levels
@@ -118,7 +120,7 @@ def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=Fals
     for row in range(pattern.ROWS):
         for column in range(pattern.WIDTH):
             q, qb = (supply_pd, vgnd) if pattern.bit(rows[row], column) else (vgnd, supply_pd)
-            lines.append(f".ic v(xdut.xcol{column}.xc{row}_q)={q} v(xdut.xcol{column}.xc{row}_qb)={qb}")
+            lines.append(f".ic {pattern.cell_node(column, row, 'q')}={q} {pattern.cell_node(column, row, 'qb')}={qb}")
     lines.append(f".ic v(xdut.vgnd)={vgnd}")
     lines += [f".ic v(xdut.rbl{c})={levels[f'v(rbl{c})']}" for c in range(16)]
     lines += [f".ic v(xdut.ref_and{g})={levels[f'v(ref_and{g})']} v(xdut.ref_nor{g})={levels[f'v(ref_nor{g})']}"
@@ -133,7 +135,7 @@ def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=Fals
         lines.append(f".tran 1n {end_ns}n 0 1n uic")
     else:
         saves = ["vdd#branch", "v(pd_req)", "v(xdut.sae)"] + [f"v(xdut.rwl{r})" for r in range(16)] + \
-            pattern.output_vectors() + [f"v(xdut.xcol{c}.xc{r}_q)" for r in range(16) for c in range(16)]
+            pattern.output_vectors() + [pattern.cell_node(c, r, "q") for r in range(16) for c in range(16)]
         lines.append(f".tran 50p {end_ns}n 0 200p uic")
     lines += [".control", "save " + " ".join(saves), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata wake.txt " + " ".join(saves), ".endc", ".end"]
@@ -141,7 +143,7 @@ def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=Fals
 
 
 def storage_nodes():
-    return [f"v(xdut.xcol{c}.xc{r}_{node})" for r in range(pattern.ROWS) for c in range(pattern.WIDTH)
+    return [pattern.cell_node(c, r, node) for r in range(pattern.ROWS) for c in range(pattern.WIDTH)
             for node in ("q", "qb")]
 
 
@@ -158,7 +160,7 @@ def flipped(waves):
     count = 0
     for row in range(pattern.ROWS):
         for column in range(pattern.WIDTH):
-            difference = waves[f"v(xdut.xcol{column}.xc{row}_q)"][-1] - waves[f"v(xdut.xcol{column}.xc{row}_qb)"][-1]
+            difference = waves[pattern.cell_node(column, row, "q")][-1] - waves[pattern.cell_node(column, row, "qb")][-1]
             if not pattern.bit(rows[row], column):
                 difference = -difference
             if difference < swing / 2:
@@ -221,7 +223,7 @@ def lost(waves, supply):
     count = 0
     for row in range(pattern.ROWS):
         for column in range(pattern.WIDTH):
-            q = waves[f"v(xdut.xcol{column}.xc{row}_q)"][-1]
+            q = waves[pattern.cell_node(column, row, "q")][-1]
             stored = pattern.bit(rows[row], column)
             if not ((q > 0.8 * supply) if stored else (q < 0.2 * supply)):
                 count += 1

@@ -25,7 +25,7 @@ def hold_record(changes=(), drop=None, supply=SUPPLY, vgnd=VGND):
             high, low = (supply, vgnd) if pattern.bit(rows[row], column) else (vgnd, supply)
             q, qb = changes.get((row, column), (high, low))
             for node, end in (("q", q), ("qb", qb)):
-                name = f"v(xdut.xcol{column}.xc{row}_{node})"
+                name = pattern.cell_node(column, row, node)
                 if name != drop:
                     names.append(name)
                     columns.append(np.array([high if node == "q" else low, end]))
@@ -54,6 +54,6 @@ def test_a_cell_half_way_is_lost():
 
 def test_missing_node_or_no_hold_voltage_fails():
     with pytest.raises(MeasureError, match="no vector"):
-        flipped(hold_record(drop="v(xdut.xcol3.xc7_qb)"))
+        flipped(hold_record(drop=pattern.cell_node(3, 7, "qb")))
     with pytest.raises(MeasureError, match="no hold voltage"):
         flipped(hold_record(vgnd=SUPPLY))
