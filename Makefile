@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/blazerow.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage sensing mismatch plots clean
+.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage sensing mismatch model plots clean
 
 all: tables stimulus decks controller layout
 
@@ -70,6 +70,10 @@ sensing: all
 # the sensing bench's mismatch rows: 30 samples at sf, both temperature ends, two at a time
 mismatch: all
 	signoff sim $(SIGNOFF_CONFIG) sensing --corner sf --at temp=-40,85 --samples 30 -j 2 --out build/mismatch
+
+# column model: block fits, agreement with the transistor slice and the long records, every corner
+model: all
+	signoff sim $(SIGNOFF_CONFIG) model --corner typical,slow,fast,sf,fs --samples 0 -j 3 --out build/model
 
 # figures for the README, from the last compute run at typical
 plots:

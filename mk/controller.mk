@@ -23,6 +23,6 @@ $(CONTROLLER_DIR)/controller.spice: $(CONTROLLER_DIR)/controller.v scripts/veril
 controller-reset: $(CONTROLLER_DIR)/controller.v
 	benches/controller_reset.sh
 
-# COLUMN_PARAMS names the column model's parameter file
+# reset test and controller testbench, with the column model fitted at typical
 controller-bench: $(CONTROLLER_DIR)/controller.v
-	bash benches/controller.sh
+	signoff sim $(SIGNOFF_CONFIG) controller --corner typical --samples 0 --out build/controller-bench
