@@ -61,6 +61,38 @@ The leakage target (`make leakage`) prints each block's share of the power-down 
 
 At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset. The sign-off run of commit 9995c5c gave a closest level of 90.9 mV from its reference in the compute bench (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 50.9 mV. The amplifier as built measures 11.2 mV sigma at typical (offset bench, 30 samples, above the specification's 8 mV), and five of those leave 34.9 mV. Both are above the 20 mV that the specification asks for. With 30 mismatch samples of the read ports, replica ports, SAE chain and amplifiers at sf, the sensing bench's closest level was 63.3 mV at 85 C and 64.9 mV at -40 C, and no output was wrong.
 
+## Column model
+
+model/column.sv is a real-number SystemVerilog model of one read column with its share of a replica group, the SAE chain, both amplifiers and the output logic. It is meant for system simulation and for records far longer than a transistor run, and it runs in Icarus. Between input events every line follows a closed-form solution, so one cycle costs a handful of events.
+
+A read bitline with n conducting cells and m leaking unselected cells that store 0 falls as
+
+    dV/dt = -n * s_n * (1 + lambda_n * (V - VDD)) - m * k_leak
+
+from VDD plus a small lift that precharge-off couples onto it (about 13 mV at typical), starting a fitted lag after the wordline's 50% point. The AND and NOR replica lines follow the same law with one port each, started by the dummy wordline. SAE rises a fixed delay after the dummy wordline. At SAE each amplifier compares its line with its reference, plus its own offset, and its output settles after t0 + tau * ln(1 V / |dV|). The output logic adds one more delay for AND, NAND, OR and NOR, and another for XOR.
+
+Every constant comes from block runs that benches/model.py makes at the corner being judged, through the netlists that signoff provides (the extracted column included). The column block gives s_n, lambda_n, the lag, the lift and the leakage from lines with one and two conducting cells and with 14 leaking cells. The timing block gives the dummy wordline and SAE delays and the two reference lines, with all four replica groups and the 32 amplifiers in place. The amplifier block drives each amplifier pair with copies of those lines, moved so that at SAE they sit 15, 40 or 100 mV from the reference, and gives t0, tau and the logic delays. The model's parameter file lists every constant.
+
+The amplifier offset is an estimate from threshold sensitivities, not a Monte Carlo run. Every device of the amplifier has its threshold moved by +1 mV and -1 mV in its own copy of the subcircuit, and the split of the latch nodes is compared with that of a 1 mV input. The input-referred shifts are weighted by the kit's threshold mismatch (3.9 mV um for NMOS, 2.2 mV um for PMOS, over the square root of the gate area) and added in quadrature. Mobility and size mismatch are left out. The estimate is 14.7 mV at the AND-mode input level and 7.1 mV at the NOR-mode level at typical, and reaches 22.1 mV (AND mode) at sf. The offset bench gives 11.2 mV at typical with 30 mismatch samples. Its SAE comes from one inverter into 10 fF, much faster than the macro's SAE chain into 32 amplifiers, and with the slower edge the latch devices, the largest terms, have more time to act. We therefore take the offset bench's figure as optimistic for the amplifier in the macro.
+
+Model against transistors. The model bench simulates one replica group with four columns that hold (1, 1), (0, 1), (1, 0) and (0, 0) in rows 0 and 1, every amplifier output starting on the wrong side, and takes the time from the later read wordline to the last output edge. The model runs the same slice. Figures are from `make model` (the model bench at every corner), with the extracted column.
+
+| Corner | Model | Transistors | Error |
+|---|---|---|---|
+| typical | 1.109 ns | 1.098 ns | 1.0% |
+| slow | 1.707 ns | 1.813 ns | 5.8% |
+| fast | 0.872 ns | 0.836 ns | 4.3% |
+| sf | 1.363 ns | 1.391 ns | 2.0% |
+| fs | 1.446 ns | 1.425 ns | 1.4% |
+
+The slice has no decoder or controller in its path and starts its read enable from a buffer, so its access is shorter than the compute bench's at slow (1.81 ns against 1.94 to 2.00 ns). Held inputs in the amplifier block made the model 8.5% fast at slow, which the moving inputs above corrected.
+
+Long records. With each corner's parameters the model writes eight patterns (all 0, all 1, a checkerboard and five seeded random fills) into all 16 rows, then computes every pair of rows, every row with itself, and reads every row, 1,344 cycles and 16 columns with offsets drawn from fixed seeds. It gave no wrong output at any corner. The closest amplifier input to its reference at SAE, signed by the side it must be on and with its drawn offset, was 53.4 mV at sf and 68 to 77 mV elsewhere.
+
+## Controller
+
+rtl/controller.sv has a self-checking testbench (benches/controller_tb.sv) that runs the controller RTL in Icarus inside the macro's logic (input latches, decoders, row drivers, dummy wordlines, precharge hold and write drivers, with the delays fitted at typical) around sixteen column models and a reference memory. Four fixed-seed sequences run 6,015 cycles of reads, computes (327 of them with A equal to B), writes, idle cycles, 198 power-downs and 70 resets, with A, B, D and OP changing at the hold limit and settling one setup time before the edge. About 235,000 checks cover every output word at the access time and again at the next SAE, the array contents, the wordline selection, wordlines rising only while CLK is high, precharge never on together with a read wordline, and the READY and PG_EN handshake. It found one fault in the circuit, precharge turning off 10 to 18 ps after the wordlines rose, which was mended in the dummy wordline block.
+
 ## Area
 
 The read column (16 cells and the RBL precharge) is drawn and measures 6.30 x 44.17 um, 278.3 um2 (signoff's column.area_um2 in `signoff run signoff/column.toml`). The bit cell pitch is 6.30 x 2.62 um, 16.5 um2. The row height is set by the two 1 um read-port gates in series, and the column is wider than it needs to be because RBL keeps 1 um from the supply tracks on either side.
