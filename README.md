@@ -19,7 +19,7 @@ A compute cycle turns on two read wordlines at once. Each column's read bitline 
 
 ## Results
 
-The column comes from the extraction of its drawn layout (capacitance only). Every other block is the schematic with estimated wire loads and junction areas, simulated in ngspice with the controller as the kit's standard-cell transistors. The behavioural model is not built, so its rows stay open in signoff/pending.
+The column comes from the extraction of its drawn layout (capacitance only). Every other block is the schematic with estimated wire loads and junction areas, simulated in ngspice with the controller as the kit's standard-cell transistors. The column model (model/column.sv) takes its constants from block runs at each corner and is held to a transistor slice at the same corner.
 
 The figures below are from the sign-off of commit 9995c5c in a fresh clone (`bash .ci/run`, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml). It ended SIGNOFF OPEN for the macro, failing only on its pending rows, and SIGNOFF PASS for the column. Where a row spans corners the worst is shown.
 
@@ -40,8 +40,8 @@ The figures below are from the sign-off of commit 9995c5c in a fresh clone (`bas
 | controller_reset, unknown outputs | 0 | 0 | gate netlist in Icarus | standard cells | controller |
 | flow_violations | 0 | 0 | own slow and fast | standard cells | flow |
 | flow_setup_slack, flow_hold_slack | 0 ns | 0.000 ns, 0.111 ns | own slow and fast, 5% derate | standard cells | flow |
-| model_agreement | 15% | not built | | | |
-| controller_bench | 0 | not built | | | |
+| model_agreement, model access against the transistor slice | 15% | 5.8% (1.707 ns against 1.813 ns) | slow; every corner | model against extracted column | model |
+| controller_bench, failed checks | 0 | 0 of about 235,000 in 6,015 cycles | typical | RTL with 16 column models in Icarus | controller |
 
 The project's own rows sit in the same configuration and in the column's.
 
@@ -54,6 +54,8 @@ The project's own rows sit in the same configuration and in the column's.
 | sensing_mismatch_closest, every one of 30 samples | 60 mV | 63.3 mV | sf, 85 C (64.9 mV at -40 C) | sensing |
 | sensing_mismatch_errors | 0 | 0 | sf at -40 and 85 C, 30 samples | sensing |
 | bitline_development, RWL to a 180 mV one-cell drop | 700 ps | 576 ps | slow | column (signoff/column.toml) |
+| model_record_errors, wrong outputs over every pair and read of 8 patterns | 0 | 0 | every corner | model |
+| model_record_closest, closest input to its reference with drawn offsets | 20 mV | 53.4 mV | sf | model |
 
 The column passes DRC in the kit's KLayout deck with no error and matches its schematic in LVS, and its planted layout fault (the precharge drain without its via to RBL) fails LVS.
 
@@ -103,6 +105,15 @@ make check
 
 `bash .ci/run` does the same on a fresh machine. It installs the system and Python packages it uses, checks that the simulators, the flow and the kit are present, and prints signoff/pending at the end.
 
+The column model and the controller testbench run on their own with
+
+```
+make model
+make controller-bench
+```
+
+`make model` fits the model at every corner, compares its access time with the transistor slice and runs the long records. `make controller-bench` fits it at typical and runs the reset test and the controller testbench in Icarus. The datasheet describes both.
+
 Other targets: `make tables` regenerates the sizing tables in tables/, `make layout` draws the column into build/gds/column.gds and `make layout-plot` draws its picture, `make area` prints the macro's area estimate, `make leakage` prints every block's power-down leakage at the fast corner, `make sensing` runs the replica-ratio and sensing bench of one replica group at every corner at both temperature ends, `make mismatch` runs it with 30 mismatch samples at sf at both temperature ends, and `make flow` takes the controller through the OpenROAD flow. The decoder bench runs alone with `signoff sim signoff/blazerow.toml decoder --corner slow`.
 
 A whole run of `bash .ci/run` on this machine (8 cores) took 2133 s, above the 30 minutes that CI aims at. The retention bench's 3 us leakage holds at 1 ns steps, the decoder bench at slow (about 8 minutes) and the 60 mismatch samples of the sensing bench make up most of the excess.
@@ -114,6 +125,7 @@ A whole run of `bash .ci/run` on this machine (8 cores) took 2133 s, above the 3
 | cells/ | one SPICE subcircuit per block, with the reason for each size beside the device |
 | layout/ | the gdstk script that draws the read column |
 | rtl/ | the controller and its reset testbench |
+| model/ | the real-number column model and its parameter reader |
 | benches/ | ngspice decks and the Python that runs or measures them |
 | meas/ | waveform measurement code, tested in tests/ |
 | scripts/ | sizing tables, controller synthesis and netlist conversion, deck generators, plots, area estimate |
