@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import pattern
+from benches.ngspice import includes, run
 from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at
 
 RISE_NS = 0.1
@@ -38,21 +39,8 @@ SLICE = ((1, 1), (0, 1), (1, 0), (0, 0))
 
 # ngspice
 
-def run(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^error|simulation interrupted|timestep too small", text):
-        raise MeasureError(f"ngspice failed on {path}; see {log}")
-    return text
-
-
 def header(title):
-    return [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-            ".option num_threads=1"]
+    return [title] + includes()
 
 
 def wave_lines(name, vectors, step="10p"):

@@ -7,7 +7,6 @@ microseconds to reach in a transient. The macro transient then starts from them.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import pattern
+from benches.ngspice import includes, run
 from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at
 
 LEAK_END_NS = 3000.0
@@ -32,27 +32,10 @@ def stored_rows():
     return rows
 
 
-def run(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^error|simulation interrupted|timestep too small", text):
-        raise MeasureError(f"ngspice failed on {path}; see {log}")
-    return text
-
-
-def header():
-    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-            ".option num_threads=1"]
-
-
 def settled_levels(folder, supply_pd):
     """Operating point of the array, replicas and power gate with power-down bias."""
     rows = stored_rows()
-    lines = ["blazerow array in power-down, operating point"] + header()
+    lines = ["blazerow array in power-down, operating point"] + includes()
     lines.append(f"VDD supply 0 {supply_pd}")
     lines.append("XPG 0 vgnd supply 0 power_gate")
     for group in range(4):
@@ -102,7 +85,7 @@ def controller_state_ic(vdd):
 def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=False):
     rows = stored_rows()
     vgnd = levels["v(vgnd)"]
-    lines = ["blazerow wake-up from power-down"] + header() + [f".include {ROOT / 'cells/blazerow.spice'}"]
+    lines = ["blazerow wake-up from power-down"] + includes() + [f".include {ROOT / 'cells/blazerow.spice'}"]
     if supply_pd == vdd:
         lines.append("VDD supply 0 {vdd}")
     elif leak:
