@@ -3,8 +3,9 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/blazerow.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+POWER_OPS := read compute write idle
 
-.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage sensing mismatch plots clean
+.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage sensing mismatch power-ops plots clean
 
 all: tables stimulus decks controller layout
 
@@ -12,7 +13,8 @@ include mk/controller.mk
 include mk/flow.mk
 
 # bench stimulus
-stimulus: build/stimulus/compute.inc build/stimulus/power.inc build/stimulus/macro.inc build/stimulus/decoder.inc
+stimulus: build/stimulus/compute.inc build/stimulus/power.inc build/stimulus/macro.inc build/stimulus/decoder.inc \
+          $(foreach op,$(POWER_OPS),build/stimulus/power_$(op).inc)
 
 build/stimulus/%.inc: benches/pattern.py
 	mkdir -p build/stimulus
@@ -62,6 +64,12 @@ signoff: all
 # retention leakage of each block in its power-down state, fast corner
 leakage: all
 	signoff sim $(SIGNOFF_CONFIG) leakage --corner fast --out build/leakage
+
+# supply power of each operation at typical, 27 C, one run after the other
+power-ops: all
+	for op in $(POWER_OPS); do \
+	  signoff sim $(SIGNOFF_CONFIG) power_$$op --corner typical --at temp=27 --samples 0 --out build/run-power-$$op || exit 1; \
+	done
 
 # replica ratio and sensing levels of one replica group, every corner at both temperature ends
 sensing: all
