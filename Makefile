@@ -5,7 +5,7 @@ SIGNOFF_CONFIG := signoff/blazerow.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 POWER_OPS := read compute write idle
 
-.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage sensing mismatch power-ops plots clean
+.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage sensing mismatch power-ops sa-noise plots clean
 
 all: tables stimulus decks controller layout
 
@@ -25,10 +25,13 @@ build/stimulus/decoder.inc: benches/decoder_pattern.py benches/pattern.py
 	$(PYTHON) benches/decoder_pattern.py $@
 
 # generated decks
-decks: build/bench/leakage.sp
+decks: build/bench/leakage.sp build/bench/sense_amp_integration.spice
 
 build/bench/leakage.sp: scripts/leakage_deck.py
 	$(PYTHON) scripts/leakage_deck.py $@
+
+build/bench/sense_amp_integration.spice: scripts/sa_integration.py cells/sense_amp.spice
+	$(PYTHON) scripts/sa_integration.py $@
 
 # drawn column
 layout: build/gds/column.gds
@@ -70,6 +73,10 @@ power-ops: all
 	for op in $(POWER_OPS); do \
 	  signoff sim $(SIGNOFF_CONFIG) power_$$op --corner typical --at temp=27 --samples 0 --out build/run-power-$$op || exit 1; \
 	done
+
+# sense amplifier input-referred noise estimate at typical
+sa-noise: all
+	signoff sim $(SIGNOFF_CONFIG) sa_noise --corner typical --samples 0 --out build/run-sa-noise
 
 # replica ratio and sensing levels of one replica group, every corner at both temperature ends
 sensing: all
