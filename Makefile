@@ -5,7 +5,7 @@ SIGNOFF_CONFIG := signoff/blazerow.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 POWER_OPS := read compute write idle
 
-.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage leakage-plot sensing mismatch power-ops sa-noise plots clean
+.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage leakage-plot sensing mismatch power-ops standby sa-noise plots clean
 
 all: tables stimulus decks controller layout
 
@@ -73,6 +73,10 @@ power-ops: all
 	for op in $(POWER_OPS); do \
 	  signoff sim $(SIGNOFF_CONFIG) power_$$op --corner typical --at temp=27 --samples 0 --out build/run-power-$$op || exit 1; \
 	done
+
+# standby current with the clock stopped, at typical and fast
+standby: all
+	signoff sim $(SIGNOFF_CONFIG) standby --corner typical,fast --samples 0 -j 2 --out build/run-standby
 
 # each block's share of the power-down current, from the last leakage run
 leakage-plot:
