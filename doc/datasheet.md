@@ -50,12 +50,41 @@ PD_REQ high at a rising edge lets the current cycle finish, then drops READY, tu
 
 ## Power
 
-| Parameter | Figure | Limit | Condition and run |
-|---|---|---|---|
-| supply power in continuous compute at 100 MHz | 0.53 mW | 1.5 mW | typical, power bench, sign-off run of commit 9995c5c |
-| supply current in power-down | 1.85 uA | 2 uA | fast, 1.32 V, 85 C, retention bench, same run |
+The supply power of each operation was taken at the typical corner (1.2 V, 27 C) at 100 MHz, with every output loaded by 10 fF, as the average current from VDD over four whole clock periods after two start-up cycles. In these runs the host's inputs change once per cycle, 0.2 ns after the rising edge, as a host register's would. A read alternates between two rows that are complements of each other, so every output toggles in every cycle. A write alternates among four rows and flips every bit of the row it writes. The idle cycles keep OP at 0 with the clock running, and the standby rows hold the clock low with PD_REQ low and OP at 0. Energy per cycle is the power times the 10 ns period. In every macro run the column is its extraction and the rest of the macro its schematic.
+
+| Parameter | Figure | Energy per cycle | Limit | Condition and run | Source |
+|---|---|---|---|---|---|
+| continuous read | 0.500 mW | 5.00 pJ | | typical, `signoff sim signoff/blazerow.toml power_read --corner typical --at temp=27 --samples 0 --out build/run-power-read`, commit 2423b6b | extracted column |
+| continuous compute | 0.495 mW | 4.95 pJ | 1.5 mW | typical, same command with power_compute | extracted column |
+| continuous write | 0.118 mW | 1.18 pJ | | typical, same command with power_write | extracted column |
+| idle, clock running | 0.0142 mW | 0.142 pJ | | typical, same command with power_idle | extracted column |
+| continuous compute, inputs through their complement in every cycle | 0.53 mW | 5.3 pJ | 1.5 mW | typical, power bench, sign-off run of commit 9995c5c | extracted column |
+| standby current, clock stopped | 0.066 uA | | | typical, `signoff sim signoff/blazerow.toml standby --corner typical,fast --samples 0 -j 2 --out build/run-standby`, commit 9e658bc | extracted column |
+| standby current, clock stopped | 3.83 uA | | | fast, 1.32 V, 85 C, same run | extracted column |
+| supply current in power-down | 1.85 uA | | 2 uA | fast, 1.32 V, 85 C, retention bench, sign-off run of commit 9995c5c | extracted column |
+
+`make power-ops` runs the four operations one after the other and `make standby` runs the standby bench. A read costs about as much as a compute, because both precharge and sense every column and drive the outputs, while a write moves only the write bitlines, one write wordline and the input latches. The power bench that the power row judges drives its inputs to their complement after the hold time and back one setup time before the edge, as every macro bench does to check both limits, and the extra input switching costs about 0.04 mW (0.532 mW from `signoff sim signoff/blazerow.toml power --corner typical --at temp=27 --samples 0 --out build/run-power-stress` at commit 9e658bc, against 0.495 mW).
+
+The standby bench runs two idle cycles, then holds the clock low for 1.2 us and takes the mean current of the last 150 ns, once it differs by less than 2% from the 150 ns before. At typical the current was still falling by about 1% per 150 ns at the end, so the settled figure is a few nA lower. The bench starts the transient from the known standby levels (every line precharged, VGND grounded, every cell on its stored side) and takes no operating point first, because an operating point of the array with VGND grounded found every cell at its metastable point, even with nodesets on the stored side. In standby the array ground is held at VSS, so the standby current at fast is about twice the power-down current, in which the clamp raises VGND and cuts the array's leakage.
 
 The leakage target (`make leakage`) prints each block's share of the power-down current at the fast corner. In its run with the extracted column the amplifiers took 0.42 uA, the array with its clamp 0.38 uA, the output logic and pin drivers 0.32 uA, the timing blocks (dummy wordlines, SAE chain, replica groups and latch control) 0.17 uA, the controller 0.17 uA and the rest of the periphery 0.37 uA, 1.84 uA in all. The SAE chain's six tracking stacks leak with their full supply across them, which adds about 40 nA against the chain's single stack before.
+
+![Power-down current by block at the fast corner](figures/retention_share.png)
+
+The chart shows each block group's power-down current at fast (1.32 V, 85 C) from the run of `make leakage` (`signoff sim signoff/blazerow.toml leakage --corner fast --out build/leakage`, extracted column) at commit 2423b6b, drawn by `make leakage-plot` (scripts/plot_leakage.py).
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the amplifier's noise is an estimate from a small-signal .noise analysis, not a simulation of a decision. The noise bench (benches/sa_noise.sp, schematic) first times the integration in a transient of the amplifier as built, with its inputs 10 mV apart. From SAE at half supply until the latch nodes start to fall (50 mV down), which is when the input pair hands over to the NMOS latch pair, it takes 76 ps at typical. Until the latch nodes are 0.4 V down, where the PMOS pair turns on and regeneration takes over, it takes 129 ps.
+
+The bench then biases a copy of the amplifier as it stands during the integration. SAE is high, the completion devices are off, and the drains are held 0.2 V below the supply, half way down their fall in that phase. It runs .noise from one input to the differential drain voltage and integrates the input-referred spectrum from 1 kHz up to the noise bandwidth of a boxcar integration over the phase, 1/(2t). This gives 6.6 GHz for the 76 ps phase and 3.9 GHz for the 129 ps one, and the shorter phase is taken as the figure because it gives the larger noise. The copy (made by scripts/sa_integration.py from cells/sense_amp.spice) is needed because with SAE held high the completion devices ground both drains, and the amplifier as built then sits with its input pair in triode and a gain of 0.003 to the latch nodes. The resistors that hold the drains and those in series with the inputs are noiseless, so only the amplifier's devices count. The amplifier uses only sg13_lv devices, so the trap noted in signoff's manual (negative thermal noise from a fully-on thick-oxide switch of another kit) does not arise, and every noise figure came out positive.
+
+| Input level | Input-referred noise, 76 ps integration | Input-referred noise, 129 ps integration | Density at 10 MHz |
+|---|---|---|---|
+| AND mode, VDD - 0.12 V | 448 uV rms | 295 uV rms | 6.9 nV/rtHz |
+| NOR mode, VDD - 0.4 V | 488 uV rms | 322 uV rms | 7.2 nV/rtHz |
+
+The figures are from the schematic, by `make sa-noise` (`signoff sim signoff/blazerow.toml sa_noise --corner typical --samples 0 --out build/run-sa-noise`) at commit 35c8b5a, typical corner. Flicker noise (530 nV/rtHz at 1 kHz) is included and is a small part of the total. In the macro the kickback of SAE takes the lines about 0.5 V down during the integration, which this bench, with its inputs behind 1 kOhm, does not reproduce. At about 0.5 mV rms the noise is more than 20 times below the 11.2 mV offset sigma of the offset bench and adds about 0.01 mV to it in quadrature, so offset and not noise sets the sensing margin.
 
 ## Sensing
 
