@@ -3,8 +3,9 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/blazerow.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+POWER_OPS := read compute write idle
 
-.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage sensing mismatch model plots clean
+.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage leakage-plot sensing mismatch model power-ops standby sa-noise plots clean
 
 all: tables stimulus decks controller layout
 
@@ -12,7 +13,8 @@ include mk/controller.mk
 include mk/flow.mk
 
 # bench stimulus
-stimulus: build/stimulus/compute.inc build/stimulus/power.inc build/stimulus/macro.inc build/stimulus/decoder.inc
+stimulus: build/stimulus/compute.inc build/stimulus/power.inc build/stimulus/macro.inc build/stimulus/decoder.inc \
+          $(foreach op,$(POWER_OPS),build/stimulus/power_$(op).inc)
 
 build/stimulus/%.inc: benches/pattern.py
 	mkdir -p build/stimulus
@@ -23,10 +25,13 @@ build/stimulus/decoder.inc: benches/decoder_pattern.py benches/pattern.py
 	$(PYTHON) benches/decoder_pattern.py $@
 
 # generated decks
-decks: build/bench/leakage.sp
+decks: build/bench/leakage.sp build/bench/sense_amp_integration.spice
 
 build/bench/leakage.sp: scripts/leakage_deck.py
 	$(PYTHON) scripts/leakage_deck.py $@
+
+build/bench/sense_amp_integration.spice: scripts/sa_integration.py cells/sense_amp.spice
+	$(PYTHON) scripts/sa_integration.py $@
 
 # drawn column
 layout: build/gds/column.gds
@@ -62,6 +67,24 @@ signoff: all
 # retention leakage of each block in its power-down state, fast corner
 leakage: all
 	signoff sim $(SIGNOFF_CONFIG) leakage --corner fast --out build/leakage
+
+# supply power of each operation at typical, 27 C, one run after the other
+power-ops: all
+	for op in $(POWER_OPS); do \
+	  signoff sim $(SIGNOFF_CONFIG) power_$$op --corner typical --at temp=27 --samples 0 --out build/run-power-$$op || exit 1; \
+	done
+
+# standby current with the clock stopped, at typical and fast
+standby: all
+	signoff sim $(SIGNOFF_CONFIG) standby --corner typical,fast --samples 0 -j 2 --out build/run-standby
+
+# each block's share of the power-down current, from the last leakage run
+leakage-plot:
+	$(PYTHON) scripts/plot_leakage.py build/leakage/spec/leakage/fast/run.log doc/figures/retention_share.png
+
+# sense amplifier input-referred noise estimate at typical
+sa-noise: all
+	signoff sim $(SIGNOFF_CONFIG) sa_noise --corner typical --samples 0 --out build/run-sa-noise
 
 # replica ratio and sensing levels of one replica group, every corner at both temperature ends
 sensing: all
