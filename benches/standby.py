@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import pattern
-from benches.retention import flipped, header, run, storage_nodes, stored_rows
+from benches.ngspice import includes, run
+from benches.retention import flipped, storage_nodes, stored_rows
 from meas.waves import MeasureError, read_wrdata
 
 END_NS = 1200.0
@@ -28,7 +29,7 @@ CYCLES = [pattern.Cycle("idle"), pattern.Cycle("idle")]
 
 
 def macro_deck(vdd):
-    lines = ["blazerow standby, clock stopped low"] + header() + [f".include {ROOT / 'cells/blazerow.spice'}"]
+    lines = ["blazerow standby, clock stopped low"] + includes() + [f".include {ROOT / 'cells/blazerow.spice'}"]
     lines.append("VDD supply 0 {vdd}")
     lines += pattern.macro_lines()
     lines += pattern.stimulus(CYCLES, END_NS, steady=True)
@@ -38,7 +39,7 @@ def macro_deck(vdd):
     for row in range(pattern.ROWS):
         for column in range(pattern.WIDTH):
             q, qb = (vdd, 0) if pattern.bit(rows[row], column) else (0, vdd)
-            lines.append(f".ic v(xdut.xcol{column}.xc{row}_q)={q} v(xdut.xcol{column}.xc{row}_qb)={qb}")
+            lines.append(f".ic {pattern.cell_node(column, row, 'q')}={q} {pattern.cell_node(column, row, 'qb')}={qb}")
     lines.append(".ic v(xdut.vgnd)=0")
     lines += [f".ic v(xdut.rbl{c})={vdd}" for c in range(pattern.WIDTH)]
     lines += [f".ic v(xdut.ref_and{g})={vdd} v(xdut.ref_nor{g})={vdd}" for g in range(4)]
