@@ -4,7 +4,8 @@ PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/blazerow.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage sensing mismatch plots clean
+.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage sensing mismatch plots clean \
+	levels-plot
 
 all: tables stimulus decks controller layout
 
@@ -74,6 +75,10 @@ mismatch: all
 # figures for the README, from the last compute run at typical
 plots:
 	$(PYTHON) scripts/plot_compute.py build/compute/spec/compute/typical_temp_27.0/compute.txt doc/figures/compute_typical.png
+
+# datasheet curves: line levels at SAE from the sensing runs
+levels-plot:
+	$(PYTHON) scripts/plot_levels.py build/sensing doc/figures/levels_at_sae.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,86 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from meas import MeasureError, worst  # noqa: E402
+from meas.runs import figures, run_folders, supply  # noqa: E402
+from plot_levels import gaps_mv, read_levels  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+RUN = CASES / "runs" / "spec" / "sensing" / "sf_temp_85.0"
+
+
+# run folders and logs
+
+def test_run_folders_by_corner_and_temperature():
+    folders = run_folders(CASES / "runs", "sensing")
+    assert list(folders) == [("sf", 85.0)]
+    assert folders[("sf", 85.0)] == RUN
+
+
+def test_no_runs_of_a_bench_fails():
+    with pytest.raises(MeasureError):
+        run_folders(CASES / "runs", "compute")
+
+
+def test_figures_from_a_sensing_log():
+    values = figures(RUN / "run.log", ["rbl0", "rbl3", "ref_nor", "closest_mv"])
+    assert values == {"rbl0": 1.088312, "rbl3": 0.6905628, "ref_nor": 0.7998945, "closest_mv": 82.8289}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(MeasureError, match="t_access_ns"):
+        figures(RUN / "run.log", ["rbl0", "t_access_ns"])
+
+
+@pytest.mark.parametrize("case", ["runs_garbled.log", "runs_nan.log", "runs_twice.log", "no_such.log"])
+def test_bad_log_fails(case):
+    with pytest.raises(MeasureError):
+        figures(CASES / case, ["rbl0", "rbl1", "t_access_ns"])
+
+
+def test_supply_of_a_deck():
+    assert supply(RUN / "run.sp") == 1.08
+
+
+@pytest.mark.parametrize("case", ["runs_supply_two.sp", "runs_garbled.log", "no_such.sp"])
+def test_bad_supply_fails(case):
+    with pytest.raises(MeasureError):
+        supply(CASES / case)
+
+
+# margins of the levels plot
+
+LEVELS = {"rbl0": 1.20, "rbl1": 0.96, "rbl2": 0.95, "rbl3": 0.72, "ref_and": 1.08, "ref_nor": 0.85}
+
+
+def test_gaps_known_answer():
+    gaps = gaps_mv(LEVELS)
+    assert gaps["n = 0 above REF_AND"] == pytest.approx(120.0)
+    assert gaps["n = 1 below REF_AND"] == pytest.approx(120.0)
+    assert gaps["n = 1 above REF_NOR"] == pytest.approx(100.0)
+    assert gaps["n = 2 below REF_NOR"] == pytest.approx(130.0)
+
+
+def test_closest_one_cell_line_in_either_order():
+    for first, second in ((0.96, 0.95), (0.95, 0.96)):
+        levels = dict(LEVELS, rbl1=first, rbl2=second)
+        assert worst(gaps_mv(levels), largest=False) == ("n = 1 above REF_NOR", pytest.approx(100.0))
+    for first, second in ((1.07, 0.95), (0.95, 1.07)):
+        levels = dict(LEVELS, rbl1=first, rbl2=second)
+        assert worst(gaps_mv(levels), largest=False) == ("n = 1 below REF_AND", pytest.approx(10.0))
+
+
+def test_wrong_side_is_negative():
+    levels = dict(LEVELS, rbl3=0.90)
+    assert worst(gaps_mv(levels), largest=False) == ("n = 2 below REF_NOR", pytest.approx(-50.0))
+
+
+def test_levels_plot_needs_every_corner():
+    with pytest.raises(MeasureError, match="typical"):
+        read_levels(CASES / "runs")

@@ -38,6 +38,16 @@ CLK is high and low for 5 ns each at 100 MHz.
 
 A write raises the write wordline of row A during the high phase of CLK. The row's footer turns off while it is written, so the cell flips without fighting its own pull-down.
 
+## Curves
+
+### Line levels at sense enable
+
+The figure gives the four read lines and the two references of one replica group at the moment SAE rises, as their drop below VDD, at every corner and both temperature ends. The selected two rows hold no, one, one and two conducting cells on the four columns (n = 0, 1, 1, 2). A line with n = 0 must stay above REF_AND, a line with n = 1 must lie between REF_AND and REF_NOR, and a line with n = 2 must fall below REF_NOR. The number over each corner is the smallest of these gaps. At every corner it is the n = 1 line against REF_NOR, and it is smallest at sf, 85 C with 82.8 mV, where the sensing_closest row asks for 60 mV. REF_AND sits about 0.47 and REF_NOR about 1.45 one-cell drops below VDD at every corner, so the levels move together as the read current changes.
+
+![Read line and reference levels at SAE](figures/levels_at_sae.png)
+
+The runs are those of `make sensing`, that is `signoff sim signoff/blazerow.toml sensing --corner typical,slow,fast,sf,fs --at temp=-40,85 --samples 0 -j 2 --out build/sensing`, with the extracted column and the other blocks as schematics. `make levels-plot` draws the figure from them.
+
 ## Power-down
 
 PD_REQ high at a rising edge lets the current cycle finish, then drops READY, turns the power gate off and turns precharge off. The cell ground VGND rises until the diode clamp holds it, about 0.18 V at slow, 85 C and 0.26 V at slow, -40 C (retention bench). The periphery stays on VDD in a parked state. When PD_REQ falls the power gate turns on at once through gates and precharge returns together with it. READY rises on the first rising edge after release, and the first operation may be issued on the edge after that.
