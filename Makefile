@@ -5,7 +5,7 @@ SIGNOFF_CONFIG := signoff/blazerow.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage sensing mismatch plots clean \
-	levels-plot
+	levels-plot access-runs access-plot timing-run timing-plot
 
 all: tables stimulus decks controller layout
 
@@ -79,6 +79,26 @@ plots:
 # datasheet curves: line levels at SAE from the sensing runs
 levels-plot:
 	$(PYTHON) scripts/plot_levels.py build/sensing doc/figures/levels_at_sae.png
+
+# access time at every corner, extracted column; the compute bench takes 8 to 15 minutes a run
+access-runs: all
+	signoff sim $(SIGNOFF_CONFIG) compute --corner typical --at temp=27 --samples 0 --out build/run-access/typical
+	signoff sim $(SIGNOFF_CONFIG) compute --corner typical,slow,fast --at temp=-40,85 --samples 0 -j 2 --out build/run-access/corners
+	signoff sim $(SIGNOFF_CONFIG) compute --corner sf --at temp=-40,85 --samples 0 --out build/run-access/sf
+	signoff sim $(SIGNOFF_CONFIG) compute --corner fs --at temp=-40,85 --samples 0 --out build/run-access/fs
+
+access-plot:
+	$(PYTHON) scripts/plot_access.py build/run-access doc/figures/access_time.png
+
+# timing diagram from the typical compute run (access-runs), a retention run and a power-down entry
+timing-run: all
+	signoff sim $(SIGNOFF_CONFIG) retention --corner typical --at temp=27 --out build/run-retention
+	$(PYTHON) scripts/pd_entry_run.py build/run-retention/spec/retention/typical_temp_27.0 build/run-pd-entry
+
+timing-plot:
+	$(PYTHON) scripts/plot_timing.py build/run-access/typical/spec/compute/typical_temp_27.0/compute.txt \
+		build/run-pd-entry/pd_entry.txt build/run-retention/spec/retention/typical_temp_27.0/wake_late.txt \
+		doc/figures/timing.png
 
 clean:
 	rm -rf build

@@ -84,3 +84,47 @@ def test_wrong_side_is_negative():
 def test_levels_plot_needs_every_corner():
     with pytest.raises(MeasureError, match="typical"):
         read_levels(CASES / "runs")
+
+
+# access plot
+
+from plot_access import read_access  # noqa: E402
+
+ACCESS = CASES / "access"
+SLOW = {("slow", -40.0), ("slow", 85.0)}
+
+
+def test_access_figures_from_every_out_folder():
+    table = read_access(ACCESS / "good", required=SLOW | {("typical", 27.0)})
+    assert sorted(table) == [("slow", -40.0), ("slow", 85.0), ("typical", 27.0)]
+    assert table[("slow", 85.0)]["t_access_ns"] == 2.0
+    assert table[("slow", 85.0)]["t_clk_out_ns"] == 2.6
+    assert table[("slow", -40.0)]["t_access_ns"] == 1.94
+    assert table[("typical", 27.0)]["t_clk_out_ns"] == 1.5428
+    assert table[("typical", 27.0)]["vdd"] == 1.2
+
+
+@pytest.mark.parametrize("case, required", [
+    ("twice", {("slow", 85.0)}),
+    ("wrong", {("slow", 85.0)}),
+    ("good", SLOW | {("fast", 85.0)}),
+    ("missing", SLOW),
+])
+def test_access_refuses_bad_runs(case, required):
+    with pytest.raises(MeasureError):
+        read_access(ACCESS / case, required=required)
+
+
+# timing diagram
+
+import plot_timing  # noqa: E402
+from benches import pattern  # noqa: E402
+
+
+def test_timing_windows_sit_on_their_operations(monkeypatch):
+    plot_timing.check_cycles()
+    moved = list(pattern.COMPUTE_SEQUENCE)
+    moved[4], moved[5] = moved[5], moved[4]
+    monkeypatch.setattr(pattern, "COMPUTE_SEQUENCE", moved)
+    with pytest.raises(MeasureError, match="cycle 4"):
+        plot_timing.check_cycles()

@@ -1,0 +1,3 @@
+* run at access/twice/a/spec/compute/slow_temp_85.0
+.param vdd=1.08
+.end
