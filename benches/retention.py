@@ -132,7 +132,8 @@ def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=Fals
         saves = ["vdd#branch", "v(supply)", "v(xdut.vgnd)"] + storage_nodes()
         lines.append(f".tran 1n {end_ns}n 0 1n uic")
     else:
-        saves = ["vdd#branch", "v(pd_req)", "v(xdut.sae)"] + [f"v(xdut.rwl{r})" for r in range(16)] + \
+        saves = ["vdd#branch", "v(pd_req)", "v(xdut.sae)", "v(clk)", "v(ready)", "v(xdut.pg_en)", "v(xdut.vgnd)",
+                 "v(xdut.pre_b)", "v(op1)", "v(op0)", "v(xdut.wwl0)"] + [f"v(xdut.rwl{r})" for r in range(16)] + \
             pattern.output_vectors() + [f"v(xdut.xcol{c}.xc{r}_q)" for r in range(16) for c in range(16)]
         lines.append(f".tran 50p {end_ns}n 0 200p uic")
     lines += [".control", "save " + " ".join(saves), "run",

@@ -25,18 +25,34 @@ Every output drives up to 10 fF. In a compute with A equal to B only one row is 
 
 Inputs are sampled on the rising edge of CLK. The macro catches A, B and D in input latches that close at the rising edge and stay closed until the wordlines and the sense enable are low again, so a host may change its inputs once the hold time has passed. The compute bench holds every synchronous input for 0.2 ns after the edge, then drives its complement, and applies the next value only 1 ns before the next edge, so every cycle it runs checks both the hold and the setup time. PD_REQ and RST_N act without the clock and must not glitch. Outputs of a read or compute are valid one clock-to-output time after the rising edge and hold until the sense enable of the next read or compute.
 
-The figures come from the compute bench with the extracted column, in the sign-off run of commit 9995c5c (`bash .ci/run`). Access runs from the later selected read wordline at 50% to the last output at 50%, and clock to output from CLK at 50% to the last output at 50%, each in the slowest cycle.
+![Timing diagram of a write, a compute, a read, power-down and wake-up](figures/timing.png)
 
-| Parameter | Typical | Slow, -40 C | Slow, 85 C | Fast |
-|---|---|---|---|---|
-| setup of A, B, D, OP, PD_REQ before CLK rises | 1 ns | 1 ns | 1 ns | 1 ns |
-| hold of A, B, D, OP after CLK rises | 0.2 ns | 0.2 ns | 0.2 ns | 0.2 ns |
-| access time, RWL to last output | 1.17 ns | 1.94 ns | 2.00 ns | 0.91 ns |
-| clock to output | 1.54 ns | 2.55 ns | 2.60 ns | 1.18 ns |
+The diagram is drawn from simulation at typical, 1.2 V, 27 C, with the extracted column, and every trace is on the same scale from 0 to VDD. Dotted lines mark the rising edges of CLK, and each panel keeps its run's own time axis. The write, compute and read panels are cycles 0, 4 and 9 of the compute bench in its typical run of `make access-runs` (`signoff sim signoff/blazerow.toml compute --corner typical --at temp=27 --samples 0 --out build/run-access/typical`). The power-down panel comes from `scripts/pd_entry_run.py`, which runs the macro from reset through one compute into power-down on the models and cells of the retention run, and the wake-up panel is the retention bench's late release (`signoff sim signoff/blazerow.toml retention --corner typical --at temp=27 --out build/run-retention`). `make timing-run` makes both runs and `make timing-plot` draws the diagram. The OP rows show the bench's input timing: OP takes its next value 1 ns before the edge and turns to its complement 0.2 ns after it.
+
+A write (OP = 3) raises the write wordline of row A (WWL0) 0.43 ns after CLK rises, and it falls again with CLK. The row's footer turns off while it is written, so the cell flips without fighting its own pull-down. The read bitlines stay precharged (PRE_B low) and the outputs keep their last value.
+
+A compute (OP = 2) turns the read precharge off (PRE_B rises at 0.31 ns) and raises the read wordlines of rows A and B together at 0.40 ns. The dummy wordline rises with them and starts the SAE chain, so SAE rises at 0.97 ns, when the read lines have dropped by about one cell drop (see Line levels at sense enable below). The amplifiers latch and the outputs follow, here Y_AND0 at 1.34 ns. The wordlines and SAE fall with CLK, and precharge turns on again at 5.61 ns, after every wordline is low. The outputs hold until the next SAE.
+
+A read (OP = 1) runs exactly as a compute with only row A's wordline, so RWL5 stays low and the timing is the same. Y_AND carries the word and Y_NAND its complement.
+
+Power-down is requested with PD_REQ, which here rises 0.2 ns after the compute's edge and is sampled on the next edge (15 ns). The compute in flight finishes normally. On the sampling edge READY falls at 15.27 ns and PG_EN at 15.29 ns, which opens the power gate, and precharge turns off (PRE_B high at 15.52 ns), so the read bitlines float down and stop leaking. VGND stays near 0 V over the 12 ns shown, because it rises to the clamp level only over microseconds as the array leaks into it. The clock may keep running, and OP is ignored while READY is low.
+
+The wake-up panel starts in power-down, from the levels of an operating point with the power gate open. PD_REQ falls 0.2 ns after the edge at 15 ns, which is the latest release for its cycle and so the longest wake-up. PG_EN rises at once through gates (15.27 ns), VGND is back at ground within about 0.6 ns, and precharge returns at 15.53 ns. READY rises on the next edge (25.27 ns), and the compute issued on the edge after it (35 ns) runs with the normal timing and gives Y_AND0 at 36.34 ns. The retention bench gives 21.3 ns from release to the last settled output in this run. Note that VGND starts at about 0.42 V in this panel, above the 0.19 V of the operating point that the bench sets as its initial condition.
+
+The timing figures come from the compute bench with the extracted column (the other blocks as schematics), in the runs of `make access-runs` listed below. Access runs from the later selected read wordline at 50% to the last output at 50%, and clock to output from CLK at 50% to the last output at 50%, each in the slowest cycle of the run. Setup and hold are the values the bench applies in every cycle, with no wrong output bit in any run.
+
+| Parameter | Typical, 27 C | Slow, -40 C | Slow, 85 C | Fast, -40 C | Fast, 85 C |
+|---|---|---|---|---|---|
+| supply | 1.2 V | 1.08 V | 1.08 V | 1.32 V | 1.32 V |
+| setup of A, B, D, OP, PD_REQ before CLK rises | 1 ns | 1 ns | 1 ns | 1 ns | 1 ns |
+| hold of A, B, D, OP after CLK rises | 0.2 ns | 0.2 ns | 0.2 ns | 0.2 ns | 0.2 ns |
+| access time, RWL to last output | 1.17 ns | 1.94 ns | 2.00 ns | 0.74 ns | 0.91 ns |
+| clock to output | 1.54 ns | 2.55 ns | 2.60 ns | 0.99 ns | 1.18 ns |
+| run | A | B | B | B | B |
+
+Run A is `signoff sim signoff/blazerow.toml compute --corner typical --at temp=27 --samples 0 --out build/run-access/typical` and run B is `signoff sim signoff/blazerow.toml compute --corner typical,slow,fast --at temp=-40,85 --samples 0 -j 2 --out build/run-access/corners`. At slow, 85 C the access time of 2.0002 ns misses the 2 ns stretch goal by 0.2 ps, and it meets the 3 ns limit. Access time at the other corners is given under Curves.
 
 CLK is high and low for 5 ns each at 100 MHz.
-
-A write raises the write wordline of row A during the high phase of CLK. The row's footer turns off while it is written, so the cell flips without fighting its own pull-down.
 
 ## Curves
 
@@ -47,6 +63,14 @@ The figure gives the four read lines and the two references of one replica group
 ![Read line and reference levels at SAE](figures/levels_at_sae.png)
 
 The runs are those of `make sensing`, that is `signoff sim signoff/blazerow.toml sensing --corner typical,slow,fast,sf,fs --at temp=-40,85 --samples 0 -j 2 --out build/sensing`, with the extracted column and the other blocks as schematics. `make levels-plot` draws the figure from them.
+
+### Access time
+
+Access time and clock to output of the compute bench at every corner, with the extracted column and the other blocks as schematics. Solid lines are access time and dashed lines clock to output. The 3 ns limit and the 2 ns stretch goal hold at slow, 1.08 V. Access rises with temperature at every corner, by 0.06 to 0.18 ns from -40 C to 85 C, and the slowest corner is slow, 85 C with 2.00 ns. The skewed corners sit between typical and slow, with sf, 85 C the slower of them at 1.60 ns (clock to output 2.07 ns).
+
+![Access time and clock to output against temperature](figures/access_time.png)
+
+The runs are those of `make access-runs`: runs A and B of the timing table, and `signoff sim signoff/blazerow.toml compute --corner sf --at temp=-40,85 --samples 0 --out build/run-access/sf` and the same with `fs` and `build/run-access/fs`. `make access-plot` draws the figure from them.
 
 ## Power-down
 
