@@ -5,7 +5,8 @@ SIGNOFF_CONFIG := signoff/blazerow.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 POWER_OPS := read compute write idle
 
-.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage leakage-plot sensing mismatch model power-ops standby sa-noise plots clean
+.PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage leakage-plot sensing mismatch model \
+	power-ops standby sa-noise plots clean levels-plot access-runs access-plot timing-run timing-plot
 
 all: tables stimulus decks controller layout
 
@@ -101,6 +102,30 @@ model: all
 # figures for the README, from the last compute run at typical
 plots:
 	$(PYTHON) scripts/plot_compute.py build/compute/spec/compute/typical_temp_27.0/compute.txt doc/figures/compute_typical.png
+
+# datasheet curves: line levels at SAE from the sensing runs
+levels-plot:
+	$(PYTHON) scripts/plot_levels.py build/sensing doc/figures/levels_at_sae.png
+
+# access time at every corner, extracted column; the compute bench takes 8 to 15 minutes a run
+access-runs: all
+	signoff sim $(SIGNOFF_CONFIG) compute --corner typical --at temp=27 --samples 0 --out build/run-access/typical
+	signoff sim $(SIGNOFF_CONFIG) compute --corner typical,slow,fast --at temp=-40,85 --samples 0 -j 2 --out build/run-access/corners
+	signoff sim $(SIGNOFF_CONFIG) compute --corner sf --at temp=-40,85 --samples 0 --out build/run-access/sf
+	signoff sim $(SIGNOFF_CONFIG) compute --corner fs --at temp=-40,85 --samples 0 --out build/run-access/fs
+
+access-plot:
+	$(PYTHON) scripts/plot_access.py build/run-access doc/figures/access_time.png
+
+# timing diagram from the typical compute run (access-runs), a retention run and a power-down entry
+timing-run: all
+	signoff sim $(SIGNOFF_CONFIG) retention --corner typical --at temp=27 --out build/run-retention
+	$(PYTHON) scripts/pd_entry_run.py build/run-retention/spec/retention/typical_temp_27.0 build/run-pd-entry
+
+timing-plot:
+	$(PYTHON) scripts/plot_timing.py build/run-access/typical/spec/compute/typical_temp_27.0/compute.txt \
+		build/run-pd-entry/pd_entry.txt build/run-retention/spec/retention/typical_temp_27.0/wake_late.txt \
+		doc/figures/timing.png
 
 clean:
 	rm -rf build
