@@ -21,7 +21,7 @@ A compute cycle turns on two read wordlines at once. Each column's read bitline 
 
 The column comes from the extraction of its drawn layout (capacitance only). Every other block is the schematic with estimated wire loads and junction areas, simulated in ngspice with the controller as the kit's standard-cell transistors. The column model (model/column.sv) takes its constants from block runs at each corner and is held to a transistor slice at the same corner.
 
-The figures below are from the sign-off of commit 9995c5c in a fresh clone (`bash .ci/run`, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml). It ended SIGNOFF OPEN for the macro, failing only on its pending rows, and SIGNOFF PASS for the column. Where a row spans corners the worst is shown.
+The figures below are from the sign-off of commit 04e7f28 in a fresh clone (`bash .ci/run`, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml). It ended SIGNOFF OPEN for the macro, failing only on offset_sigma, its one pending row, and SIGNOFF PASS for the column. Where a row spans corners the worst is shown.
 
 | Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -29,15 +29,15 @@ The figures below are from the sign-off of commit 9995c5c in a fresh clone (`bas
 | function, wrong or unchecked bits | 0 | 0 | typical; slow at -40 and 85 C; fast; sf; fs | extracted column | compute |
 | access_time | 3.0 ns | 2.00 ns | slow, 85 C (1.94 ns at -40 C) | extracted column | compute |
 | access_time_stretch | 2.0 ns | 2.0002 ns, missed by 0.2 ps | slow, 85 C | extracted column | compute |
-| margin, less five 8 mV sigmas | 20 mV | 50.9 mV | fs (typical 60.6 mV) | extracted column | compute |
+| margin, less five 8 mV sigmas | 20 mV | 51.1 mV | fs (typical 60.6 mV) | extracted column | compute |
 | offset_sigma | 8 mV | 11.2 mV, not met | typical, 30 samples | schematic | offset |
 | wake_time | 30 ns | 22.3 ns | slow, -40 and 85 C | extracted column | retention |
 | wake_retained, lost bits | 0 | 0 | slow, -40 and 85 C | extracted column | retention |
 | leakage | 2 uA | 1.85 uA | fast | extracted column | retention |
 | leak_retained, lost bits | 0 | 0 | fast | extracted column | retention |
 | retention_0v9 (stretch), lost bits | 0 | 0 | slow and fast | extracted column | retention_0v9 |
-| power | 1.5 mW | 0.53 mW | typical | extracted column | power |
-| controller_reset, unknown outputs | 0 | 0 | gate netlist in Icarus | standard cells | controller |
+| power | 1.5 mW | 0.52 mW | typical | extracted column | power |
+| controller_reset, unknown outputs | 0 | 0 | typical; gate netlist in Icarus | standard cells | controller |
 | flow_violations | 0 | 0 | own slow and fast | standard cells | flow |
 | flow_setup_slack, flow_hold_slack | 0 ns | 0.000 ns, 0.111 ns | own slow and fast, 5% derate | standard cells | flow |
 | model_agreement, model access against the transistor slice | 15% | 5.8% (1.707 ns against 1.813 ns) | slow; every corner | model against extracted column | model |
@@ -48,16 +48,26 @@ The project's own rows sit in the same configuration and in the column's.
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
 | decoder, wrong, missing or extra wordlines | 0 | 0 | every corner | decoder |
-| sensing_drop, one-cell drop at SAE | 180 to 300 mV | 195.5 to 260.0 mV | every corner at -40 and 85 C (lowest at sf, 85 C) | sensing |
-| sensing_closest, closest level to its reference | 60 mV | 82.8 mV | sf, 85 C | sensing |
+| sensing_drop, one-cell drop at SAE | 180 to 300 mV | 191.6 to 254.2 mV | every corner at -40 and 85 C (lowest at sf, 85 C) | sensing |
+| sensing_closest, closest level to its reference | 60 mV | 83.2 mV | sf, 85 C | sensing |
 | sensing_errors | 0 | 0 | every corner at -40 and 85 C | sensing |
-| sensing_mismatch_closest, every one of 30 samples | 60 mV | 63.3 mV | sf, 85 C (64.9 mV at -40 C) | sensing |
+| sensing_mismatch_closest, every one of 30 samples | 60 mV | 63.8 mV | sf, 85 C (65.3 mV at -40 C) | sensing |
 | sensing_mismatch_errors | 0 | 0 | sf at -40 and 85 C, 30 samples | sensing |
 | bitline_development, RWL to a 180 mV one-cell drop | 700 ps | 576 ps | slow | column (signoff/column.toml) |
+| model_slice_errors, wrong outputs of the transistor slice and its model | 0 | 0 | every corner | model |
 | model_record_errors, wrong outputs over every pair and read of 8 patterns | 0 | 0 | every corner | model |
 | model_record_closest, closest input to its reference with drawn offsets | 20 mV | 53.4 mV | sf | model |
 
 The column passes DRC in the kit's KLayout deck with no error and matches its schematic in LVS, and its planted layout fault (the precharge drain without its via to RBL) fails LVS.
+
+Four planted faults, each a patch that the sign-off applies to a copy, were caught in that run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| rwl_pullup_width | read wordline pull-up drawn at 8 um instead of 0.8 um | leakage |
+| replica_and_ports | a second conducting port on the AND replica line | model_record_closest (the model's record fits the faulty line) |
+| ready_on_release | READY taken from the power gate enable, so it rises on release | controller_bench |
+| precharge_via | precharge drain without its via to RBL in the drawn column | LVS of the column |
 
 ### Extracted against schematic
 
@@ -116,7 +126,7 @@ make controller-bench
 
 Other targets: `make tables` regenerates the sizing tables in tables/, `make layout` draws the column into build/gds/column.gds and `make layout-plot` draws its picture, `make area` prints the macro's area estimate, `make leakage` prints every block's power-down leakage at the fast corner, `make sensing` runs the replica-ratio and sensing bench of one replica group at every corner at both temperature ends, `make mismatch` runs it with 30 mismatch samples at sf at both temperature ends, and `make flow` takes the controller through the OpenROAD flow. The decoder bench runs alone with `signoff sim signoff/blazerow.toml decoder --corner slow`.
 
-A whole run of `bash .ci/run` on this machine (8 cores) took 2133 s, above the 30 minutes that CI aims at. The retention bench's 3 us leakage holds at 1 ns steps, the decoder bench at slow (about 8 minutes) and the 60 mismatch samples of the sensing bench make up most of the excess.
+A whole run of `bash .ci/run` on this machine (8 cores) took 3664 s, twice the 30 minutes that CI aims at: 2648 s for the macro's rows, 977 s for its planted faults and under a minute for the column. In that run the compute bench's seven runs ended 21 to 24 minutes in, the decoder bench at slow started only after 32 minutes and took about 12, and the retention bench's 3 us leakage holds and the 60 mismatch samples of the sensing bench filled the cores in between. The planted leakage fault alone takes about 13 minutes.
 
 ## Layout of the repository
 
