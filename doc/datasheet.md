@@ -50,7 +50,7 @@ The timing figures come from the compute bench with the extracted column (the ot
 | clock to output | 1.54 ns | 2.55 ns | 2.60 ns | 0.99 ns | 1.18 ns |
 | run | A | B | B | B | B |
 
-Run A is `signoff sim signoff/blazerow.toml compute --corner typical --at temp=27 --samples 0 --out build/run-access/typical` and run B is `signoff sim signoff/blazerow.toml compute --corner typical,slow,fast --at temp=-40,85 --samples 0 -j 2 --out build/run-access/corners`. At slow, 85 C the access time of 2.0002 ns misses the 2 ns stretch goal by 0.2 ps, and it meets the 3 ns limit. Access time at the other corners is given under Curves.
+Run A is `signoff sim signoff/blazerow.toml compute --corner typical --at temp=27 --samples 0 --out build/run-access/typical` and run B is `signoff sim signoff/blazerow.toml compute --corner typical,slow,fast --at temp=-40,85 --samples 0 -j 2 --out build/run-access/corners`. At slow, 85 C the access time of 2.0002 ns misses the 2 ns stretch goal by 0.2 ps, and it meets the 3 ns limit. Access time at the other corners is given under Curves. These runs were made before the precharge-hold devices of the dummy wordline block were enlarged (commit 7903fe9), which turns precharge off about 60 ps earlier. The sign-off run of commit 04e7f28 gives the same access and clock-to-output figures for typical, slow and fast to the last digit shown, and the PRE_B edge in the diagram is from before the change.
 
 CLK is high and low for 5 ns each at 100 MHz.
 
@@ -78,7 +78,7 @@ PD_REQ high at a rising edge lets the current cycle finish, then drops READY, tu
 
 | Parameter | Figure | Limit | Condition and run |
 |---|---|---|---|
-| release to first correct compute | 22.3 ns | 30 ns | slow, -40 and 85 C, retention bench, sign-off run of commit 9995c5c |
+| release to first correct compute | 22.3 ns | 30 ns | slow, -40 and 85 C, retention bench, sign-off run of commit 04e7f28 |
 | release one setup time before an edge, to first correct compute | 13.5 ns | | slow, -40 and 85 C, same run |
 | bits lost over power-down, the 3 us leakage hold and wake-up | 0 | 0 | slow, -40 and 85 C, and fast, same run |
 
@@ -92,10 +92,10 @@ The supply power of each operation was taken at the typical corner (1.2 V, 27 C)
 | continuous compute | 0.495 mW | 4.95 pJ | 1.5 mW | typical, same command with power_compute | extracted column |
 | continuous write | 0.118 mW | 1.18 pJ | | typical, same command with power_write | extracted column |
 | idle, clock running | 0.0142 mW | 0.142 pJ | | typical, same command with power_idle | extracted column |
-| continuous compute, inputs through their complement in every cycle | 0.53 mW | 5.3 pJ | 1.5 mW | typical, power bench, sign-off run of commit 9995c5c | extracted column |
+| continuous compute, inputs through their complement in every cycle | 0.52 mW | 5.2 pJ | 1.5 mW | typical, power bench, sign-off run of commit 04e7f28 | extracted column |
 | standby current, clock stopped | 0.066 uA | | | typical, `signoff sim signoff/blazerow.toml standby --corner typical,fast --samples 0 -j 2 --out build/run-standby`, commit 9e658bc | extracted column |
 | standby current, clock stopped | 3.83 uA | | | fast, 1.32 V, 85 C, same run | extracted column |
-| supply current in power-down | 1.85 uA | | 2 uA | fast, 1.32 V, 85 C, retention bench, sign-off run of commit 9995c5c | extracted column |
+| supply current in power-down | 1.85 uA | | 2 uA | fast, 1.32 V, 85 C, retention bench, sign-off run of commit 04e7f28 | extracted column |
 
 `make power-ops` runs the four operations one after the other and `make standby` runs the standby bench. A read costs about as much as a compute, because both precharge and sense every column and drive the outputs, while a write moves only the write bitlines, one write wordline and the input latches. The power bench that the power row judges drives its inputs to their complement after the hold time and back one setup time before the edge, as every macro bench does to check both limits, and the extra input switching costs about 0.04 mW (0.532 mW from `signoff sim signoff/blazerow.toml power --corner typical --at temp=27 --samples 0 --out build/run-power-stress` at commit 9e658bc, against 0.495 mW).
 
@@ -122,7 +122,7 @@ The figures are from the schematic, by `make sa-noise` (`signoff sim signoff/bla
 
 ## Sensing
 
-At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset. The sign-off run of commit 9995c5c gave a closest level of 90.9 mV from its reference in the compute bench (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 50.9 mV. The amplifier as built measures 11.2 mV sigma at typical (offset bench, 30 samples, above the specification's 8 mV), and five of those leave 34.9 mV. Both are above the 20 mV that the specification asks for. With 30 mismatch samples of the read ports, replica ports, SAE chain and amplifiers at sf, the sensing bench's closest level was 63.3 mV at 85 C and 64.9 mV at -40 C, and no output was wrong.
+At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset. The sign-off run of commit 04e7f28 gave a closest level of 91.1 mV from its reference in the compute bench (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 51.1 mV. The amplifier as built measures 11.2 mV sigma at typical (offset bench, 30 samples, above the specification's 8 mV), and five of those leave 35.1 mV. Both are above the 20 mV that the specification asks for. The column model's estimate for the AND-mode amplifier in the macro is higher, 14.7 mV at typical (see Column model), and five of those would leave 17.6 mV. With 30 mismatch samples of the read ports, replica ports, SAE chain and amplifiers at sf, the sensing bench's closest level was 63.8 mV at 85 C and 65.3 mV at -40 C, and no output was wrong.
 
 ## Column model
 
@@ -138,7 +138,7 @@ Every constant comes from block runs that benches/model.py makes at the corner b
 
 The amplifier offset is an estimate from threshold sensitivities, not a Monte Carlo run. Every device of the amplifier has its threshold moved by +1 mV and -1 mV in its own copy of the subcircuit, and the split of the latch nodes is compared with that of a 1 mV input. The input-referred shifts are weighted by the kit's threshold mismatch (3.9 mV um for NMOS, 2.2 mV um for PMOS, over the square root of the gate area) and added in quadrature. Mobility and size mismatch are left out. The estimate is 14.7 mV at the AND-mode input level and 7.1 mV at the NOR-mode level at typical, and reaches 22.1 mV (AND mode) at sf. The offset bench gives 11.2 mV at typical with 30 mismatch samples. Its SAE comes from one inverter into 10 fF, much faster than the macro's SAE chain into 32 amplifiers, and with the slower edge the latch devices, the largest terms, have more time to act. We therefore take the offset bench's figure as optimistic for the amplifier in the macro.
 
-Model against transistors. The model bench simulates one replica group with four columns that hold (1, 1), (0, 1), (1, 0) and (0, 0) in rows 0 and 1, every amplifier output starting on the wrong side, and takes the time from the later read wordline to the last output edge. The model runs the same slice. Figures are from `make model` (the model bench at every corner), with the extracted column.
+Model against transistors. The model bench simulates one replica group with four columns that hold (1, 1), (0, 1), (1, 0) and (0, 0) in rows 0 and 1, every amplifier output starting on the wrong side, and takes the time from the later read wordline to the last output edge. The model runs the same slice. Figures are from the model bench at every corner in the sign-off run of commit 04e7f28 (`make model` runs the same), with the extracted column.
 
 | Corner | Model | Transistors | Error |
 |---|---|---|---|
