@@ -122,7 +122,7 @@ The figures are from the schematic, by `make sa-noise` (`signoff sim signoff/bla
 
 ## Sensing
 
-At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset. The sign-off run of commit 04e7f28 gave a closest level of 91.1 mV from its reference in the compute bench (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 51.1 mV. The amplifier as built measures 11.2 mV sigma at typical (offset bench, 30 samples, above the specification's 8 mV), and five of those leave 35.1 mV. Both are above the 20 mV that the specification asks for. The column model's estimate for the AND-mode amplifier in the macro is higher, 14.7 mV at typical (see Column model), and five of those would leave 17.6 mV. With 30 mismatch samples of the read ports, replica ports, SAE chain and amplifiers at sf, the sensing bench's closest level was 63.8 mV at 85 C and 65.3 mV at -40 C, and no output was wrong.
+At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset. The sign-off run of commit 04e7f28 gave a closest level of 91.1 mV from its reference in the compute bench (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 51.1 mV. The amplifier as built measures 11.2 mV sigma at typical (offset bench, 30 samples, above the specification's 8 mV), and five of those leave 35.1 mV. Both are above the 20 mV that the specification asks for. The column model's estimate for the AND-mode amplifier in the macro is higher, 14.7 mV at typical and 22.1 mV at sf, -40 C (see Column model). In the sensing bench of the same run the AND-mode lines kept at least 105.7 mV from REF_AND at typical and 108.7 mV at sf, -40 C. Five of the model's sigmas would leave about 32 mV at typical and nothing at sf, -40 C, so the offset has to come down whichever estimate holds. With 30 mismatch samples of the read ports, replica ports, SAE chain and amplifiers at sf, the sensing bench's closest level was 63.8 mV at 85 C and 65.3 mV at -40 C, and no output was wrong.
 
 ## Column model
 
