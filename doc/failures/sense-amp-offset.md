@@ -32,3 +32,5 @@ The latch NMOS dominate. Their threshold and length mismatch sets the current th
 | as built with tail 0.5 um and no completion devices | 9.9 |
 
 None of these moves the figure much, so sizing alone will not reach 8 mV at the AND-mode level. Without the completion devices the figure improves by about 1 mV, but the two-cell case then fails at slow, so they stay. The row stays in signoff/pending with the best figure. Raising the gain before the latch (a larger trigger voltage for the latch NMOS, or a second integration stage) is the next step.
+
+The column model's bench later gave a second estimate, from threshold sensitivities of every device with the amplifier driven by the macro's own SAE chain into 32 amplifiers (model bench in the sign-off run of commit 04e7f28). It puts the AND-mode sigma at 14.7 mV at typical and 22.1 mV at sf, -40 C, against 7.1 and 7.7 mV in NOR mode. The latch NMOS carry a sensitivity of about 1.4 there against 1.0 for the input pair. The offset bench drives SAE from one inverter into 10 fF, which is much faster, so we read its 11.2 mV as optimistic for the amplifier in the macro. A new amplifier must therefore be judged with the macro's SAE edge as well as on the offset bench.
