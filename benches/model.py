@@ -66,6 +66,12 @@ def read_enable(vdd):
             "XDW RD_EN 0 PRE DWL DWWL PRE_B WEN supply 0 dummy_wl"]
 
 
+def sae_chain(vdd, suffix=""):
+    """The SAE chain on DWL, starting with its tracking node precharged and SAE low."""
+    return [f"XSAE{suffix} DWL SAE{suffix} supply 0 sae_chain",
+            f".ic v(xsae{suffix}.x)={vdd} v(xsae{suffix}.y)=0 v(xsae{suffix}.z)={vdd} v(sae{suffix})=0"]
+
+
 def column_line(name, rbl):
     idle = " ".join(["0"] * 14)
     feet = " ".join(["supply"] * 14)
@@ -113,7 +119,7 @@ def column_block(folder, vdd, netlist):
 def timing_block(folder, vdd):
     """Dummy wordline into four replica groups and the SAE chain with its 32 amplifiers."""
     lines = header("blazerow model bench: timing block") + [f"VDD supply 0 {vdd}"] + read_enable(vdd)
-    lines.append("XSAE DWL SAE supply 0 sae_chain")
+    lines += sae_chain(vdd)
     for group in range(4):
         lines.append(f"XREP{group} DWL REF_AND{group} REF_NOR{group} PRE_B supply 0 replica")
         lines.append(f".ic v(ref_and{group})={vdd} v(ref_nor{group})={vdd}")
@@ -121,7 +127,6 @@ def timing_block(folder, vdd):
             # amplifiers of four columns; their line inputs sit at VDD, as an undischarged bitline
             lines.append(f"XSAA{group}_{column} supply REF_AND{group} SAE a{group}_{column} ab{group}_{column} supply 0 sense_amp")
             lines.append(f"XSAN{group}_{column} supply REF_NOR{group} SAE n{group}_{column} nb{group}_{column} supply 0 sense_amp")
-    lines.append(f".ic v(xsae.x)={vdd} v(xsae.y)=0 v(xsae.z)={vdd} v(sae)=0")
     vectors = ["v(rd_in)", "v(dwl)", "v(sae)", "v(ref_and0)", "v(ref_nor0)"]
     run("\n".join(lines + wave_lines("timing", vectors)) + "\n", folder, "timing")
     return read_wrdata(folder / "timing.txt", expect=vectors)
@@ -149,8 +154,7 @@ def amplifier_block(folder, vdd, lines_at, references, strobe):
     The lines therefore keep falling while the amplifiers decide, as they do in the macro.
     """
     lines = header("blazerow model bench: amplifier block") + [f"VDD supply 0 {vdd}"] + read_enable(vdd)
-    lines.append("XSAE DWL SAE supply 0 sae_chain")
-    lines.append(f".ic v(xsae.x)={vdd} v(xsae.y)=0 v(xsae.z)={vdd} v(sae)=0")
+    lines += sae_chain(vdd)
     cases = []
     amps = 0
     for step in AMP_STEPS_MV:
@@ -265,8 +269,7 @@ def offset_block(folder, vdd, netlist, levels):
         # each mode has its own SAE chain per polarity, so SAE is about as fast as in the macro
         for sign in (1, -1):
             chain = f"{mode}{'up' if sign > 0 else 'down'}"
-            lines.append(f"XSAE{chain} DWL SAE{chain} supply 0 sae_chain")
-            lines.append(f".ic v(xsae{chain}.x)={vdd} v(xsae{chain}.y)=0 v(xsae{chain}.z)={vdd} v(sae{chain})=0")
+            lines += sae_chain(vdd, chain)
             instances = [("step", "sense_amp", sign * STEP_MV * 1e-3, 0.0)]
             instances += [(index, f"sense_amp_shift{index}", 0.0, sign) for index in range(len(devices))]
             for key, subcircuit, step, shift in instances:
@@ -395,8 +398,8 @@ def fit(folder, vdd, netlist):
         params.update({f"rbl{cells}_slope_v_per_ns": slope, f"rbl{cells}_lambda_per_v": lam,
                        f"rbl{cells}_fit_rms_mv": rms * 1e3})
     kick = np.mean([value_at(t, curve[1], rwl) - vdd for curve in curves.values()])
-    end = rwl + 2.0
-    leak = (vdd - value_at(t, column["v(rbl_leak)"], end) - (vdd - value_at(t, column["v(rbl_leak)"], rwl))) / 2.0 / 14
+    # leakage of 14 cells storing 0 over 2 ns
+    leak = (value_at(t, column["v(rbl_leak)"], rwl) - value_at(t, column["v(rbl_leak)"], rwl + 2.0)) / 2.0 / 14
     params.update({"rbl_on_ns": on, "rbl_kick_v": kick, "rbl_leak_v_per_ns": max(leak, 0.0)})
 
     t = timing.time * 1e9
@@ -462,10 +465,9 @@ def slice_run(folder, vdd, netlist):
     """One replica group, its four columns with n = 0, 1, 1, 2, and every amplifier on SAE."""
     lines = header("blazerow model bench: transistor slice") + [f"VDD supply 0 {vdd}"] + read_enable(vdd)
     lines += row_drivers()
-    lines.append("XSAE DWL SAE supply 0 sae_chain")
+    lines += sae_chain(vdd)
     lines.append("XREP DWL REF_AND REF_NOR PRE_B supply 0 replica")
     lines.append(f".ic v(ref_and)={vdd} v(ref_nor)={vdd}")
-    lines.append(f".ic v(xsae.x)={vdd} v(xsae.y)=0 v(xsae.z)={vdd} v(sae)=0")
     outputs = []
     for column, (first, second) in enumerate(SLICE):
         lines.append(column_line(f"XCOL{column}", f"RBL{column}"))
