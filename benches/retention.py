@@ -152,6 +152,17 @@ def flipped(waves):
     return count
 
 
+def window_means(time_ns, current, windows, run_name):
+    """Mean supply current in each window of a hold."""
+    means = []
+    for start, stop in windows:
+        inside = (time_ns >= start) & (time_ns <= stop)
+        if inside.sum() < 5:
+            raise MeasureError(f"only {inside.sum()} points between {start} and {stop} ns of the {run_name} run")
+        means.append(float(current[inside].mean()))
+    return means
+
+
 def leakage(levels, supply_pd, vdd, folder):
     """Supply current of the macro held in power-down until every floating node has settled,
     and the bits lost by then."""
@@ -159,14 +170,7 @@ def leakage(levels, supply_pd, vdd, folder):
     run(macro_deck(levels, hold, [0.0], LEAK_END_NS, LEAK_END_NS, supply_pd, vdd, leak=True), folder, "leak")
     (folder / "wake.txt").rename(folder / "leak.txt")
     waves = read_wrdata(folder / "leak.txt", expect=["vdd#branch", "v(supply)", "v(xdut.vgnd)"] + storage_nodes())
-    time = waves.time * 1e9
-    current = -waves["vdd#branch"]
-    means = []
-    for start, stop in LEAK_WINDOWS_NS:
-        inside = (time >= start) & (time <= stop)
-        if inside.sum() < 5:
-            raise MeasureError(f"only {inside.sum()} points between {start} and {stop} ns of the leakage run")
-        means.append(float(current[inside].mean()))
+    means = window_means(waves.time * 1e9, -waves["vdd#branch"], LEAK_WINDOWS_NS, "leakage")
     change = abs(means[1] - means[0])
     unsettled = change > LEAK_SETTLED * means[1] and change > LEAK_SETTLED_A
     if min(means) <= 0 or (unsettled and supply_pd == vdd):

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import pattern
 from benches.ngspice import includes, run
-from benches.retention import flipped, storage_nodes, stored_rows
+from benches.retention import flipped, storage_nodes, stored_rows, window_means
 from meas.waves import MeasureError, read_wrdata
 
 END_NS = 1200.0
@@ -57,12 +57,7 @@ def macro_deck(vdd):
 
 def settled_current(time_ns, current, windows=WINDOWS_NS):
     """Mean current of the last window, once it agrees with the window before it."""
-    means = []
-    for start, stop in windows:
-        inside = (time_ns >= start) & (time_ns <= stop)
-        if inside.sum() < 5:
-            raise MeasureError(f"only {inside.sum()} points between {start} and {stop} ns of the standby run")
-        means.append(float(np.mean(current[inside])))
+    means = window_means(time_ns, current, windows, "standby")
     if not all(np.isfinite(means)) or min(means) <= 0:
         raise MeasureError(f"standby supply current not positive: {means[0]:.4e} then {means[1]:.4e} A")
     change = abs(means[1] - means[0])
