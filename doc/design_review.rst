@@ -195,3 +195,92 @@ specification's ranges.
        so the tracking stage slows down where the buffers behind it are quick.
      - sensing rows at every corner and both temperature ends; 30 mismatch samples at sf,
        both temperature ends
+
+Review of the double-tail amplifier
+-----------------------------------
+
+The StrongARM missed the offset row, so its replacement by a double-tail latch-type
+amplifier (Schinkel et al., ISSCC 2007) was reviewed before it was built. The reviewer saw
+only the specification and the amplifier's plan (topology, first sizes, enable timing,
+its place behind the SAE chain and before the output logic, and its power-down state), and
+worked the cases below by hand and with small schematic runs of a netlist built from the
+plan. Those runs estimated offset from one-sigma threshold shifts of single devices, not
+from Monte Carlo. The figures in the table are the reviewer's unless a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The completion devices of the plan fire two inverter delays after SAE, in the middle
+       of the integration at every level. At slow, -40 C and the AND level the drains were
+       only 60 mV apart when both were pulled down, so the latch decided on almost nothing.
+       The estimate was 5.9 mV (AND) and 6.6 mV (NOR) at typical with them and 5.3 and
+       5.2 mV without them.
+     - degrades margin
+     - No completion devices. The latch has its own tail, so it cannot stall the way the
+       StrongARM could, and the lowest level only decides later. On the offset bench at
+       slow, -40 C the ±40 mV case at VDD - 0.55 V decides right, but its outputs cross
+       only about 0.1 ns after SAE falls at the bench's 2 ns period, which that bench
+       counts as unresolved. The macro's SAE stays high for half of its 10 ns cycle, and its
+       closest line sits more than 80 mV from its reference.
+     - offset row; compute at slow (function and access)
+   * - S2
+     - The latch stage of the plan (1/0.2 um tail) regenerates slowly, and its SAE-to-output
+       path of 1.0 to 1.27 ns at slow would give roughly 2.6 ns of access against the 3 ns row.
+     - degrades the access margin
+     - Latch tail 1.5/0.2 um, which keeps L at 0.2 um for leakage. Release devices 1.5/0.4
+       um. No set-reset latch, so both output edges start from the latch-node buffers.
+     - access_time and access_time_stretch at slow, -40 and 85 C
+   * - S3
+     - Power-down leakage at fast. The 3/0.5 um release devices hold their gates at VDD
+       with the channel at VSS and tunnel 13.8 nA per amplifier. With the completion chain,
+       the local SAE inverter and the latch tail the plan drew about 29 nA per amplifier
+       against 0.15 uA of headroom for all 32. NMOS longer than 0.13 um leak more, not less.
+     - blocks the leakage row
+     - Release gates of 0.6 um2, no completion chain, input tail 0.5/0.13 um, latch tail
+       1.5/0.2 um, small buffer PMOS. A single-amplifier operating point at fast with SAE
+       low gives 17.95 nA against 14.9 nA for the StrongARM.
+     - leakage row at fast (retention)
+   * - S4
+     - Kickback on the references, read from the plan as eight inputs on a REF line of
+       twice a bitline's capacitance, which would be twice the charge per unit capacitance
+       of a bitline.
+     - degrades margin
+     - None needed. Each REF line carries four inputs, those of the AND-mode (or NOR-mode)
+       amplifiers of its four columns, so both lines see two inputs per bitline
+       capacitance, as in R2. The plan's "eight" was wrong. The input pair is the
+       StrongARM's, so the charge per input is unchanged.
+     - sensing rows at every corner and both temperature ends; compute margin_mv
+   * - S5
+     - On the reviewer's netlist the offset bench's 10 kOhm sources did not settle an
+       80 mV step within the 1 ns low half period, so a ±40 mV strobe saw 27 mV.
+     - blocks the offset row
+     - None needed in the bench. With the amplifier as built the strobes of the offset
+       bench stay within its 3 mV rule in all 30 samples at typical (about 2 mV from the
+       intended step in the nominal run).
+     - offset row (the post-processing fails a strobe more than 3 mV off)
+   * - S6
+     - The plan's NAND set-reset latch needs two gate delays for OUT falling, about
+       0.12 ns more than rising, and OUT and OUTB are both high for a gate delay on a flip.
+     - note
+     - Replaced by push-pull drivers from the buffers with a weak keeper. Driving a
+       pull-down straight from a latch node was tried and coupled the last result into the
+       next decision (the offset sweep flipped three times), so both edges come from the
+       buffers. col_logic uses all four outputs only after SAE has resolved, and access is
+       taken at the last output edge.
+     - compute (function and access); offset row
+   * - S7
+     - The specification names StrongARM amplifiers. The output latch powers up in an
+       unknown state and holds it through power-down.
+     - note
+     - The deviation is recorded in the datasheet, with the reason: the StrongARM missed
+       the 8 mV row in fourteen variants (sense amplifier offset note). The keeper holds
+       the last result through power-down. After release the first operation is issued
+       on the edge after READY rises, and its own SAE sets the outputs.
+     - retention (wake and ready); controller_reset

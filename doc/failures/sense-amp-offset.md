@@ -34,3 +34,31 @@ The latch NMOS dominate. Their threshold and length mismatch sets the current th
 None of these moves the figure much, so sizing alone will not reach 8 mV at the AND-mode level. Without the completion devices the figure improves by about 1 mV, but the two-cell case then fails at slow, so they stay. The row stays in signoff/pending with the best figure. Raising the gain before the latch (a larger trigger voltage for the latch NMOS, or a second integration stage) is the next step.
 
 The column model's bench later gave a second estimate, from threshold sensitivities of every device with the amplifier driven by the macro's own SAE chain into 32 amplifiers (model bench in the sign-off run of commit 04e7f28). It puts the AND-mode sigma at 14.7 mV at typical and 22.1 mV at sf, -40 C, against 7.1 and 7.7 mV in NOR mode. The latch NMOS carry a sensitivity of about 1.4 there against 1.0 for the input pair. The offset bench drives SAE from one inverter into 10 fF, which is much faster, so we read its 11.2 mV as optimistic for the amplifier in the macro. A new amplifier must therefore be judged with the macro's SAE edge as well as on the offset bench.
+
+## Fix: a double-tail latch
+
+The StrongARM was replaced by a double-tail latch-type amplifier (Schinkel et al., ISSCC 2007). The input pair integrates into its own drains on a clocked tail, and a separate latch on a PMOS tail is let go by release devices whose gates are those drains. The drains fall a long way before the latch regenerates, so the latch's own mismatch is divided by a larger gain. The input pair is the StrongARM's, so the lines see the same capacitance and kickback.
+
+The variants below were run on the offset bench with the same 30 seeds at typical. The leakage column is one amplifier's supply current at fast (ff, 1.32 V, 85 C) with SAE low and both inputs at VDD, from an operating point outside sign-off. The StrongARM draws 14.9 nA there, and the macro has 32 amplifiers and 0.15 uA of headroom under its 2 uA row.
+
+| Variant | Offset sigma (mV) | Leakage (nA) | Result |
+|---|---|---|---|
+| plan sizes: release 3/0.5, latch tail 1/0.2, completion as in the StrongARM, NAND output latch | not measured | | low-level ±30 mV decided wrong in 2 samples |
+| same without completion devices | 6.49 | | ±40 mV at VDD - 0.55 V unresolved in the half period at slow, sf and fs |
+| completion later (12 fF on its delay node) | not measured | | 4 samples put a strobe more than 3 mV off its step |
+| release 1.5/0.4, drain reset 0.8 um, stronger buffers | 9.18 | | |
+| release 3/0.5, latch tail 2/0.13, outputs driven straight from the latch nodes | 5.34 | 33.6 | leakage far over budget |
+| release 1/0.4, latch tail 1.5/0.2, output PMOS 0.5 um | not measured | 17.2 | offset sweep flipped three times (the last result coupled back) |
+| outputs from a second buffer stage | 10.40 | 20.4 | |
+| same, release 2/0.5 | 6.56 | 26.1 | |
+| same, release 3/0.5 | 5.58 | 30.9 | |
+| release 1/0.4, input tail 1/0.3 | 7.16 | 28.1 | longer NMOS leak more on this kit |
+| release 2/0.5, no completion devices | 6.82 | 20.9 | |
+| release 1.5/0.4, no completion devices | 7.48 | 17.0 | |
+| same, input tail 0.5/0.13 | 5.34 | 16.1 | |
+| same, input tail 0.3/0.13 | 5.26 | 15.7 | slower at every level |
+| input tail 0.5/0.13, faster second buffers and pull-downs (as built) | 5.34 | 17.95 | |
+
+Two levers mattered. The release devices' threshold mismatch is the largest term after the input pair, but their gates sit at VDD through power-down and tunnel about 5 nA per um2 at fast, so their area is capped by the leakage row. A narrow input tail limits the current, so the tail node rises and the pair works at a higher gm/ID for longer before release. That brought 7.5 mV down to 5.3 mV without adding any leaking area. The completion devices were left out because they pull both drains down in the middle of the integration and undo that gain. The latch has its own tail and cannot stall, so at the lowest level it only decides later.
+
+The amplifier as built gives 5.34 mV on the offset bench (typical, 30 samples), against the specification's 8 mV. The model bench's threshold-sensitivity estimate with the macro's own SAE chain into 32 amplifiers gives 6.39 mV (AND mode) and 5.48 mV (NOR mode) at typical, against 14.7 and 7.1 mV for the StrongARM (model bench at typical, schematic amplifier, commit 9a637d5). The sign-off figures are in the README.
