@@ -109,16 +109,20 @@ The chart shows each block group's power-down current at fast (1.32 V, 85 C) fro
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the amplifier's noise is an estimate from a small-signal .noise analysis, not a simulation of a decision. The noise bench (benches/sa_noise.sp, schematic) first times the integration in a transient of the amplifier as built, with its inputs 10 mV apart. From SAE at half supply until the latch nodes start to fall (50 mV down), which is when the input pair hands over to the NMOS latch pair, it takes 76 ps at typical. Until the latch nodes are 0.4 V down, where the PMOS pair turns on and regeneration takes over, it takes 129 ps.
+The amplifier's noise is an estimate from a small-signal .noise analysis, not a simulation of a decision, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (benches/sa_noise.sp, schematic) first times the integration in a transient of the amplifier as built, with its inputs 10 mV apart at the AND-mode level. The integration runs from SAE at half supply until the faster drain falls through the threshold of the release devices, which the bench reads from those devices' own model, so it follows the corner and the temperature. Below that level the release devices are off and the drain split no longer steers the latch. At typical the latch nodes are then at 396 mV and 345 mV, about one threshold up, so the latch NMOS pair conducts and regeneration takes over. We did not end the integration at the first rise of the latch nodes, because they never sit flat at VSS. Once the latch tail is on they creep up through the release devices' on-resistance all through the fall (to about 0.1 V by the time the drains are at 0.53 V at typical), so no clean start level exists.
 
-The bench then biases a copy of the amplifier as it stands during the integration. SAE is high, the completion devices are off, and the drains are held 0.2 V below the supply, half way down their fall in that phase. It runs .noise from one input to the differential drain voltage and integrates the input-referred spectrum from 1 kHz up to the noise bandwidth of a boxcar integration over the phase, 1/(2t). This gives 6.6 GHz for the 76 ps phase and 3.9 GHz for the 129 ps one, and the shorter phase is taken as the figure because it gives the larger noise. The copy (made by scripts/sa_integration.py from cells/sense_amp.spice) is needed because with SAE held high the completion devices ground both drains, and the amplifier as built then sits with its input pair in triode and a gain of 0.003 to the latch nodes. The resistors that hold the drains and those in series with the inputs are noiseless, so only the amplifier's devices count. The amplifier uses only sg13_lv devices, so the trap noted in signoff's manual (negative thermal noise from a fully-on thick-oxide switch of another kit) does not arise, and every noise figure came out positive.
+The bench then biases a copy of the amplifier with SAE high and its drains brought out as ports (made by scripts/sa_integration.py from cells/sense_amp.spice). The copy is needed because the amplifier as built, with SAE held high, discharges both drains and the tail to VSS. The drains are held half way between the supply and the release level. They fall at a roughly steady rate, so the midpoint stands for the input pair's bias over the integration. The bench runs .noise from one input to the differential drain voltage and integrates the input-referred spectrum from 1 kHz up to the noise bandwidth of a boxcar integration over the phase, 1/(2t). The resistors that hold the drains and those in series with the inputs are noiseless, so only the amplifier's devices count. The amplifier uses only sg13_lv devices, and every noise figure came out positive.
 
-| Input level | Input-referred noise, 76 ps integration | Input-referred noise, 129 ps integration | Density at 10 MHz |
-|---|---|---|---|
-| AND mode, VDD - 0.12 V | 448 uV rms | 295 uV rms | 6.9 nV/rtHz |
-| NOR mode, VDD - 0.4 V | 488 uV rms | 322 uV rms | 7.2 nV/rtHz |
+| Corner | Release level | Integration | Noise bandwidth | Drain hold | AND mode (VDD - 0.12 V) | NOR mode (VDD - 0.4 V) | Density at 10 MHz, AND / NOR |
+|---|---|---|---|---|---|---|---|
+| typical, 1.2 V, 27 C | 304 mV | 299 ps | 1.67 GHz | 0.752 V | 236 uV rms | 248 uV rms | 7.6 / 7.8 nV/rtHz |
+| slow, 1.08 V, -40 C | 393 mV | 368 ps | 1.36 GHz | 0.737 V | 203 uV rms | 232 uV rms | 7.1 / 7.6 nV/rtHz |
 
-The figures are from the schematic, by `make sa-noise` (`signoff sim signoff/blazerow.toml sa_noise --corner typical --samples 0 --out build/run-sa-noise`) at commit 35c8b5a, typical corner. Flicker noise (530 nV/rtHz at 1 kHz) is included and is a small part of the total. In the macro the kickback of SAE takes the lines about 0.5 V down during the integration, which this bench, with its inputs behind 1 kOhm, does not reproduce. At about 0.5 mV rms the noise is more than 20 times below the 11.2 mV offset sigma of the offset bench and adds about 0.01 mV to it in quadrature, so offset and not noise sets the sensing margin.
+Both rows are from the schematic at commit 4752a30. The typical row is from the command that `make sa-noise` calls, `signoff sim signoff/blazerow.toml sa_noise --corner typical --samples 0 --out build/run-sa-noise`, and the slow row from `signoff sim signoff/blazerow.toml sa_noise --corner slow --at temp=-40 --samples 0 --out build/run-sa-noise-slow`. The slow corner integrates longer, so its bandwidth is narrower, and with its slightly lower density this gives the lower figures.
+
+The hold level matters little over most of the fall. The average of the faster drain over the integration is higher than the midpoint (0.83 V at typical), because the drains stay at the supply while SAE rises. Copies of the typical deck with the hold set by hand to 0.83 V and 1.0 V gave 231 uV and 233 uV rms in AND mode. At 0.6 V the AND-mode pair is close to triode, its gain drops by about a fifth and the figure rises to 332 uV. Flicker noise (510 nV/rtHz at 1 kHz at typical) is included. In the spectrum of the typical run, everything below 10 MHz makes up about 5% of the noise power.
+
+The bench's inputs sit behind 1 kOhm, so it does not reproduce the kickback that SAE puts on the lines in the macro. At about 0.25 mV rms the noise is more than 20 times below the 5.34 mV offset sigma reported for the double-tail amplifier with commit 9a637d5 (offset bench, typical, 30 samples), and in quadrature it adds less than 0.01 mV to it, so offset and not noise sets the sensing margin.
 
 ## Sensing
 
