@@ -48,6 +48,15 @@ def wave_lines(name, vectors, step="10p"):
             "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
 
 
+def amplifier_ic(instance, vdd):
+    """.ic lines that start an amplifier in its SAE-low state, so that its buffers cannot flip the
+    outputs while a uic transient settles."""
+    high = ("drain_p", "drain_n", "sae_bar", "set_bar", "reset_bar")
+    low = ("latch_p", "latch_n", "set", "reset")
+    return [".ic " + " ".join([f"v({instance}.{node})={vdd}" for node in high] +
+                              [f"v({instance}.{node})=0" for node in low])]
+
+
 def storage_node(netlist, column, row, side):
     """Storage node of a cell: flat in the extracted column, hierarchical in the schematic one."""
     flat = re.search(r"(?im)^\.subckt column\b.*?^\.ends", netlist, re.S)
@@ -175,6 +184,7 @@ def amplifier_block(folder, vdd, lines_at, references, strobe):
                 lines.append(f"R{node}{index} {node}{index}_src {node}{index} {SOURCE_OHM}")
             lines.append(f"XSAA{index} la{index} ra{index} SAE and{index} nand{index} supply 0 sense_amp")
             lines.append(f"XSAN{index} ln{index} rn{index} SAE or{index} nor{index} supply 0 sense_amp")
+            lines += amplifier_ic(f"xsaa{index}", vdd) + amplifier_ic(f"xsan{index}", vdd)
             lines.append(f"XLOG{index} and{index} nand{index} or{index} nor{index} 0 SAE "
                          f"y_and{index} y_nand{index} y_or{index} y_nor{index} y_xor{index} supply 0 col_logic")
             lines += same_latch_ic(f"xlog{index}", vdd)
@@ -475,6 +485,7 @@ def slice_run(folder, vdd, netlist):
         lines.append(f".ic v(rbl{column})={vdd}")
         lines.append(f"XSAA{column} RBL{column} REF_AND SAE AND{column} NAND{column} supply 0 sense_amp")
         lines.append(f"XSAN{column} RBL{column} REF_NOR SAE OR{column} NOR{column} supply 0 sense_amp")
+        lines += amplifier_ic(f"xsaa{column}", vdd) + amplifier_ic(f"xsan{column}", vdd)
         lines.append(f"XLOG{column} AND{column} NAND{column} OR{column} NOR{column} 0 SAE Y_AND{column} "
                      f"Y_NAND{column} Y_OR{column} Y_NOR{column} Y_XOR{column} supply 0 col_logic")
         lines += same_latch_ic(f"xlog{column}", vdd)
