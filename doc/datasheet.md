@@ -58,11 +58,11 @@ CLK is high and low for 5 ns each at 100 MHz.
 
 ### Line levels at sense enable
 
-The figure gives the four read lines and the two references of one replica group at the moment SAE rises, as their drop below VDD, at every corner and both temperature ends. The selected two rows hold no, one, one and two conducting cells on the four columns (n = 0, 1, 1, 2). A line with n = 0 must stay above REF_AND, a line with n = 1 must lie between REF_AND and REF_NOR, and a line with n = 2 must fall below REF_NOR. The number over each corner is the smallest of these gaps. At every corner it is the n = 1 line against REF_NOR, and it is smallest at sf, 85 C with 82.8 mV, where the sensing_closest row asks for 60 mV. REF_AND sits about 0.47 and REF_NOR about 1.45 one-cell drops below VDD at every corner, so the levels move together as the read current changes.
+The figure gives the four read lines and the two references of one replica group at the moment SAE rises, as their drop below VDD, at every corner and both temperature ends. The selected two rows hold no, one, one and two conducting cells on the four columns (n = 0, 1, 1, 2). A line with n = 0 must stay above REF_AND, a line with n = 1 must lie between REF_AND and REF_NOR, and a line with n = 2 must fall below REF_NOR. The number over each corner is the smallest of these gaps. At every corner it is the n = 1 line against REF_NOR, and it is smallest at sf, 85 C with 84.3 mV, where the sensing_closest row asks for 60 mV. REF_AND sits about 0.47 and REF_NOR about 1.45 one-cell drops below VDD at every corner, so the levels move together as the read current changes.
 
 ![Read line and reference levels at SAE](figures/levels_at_sae.png)
 
-The runs are those of `make sensing`, that is `signoff sim signoff/blazerow.toml sensing --corner typical,slow,fast,sf,fs --at temp=-40,85 --samples 0 -j 2 --out build/sensing`, with the extracted column and the other blocks as schematics. `make levels-plot` draws the figure from them.
+The runs are those of `make sensing` at commit 9a637d5, that is `signoff sim signoff/blazerow.toml sensing --corner typical,slow,fast,sf,fs --at temp=-40,85 --samples 0 -j 2 --out build/sensing`, with the extracted column and the other blocks as schematics. `make levels-plot` draws the figure from them. The figure shows levels only, and the wrong outputs of the same runs at sf, -40 C are explained under Sensing.
 
 ### Access time
 
@@ -122,7 +122,23 @@ The figures are from the schematic, by `make sa-noise` (`signoff sim signoff/bla
 
 ## Sensing
 
-At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset. The sign-off run of commit 04e7f28 gave a closest level of 91.1 mV from its reference in the compute bench (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 51.1 mV. The amplifier as built measures 11.2 mV sigma at typical (offset bench, 30 samples, above the specification's 8 mV), and five of those leave 35.1 mV. Both are above the 20 mV that the specification asks for. The column model's estimate for the AND-mode amplifier in the macro is higher, 14.7 mV at typical and 22.1 mV at sf, -40 C (see Column model). In the sensing bench of the same run the AND-mode lines kept at least 105.7 mV from REF_AND at typical and 108.7 mV at sf, -40 C. Five of the model's sigmas would leave about 32 mV at typical and nothing at sf, -40 C, so the offset has to come down whichever estimate holds. With 30 mismatch samples of the read ports, replica ports, SAE chain and amplifiers at sf, the sensing bench's closest level was 63.8 mV at 85 C and 65.3 mV at -40 C, and no output was wrong.
+At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset, and the amplifier must then carry its decision to the outputs. The sign-off run of commit 04e7f28, still with the StrongARM amplifier, gave a closest level of 91.1 mV from its reference in the compute bench (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 51.1 mV. The column model's offset estimates in Column model were also made for the StrongARM amplifier.
+
+Since commit 9a637d5 the amplifier is a double-tail latch with the same input pair, buffered outputs and a keeper, and without the completion devices. The offset bench gives it 5.34 mV sigma at typical (30 samples, the run recorded with that commit). The sensing bench of `make sensing` at commit 9a637d5 gives these figures, with the extracted column and the other blocks as schematics:
+
+| Corner | dv1 at -40 C | closest at -40 C | wrong outputs at -40 C | dv1 at 85 C | closest at 85 C | wrong outputs at 85 C |
+|---|---|---|---|---|---|---|
+| typical, 1.2 V | 246.0 mV | 110.2 mV | 0 | 219.9 mV | 99.7 mV | 0 |
+| slow, 1.08 V | 242.9 mV | 113.2 mV | 0 | 213.0 mV | 102.2 mV | 0 |
+| fast, 1.32 V | 259.7 mV | 107.3 mV | 0 | 246.0 mV | 99.3 mV | 0 |
+| sf, 1.08 V | 228.0 mV | 89.8 mV | 2 | 196.3 mV | 84.3 mV | 0 |
+| fs, 1.08 V | 260.6 mV | 117.9 mV | 0 | 222.9 mV | 101.1 mV | 0 |
+
+The drop stays inside the 180 to 300 mV window of sensing_drop and the closest level above the 60 mV of sensing_closest, close to the 191.6 to 254.2 mV and 83.2 mV that the StrongARM amplifier gave. The AND-mode lines kept at least 108.3 mV from REF_AND at typical (85 C) and 111.4 mV at sf, -40 C. The sensing_errors row is missed at sf, -40 C, where the OR and XOR outputs of the n = 2 column are wrong.
+
+The NOR-mode amplifier of that column does not finish its decision. Its inputs are the n = 2 line and REF_NOR, the lowest pair in the macro, at 0.63 V and 0.76 V when SAE rises. Both keep falling after SAE because the read ports still conduct and the kickback of SAE adds to it, and they are below 0.2 V a nanosecond later. The input pair is then cut off before either drain has fallen through the threshold of its release device. The drain on the REF_NOR side stops at about 0.7 V and the other at 0.95 V, so the latch node on the REF_NOR side is only partly let go and creeps up to 0.6 V during the 3.6 ns that SAE is high. That is below the threshold of its buffer, so neither set nor reset is asserted and the keeper holds OUT at its previous state. The decision leans the right way but is never carried through, which is the case that the StrongARM's completion devices handled. The offset bench holds its inputs still and does not see this. At sf, -40 C it decides 40 mV at a 0.54 V reference in 831 ps (`signoff sim -j 1 signoff/blazerow.toml offset --samples 0 --corner sf --at temp=-40` at commit 9a637d5). A late NOR-mode decision on the n = 2 columns also fails the retention bench at slow, 1.32 V, -40 C (see doc/crossings.md).
+
+With 30 mismatch samples of the read ports, replica ports, SAE chain and amplifiers at sf (`make mismatch` at commit 9a637d5, run with `-j 1`), the closest level was 64.9 mV at 85 C and 66.3 mV at -40 C, both in sample 27, so sensing_mismatch_closest is met. No output was wrong at 85 C. At -40 C 12 of the 30 samples had the same two wrong outputs as the nominal run, so sensing_mismatch_errors is missed.
 
 ## Column model
 
