@@ -32,14 +32,16 @@ The sensing bench holds one replica group, its four columns with n = 0, 1, 1 and
 | retention | fast, 1.08 V, 85 C | t_wake 21.6 ns, lost bits 0, i_leak 1.47 uA, VGND 242 mV | `signoff sim -j 1 signoff/blazerow.toml retention --corner fast --at temp=85 --at vdd=1.08` |
 | retention | sf, 85 C | t_wake 22.1 ns, lost bits 0, i_leak 0.41 uA, VGND 274 mV | `signoff sim -j 1 signoff/blazerow.toml retention --corner sf --at temp=85` |
 | retention | fs, -40 C | not rerun (StrongARM amplifier: t_wake 21.6 ns, lost bits 0, i_leak 0.026 uA, VGND 199 mV) | `signoff sim -j 1 signoff/blazerow.toml retention --corner fs --at temp=-40` |
-| compute | slow, 1.32 V, -40 C | errors 0, access 1.11 ns, margin 70.4 mV, dv1 254 to 261 mV | `signoff sim -j 1 signoff/blazerow.toml compute --corner slow --at temp=-40 --at vdd=1.32` |
+| compute | slow, 1.32 V, -40 C | errors 24, access 3.73 ns, margin 70.6 mV, dv1 260 to 268 mV | `signoff sim -j 1 signoff/blazerow.toml compute --corner slow --at temp=-40 --at vdd=1.32` |
 | compute | fast, 1.08 V, 85 C | not rerun (StrongARM amplifier: errors 0, access 1.23 ns, margin 46.6 mV, dv1 212 to 220 mV) | `signoff sim -j 1 signoff/blazerow.toml compute --corner fast --at temp=85 --at vdd=1.08` |
-| compute | sf, 85 C | errors 0, access 1.60 ns, margin 48.3 mV, dv1 198 to 203 mV | `signoff sim -j 1 signoff/blazerow.toml compute --corner sf --at temp=85` |
+| compute | sf, 85 C | errors 0, access 1.87 ns, margin 49.3 mV, dv1 200 to 206 mV | `signoff sim -j 1 signoff/blazerow.toml compute --corner sf --at temp=85` |
 | compute | fs, -40 C | not rerun (StrongARM amplifier: errors 0, access 1.41 ns, margin 61.8 mV, dv1 253 to 259 mV) | `signoff sim -j 1 signoff/blazerow.toml compute --corner fs --at temp=-40` |
 
 The figures are from runs at commit 9a637d5, with the double-tail amplifier, each by the command in its row with `--out build/crossings/BENCH-CORNER` added. The rows marked not rerun keep the figures of the StrongARM amplifier.
 
-The sensing rows in signoff/blazerow.toml hold dv1, the closest level and the wrong outputs at every corner at both temperature ends, and the decoder row holds its errors at every corner, so the sf and fs crossings of those benches are also CI rows now. The two supply crossings stay outside CI. Every bench that was rerun met the rows that apply to it, except the retention bench at slow, 1.32 V, -40 C. In its first compute after wake-up the OR, NOR and XOR outputs of columns 3, 7, 11 and 15 were still wrong when the bench checks them, 3 ns after the read wordlines rise. These are the columns with both selected cells conducting (n = 2). Their NOR-mode amplifiers switched 3.1 ns after SAE, against 0.5 ns for the AND-mode amplifiers of the same columns, and the outputs were right at the end of the run. The bench stops at the wrong outputs, so t_wake and i_leak were not measured there. This looks like the late NOR-mode decision at the lowest line levels that misses the sensing_errors row at sf, -40 C (datasheet, Sensing), although the amplifier's internal nodes were not probed in this run. The offset bench holds its inputs still, so its decision times do not show it.
+The sensing rows in signoff/blazerow.toml hold dv1, the closest level and the wrong outputs at every corner at both temperature ends, and the decoder row holds its errors at every corner, so the sf and fs crossings of those benches are also CI rows now. The two supply crossings stay outside CI. Every bench that was rerun met the rows that apply to it, except the retention and compute benches at slow, 1.32 V, -40 C. The compute bench there had 24 wrong outputs and an access time of 3.73 ns (slowest in cycle 7), against the 3 ns limit and 1.11 ns with the StrongARM amplifier. Which outputs were wrong was not looked into. At sf, 85 C the compute bench passed, with its access time up from 1.60 ns to 1.87 ns.
+
+In the retention bench's first compute after wake-up the OR, NOR and XOR outputs of columns 3, 7, 11 and 15 were still wrong when the bench checks them, 3 ns after the read wordlines rise. These are the columns with both selected cells conducting (n = 2). Their OR outputs switched 3.1 ns after SAE, against 0.5 ns for the AND outputs of the same columns, and the outputs were right at the end of the run. The bench stops at the wrong outputs, so t_wake and i_leak were not measured there. This looks like the late NOR-mode decision at the lowest line levels that misses the sensing_errors row at sf, -40 C (datasheet, Sensing), although the amplifier's internal nodes were not probed in this run. The offset bench holds its inputs still, so its decision times do not show it.
 
 At the cold crossings some blocks of the leakage deck still drift between its two windows, by under 1 nA, which is the drift of the cold corners that the retention bench also allows for. The cold totals are higher than with the StrongARM amplifier (0.010 uA at slow and 0.026 uA at fs).
 
