@@ -136,7 +136,7 @@ Since commit 9a637d5 the amplifier is a double-tail latch with the same input pa
 
 The drop stays inside the 180 to 300 mV window of sensing_drop and the closest level above the 60 mV of sensing_closest, close to the 191.6 to 254.2 mV and 83.2 mV that the StrongARM amplifier gave. The AND-mode lines kept at least 108.3 mV from REF_AND at typical (85 C) and 111.4 mV at sf, -40 C. The sensing_errors row is missed at sf, -40 C, where the OR and XOR outputs of the n = 2 column are wrong.
 
-The NOR-mode amplifier of that column does not finish its decision. Its inputs are the n = 2 line and REF_NOR, the lowest pair in the macro, at 0.63 V and 0.76 V when SAE rises. Both keep falling after SAE because the read ports still conduct and the kickback of SAE adds to it, and they are below 0.2 V a nanosecond later. The input pair is then cut off before either drain has fallen through the threshold of its release device. The drain on the REF_NOR side stops at about 0.7 V and the other at 0.95 V, so the latch node on the REF_NOR side is only partly let go and creeps up to 0.6 V during the 3.6 ns that SAE is high. That is below the threshold of its buffer, so neither set nor reset is asserted and the keeper holds OUT at its previous state. The decision leans the right way but is never carried through, which is the case that the StrongARM's completion devices handled. The offset bench holds its inputs still and does not see this. At sf, -40 C it decides 40 mV at a 0.54 V reference in 831 ps (`signoff sim -j 1 signoff/blazerow.toml offset --samples 0 --corner sf --at temp=-40` at commit 9a637d5). A late NOR-mode decision on the n = 2 columns also fails the retention bench at slow, 1.32 V, -40 C (see doc/crossings.md).
+The NOR-mode amplifier of that column does not finish its decision. Its inputs are the n = 2 line and REF_NOR, the lowest pair in the macro, at 0.63 V and 0.76 V when SAE rises. Both keep falling after SAE because the read ports still conduct and the kickback of SAE adds to it, and they are below 0.2 V a nanosecond later. The input pair is then cut off before either drain has fallen through the threshold of its release device. The drain on the REF_NOR side stops at about 0.7 V and the other at 0.95 V, so the latch node on the REF_NOR side is only partly let go and creeps up to 0.6 V during the 3.6 ns that SAE is high. That is below the threshold of its buffer, so neither set nor reset is asserted and the keeper holds OUT at its previous state. The decision leans the right way but is never carried through, which is the case that the StrongARM's completion devices handled. The offset bench holds its inputs still and does not see this. At sf, -40 C it decides 40 mV at a 0.54 V reference in 831 ps (`signoff sim -j 1 signoff/blazerow.toml offset --samples 0 --corner sf --at temp=-40` at commit 9a637d5). A late NOR-mode decision on the n = 2 columns also fails the retention bench at slow, 1.32 V, -40 C, where the compute bench has 24 wrong outputs and 3.73 ns access (see doc/crossings.md).
 
 With 30 mismatch samples of the read ports, replica ports, SAE chain and amplifiers at sf (`make mismatch` at commit 9a637d5, run with `-j 1`), the closest level was 64.9 mV at 85 C and 66.3 mV at -40 C, both in sample 27, so sensing_mismatch_closest is met. No output was wrong at 85 C. At -40 C 12 of the 30 samples had the same two wrong outputs as the nominal run, so sensing_mismatch_errors is missed.
 
