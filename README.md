@@ -2,7 +2,7 @@
 
 blazerow is a 16-word by 16-bit SRAM hard macro for IHP SG13G2 (sg13_lv devices, 1.2 V) for the data memory of a low-power microcontroller. Besides plain reads and writes it computes AND, NAND, OR, NOR and XOR of two stored rows in one read cycle, and it has a retention power-down with a guaranteed wake-up.
 
-A compute cycle turns on two read wordlines at once. Each column's read bitline then falls at a rate set by the number of selected cells that store 0, and two StrongARM amplifiers per column compare it with two replica reference lines. The AND-mode amplifier tells "no cell conducts" from "one or two", the NOR-mode amplifier tells "two" from "one or none", and XOR is the static NOR of the two. The whole macro is hand-written SPICE on the kit's devices, and the controller is SystemVerilog synthesised to the kit's standard cells, which every macro bench simulates as transistors. One read column (16 cells and the RBL precharge) is drawn by a gdstk script, and every macro bench simulates its extracted netlist sixteen times.
+A compute cycle turns on two read wordlines at once. Each column's read bitline then falls at a rate set by the number of selected cells that store 0, and two double-tail latch amplifiers per column compare it with two replica reference lines. The AND-mode amplifier tells "no cell conducts" from "one or two", the NOR-mode amplifier tells "two" from "one or none", and XOR is the static NOR of the two. The whole macro is hand-written SPICE on the kit's devices, and the controller is SystemVerilog synthesised to the kit's standard cells, which every macro bench simulates as transistors. One read column (16 cells and the RBL precharge) is drawn by a gdstk script, and every macro bench simulates its extracted netlist sixteen times.
 
 ```
  A[3:0] -> input latch -> decoder A --+                     +------ 16 columns -------+
@@ -12,7 +12,7 @@ A compute cycle turns on two read wordlines at once. Each column's read bitline 
  CLK, OP, PD_REQ -> controller -> PRE, RD_EN, WR_EN, EN_B, PG_EN, SAME      precharge; D -> input latch -> write driver
                     READY
  RD_EN -> dummy wordline -+-> 4 replica groups (AND line: 1 port on 2C, NOR line: 3 ports on 2C) -> REF_AND[g], REF_NOR[g]
-                          +-> SAE chain (read-port stacks) -> SAE -> 2 StrongARM amplifiers per column
+                          +-> SAE chain (read-port stacks) -> SAE -> 2 double-tail amplifiers per column
                                                                -> output logic -> Y_AND Y_NAND Y_OR Y_NOR Y_XOR [c]
  PG_EN -> NMOS power gate with diode clamp -> VGND
 ```
@@ -71,7 +71,7 @@ Four planted faults, each a patch that the sign-off applies to a copy, were caug
 
 ### Extracted against schematic
 
-The compute bench was also run with the column's schematic and its former wire-load estimates (5 fF on each bitline, 0.15 fF on each storage node), from a copy of this tree with those estimates put back and the storage nodes named hierarchically, by `signoff sim --schematic signoff/blazerow.toml compute --corner CORNER --at temp=T`. The extracted figures at sf, 85 C come from `signoff sim signoff/blazerow.toml compute --corner sf --at temp=85`, since that point is no CI corner.
+With the StrongARM amplifier that the macro had before (commit 04e7f28), the compute bench was also run with the column's schematic and its former wire-load estimates (5 fF on each bitline, 0.15 fF on each storage node), from a copy of this tree with those estimates put back and the storage nodes named hierarchically, by `signoff sim --schematic signoff/blazerow.toml compute --corner CORNER --at temp=T`. The extracted figures at sf, 85 C come from `signoff sim signoff/blazerow.toml compute --corner sf --at temp=85`, since that point is no CI corner.
 
 | Corner | Access, extracted | Access, schematic | Margin, extracted | Margin, schematic | One-cell drop, extracted | One-cell drop, schematic |
 |---|---|---|---|---|---|---|

@@ -62,7 +62,7 @@ The figure gives the four read lines and the two references of one replica group
 
 ![Read line and reference levels at SAE](figures/levels_at_sae.png)
 
-The runs are those of `make sensing` at commit 9a637d5, that is `signoff sim signoff/blazerow.toml sensing --corner typical,slow,fast,sf,fs --at temp=-40,85 --samples 0 -j 2 --out build/sensing`, with the extracted column and the other blocks as schematics. `make levels-plot` draws the figure from them. The figure shows levels only, and the wrong outputs of the same runs at sf, -40 C are explained under Sensing.
+The runs are those of `make sensing` at commit 9a637d5, that is `signoff sim signoff/blazerow.toml sensing --corner typical,slow,fast,sf,fs --at temp=-40,85 --samples 0 -j 2 --out build/sensing`, with the extracted column and the other blocks as schematics. `make levels-plot` draws the figure from them. The amplifier of that commit had no completion devices, which act only after SAE, so the levels at SAE are those of the amplifier as built. Its wrong outputs at sf, -40 C are explained under Sensing.
 
 ### Access time
 
@@ -119,22 +119,36 @@ The amplifiers now take 17.3 nA each (13.1 nA before), close to the 17.95 nA of 
 
 The chart shows each block group's power-down current at fast (1.32 V, 85 C) from the same run of `make leakage` at commit 9a637d5, drawn by `make leakage-plot` (scripts/plot_leakage.py).
 
+## Sense amplifier
+
+Each column has two amplifiers (cells/sense_amp.spice), one against REF_AND and one against REF_NOR, and OUT is high when the line is above its reference. The specification asks for StrongARM amplifiers, but the StrongARM as built measured 11.2 mV offset sigma against the 8 mV row, and fourteen sizings of it gave 9.9 to 13.9 mV (sense amplifier offset note). We therefore use a double-tail latch (Schinkel et al., "A double-tail latch-type voltage sense amplifier with 18ps setup+hold time", ISSCC 2007), which keeps the StrongARM's clocked, static-power-free operation and its input pair but gives the input pair its own integration stage. The change was reviewed before it was built (design review, cases S1 to S7).
+
+| Stage | Devices (W/L in um) | Role |
+|---|---|---|
+| input | pair 6/0.2, tail 0.5/0.13 on SAE, drain reset PMOS 0.8/0.13 | integrates the input difference into drain_p and drain_n |
+| release | NMOS 1.5/0.4, gates on the drains | hold both latch nodes at VSS until the drains have fallen through threshold |
+| latch | NMOS 1/0.3, PMOS 2/0.3, PMOS tail 1.5/0.2 on a local inverse of SAE | regenerates once released |
+| completion | two inverters (the second with a 0.15/1 PMOS), NMOS 0.3/0.13 on each drain | pulls both drains down about 0.3 ns after SAE |
+| output | buffers, push-pull drivers and a weak keeper | carries the decision to OUT and OUTB and holds it while SAE is low |
+
+While SAE is low, both drains sit at VDD and both latch nodes at VSS, and the keeper holds the last result. When SAE rises, both drains fall, the one on the higher input faster, so its latch node is let go first and wins. The narrow input tail keeps the current low, so the pair integrates longer and at a higher gm/ID before the release, which is what brings the latch's own mismatch down at the input. The completion devices are there for the NOR-mode amplifier on a line with two conducting cells at slow, -40 C. There the read ports and the kickback of SAE take both inputs under threshold before the drains reach the release level, and the drains stop about 0.2 V apart. Pulling both down alike then lets the latch decide from that split. The amplifier draws no static current in either state. Its power-down leakage at fast is larger than the StrongARM's, mostly through the release devices' gates, which sit at VDD and tunnel about 5 nA per um2.
+
 ## Noise
 
-The amplifier's noise is an estimate from a small-signal .noise analysis, not a simulation of a decision, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (benches/sa_noise.sp, schematic) first times the integration in a transient of the amplifier as built, with its inputs 10 mV apart at the AND-mode level. The integration runs from SAE at half supply until the faster drain falls through the threshold of the release devices, which the bench reads from those devices' own model, so it follows the corner and the temperature. Below that level the release devices are off and the drain split no longer steers the latch. At typical the latch nodes are then at 396 mV and 345 mV, about one threshold up, so the latch NMOS pair conducts and regeneration takes over. We did not end the integration at the first rise of the latch nodes, because they never sit flat at VSS. Once the latch tail is on they creep up through the release devices' on-resistance all through the fall (to about 0.1 V by the time the drains are at 0.53 V at typical), so no clean start level exists.
+The amplifier's noise is an estimate from a small-signal .noise analysis, not a simulation of a decision, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (benches/sa_noise.sp, schematic) first times the integration in a transient of the amplifier as built, with its inputs 10 mV apart at the AND-mode level. The integration runs from SAE at half supply until the faster drain falls through the threshold of the release devices, which the bench reads from those devices' own model, so it follows the corner and the temperature. Below that level the release devices are off and the drain split no longer steers the latch. At typical the latch nodes are then at 395 mV and 343 mV, about one threshold up, so the latch NMOS pair conducts and regeneration takes over. We did not end the integration at the first rise of the latch nodes, because they never sit flat at VSS. Once the latch tail is on they creep up through the release devices' on-resistance all through the fall (to about 0.1 V by the time the drains are at 0.53 V at typical), so no clean start level exists.
 
-The bench then biases a copy of the amplifier with SAE high and its drains brought out as ports (made by scripts/sa_integration.py from cells/sense_amp.spice). The copy is needed because the amplifier as built, with SAE held high, discharges both drains and the tail to VSS. The drains are held half way between the supply and the release level. They fall at a roughly steady rate, so the midpoint stands for the input pair's bias over the integration. The bench runs .noise from one input to the differential drain voltage and integrates the input-referred spectrum from 1 kHz up to the noise bandwidth of a boxcar integration over the phase, 1/(2t). The resistors that hold the drains and those in series with the inputs are noiseless, so only the amplifier's devices count. The amplifier uses only sg13_lv devices, and every noise figure came out positive.
+The bench then biases a copy of the amplifier with SAE high, its completion devices off and its drains brought out as ports (made by scripts/sa_integration.py from cells/sense_amp.spice). The copy is needed because the amplifier as built, with SAE held high, discharges both drains and the tail to VSS. The drains are held half way between the supply and the release level. They fall at a roughly steady rate, so the midpoint stands for the input pair's bias over the integration. The bench runs .noise from one input to the differential drain voltage and integrates the input-referred spectrum from 1 kHz up to the noise bandwidth of a boxcar integration over the phase, 1/(2t). The resistors that hold the drains and those in series with the inputs are noiseless, so only the amplifier's devices count. The amplifier uses only sg13_lv devices, and every noise figure came out positive.
 
 | Corner | Release level | Integration | Noise bandwidth | Drain hold | AND mode (VDD - 0.12 V) | NOR mode (VDD - 0.4 V) | Density at 10 MHz, AND / NOR |
 |---|---|---|---|---|---|---|---|
-| typical, 1.2 V, 27 C | 304 mV | 299 ps | 1.67 GHz | 0.752 V | 236 uV rms | 248 uV rms | 7.6 / 7.8 nV/rtHz |
-| slow, 1.08 V, -40 C | 393 mV | 368 ps | 1.36 GHz | 0.737 V | 203 uV rms | 232 uV rms | 7.1 / 7.6 nV/rtHz |
+| typical, 1.2 V, 27 C | 304 mV | 304 ps | 1.65 GHz | 0.752 V | 236 uV rms | 248 uV rms | 7.6 / 7.8 nV/rtHz |
+| slow, 1.08 V, -40 C | 393 mV | 378 ps | 1.32 GHz | 0.737 V | 203 uV rms | 232 uV rms | 7.1 / 7.6 nV/rtHz |
 
-Both rows are from the schematic at commit 4752a30. The typical row is from the command that `make sa-noise` calls, `signoff sim signoff/blazerow.toml sa_noise --corner typical --samples 0 --out build/run-sa-noise`, and the slow row from `signoff sim signoff/blazerow.toml sa_noise --corner slow --at temp=-40 --samples 0 --out build/run-sa-noise-slow`. The slow corner integrates longer, so its bandwidth is narrower, and with its slightly lower density this gives the lower figures.
+Both rows are from the schematic at commit 31b39f4. The typical row is from the command that `make sa-noise` calls, `signoff sim signoff/blazerow.toml sa_noise --corner typical --samples 0 --out build/run-sa-noise`, and the slow row from `signoff sim signoff/blazerow.toml sa_noise --corner slow --at temp=-40 --samples 0 --out build/run-sa-noise-slow`. The slow corner integrates longer, so its bandwidth is narrower, and with its slightly lower density this gives the lower figures.
 
 The hold level matters little over most of the fall. The average of the faster drain over the integration is higher than the midpoint (0.83 V at typical), because the drains stay at the supply while SAE rises. Copies of the typical deck with the hold set by hand to 0.83 V and 1.0 V gave 231 uV and 233 uV rms in AND mode. At 0.6 V the AND-mode pair is close to triode, its gain drops by about a fifth and the figure rises to 332 uV. Flicker noise (510 nV/rtHz at 1 kHz at typical) is included. In the spectrum of the typical run, everything below 10 MHz makes up about 5% of the noise power.
 
-The bench's inputs sit behind 1 kOhm, so it does not reproduce the kickback that SAE puts on the lines in the macro. At about 0.25 mV rms the noise is more than 20 times below the 5.34 mV offset sigma reported for the double-tail amplifier with commit 9a637d5 (offset bench, typical, 30 samples), and in quadrature it adds less than 0.01 mV to it, so offset and not noise sets the sensing margin.
+The bench's inputs sit behind 1 kOhm, so it does not reproduce the kickback that SAE puts on the lines in the macro. At about 0.25 mV rms the noise is more than 20 times below the amplifier's offset sigma (6.46 mV on the offset bench, typical, 30 samples), and in quadrature it adds less than 0.01 mV to it, so offset and not noise sets the sensing margin.
 
 ## Sensing
 
