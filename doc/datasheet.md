@@ -88,36 +88,36 @@ The supply power of each operation was taken at the typical corner (1.2 V, 27 C)
 
 | Parameter | Figure | Energy per cycle | Limit | Condition and run | Source |
 |---|---|---|---|---|---|
-| continuous read | 0.573 mW | 5.73 pJ | | typical, `signoff sim signoff/blazerow.toml power_read --corner typical --at temp=27 --samples 0 --out build/run-power-read`, commit 9a637d5 | extracted column |
-| continuous compute | 0.611 mW | 6.11 pJ | 1.5 mW | typical, same command with power_compute | extracted column |
+| continuous read | 0.660 mW | 6.60 pJ | | typical, `signoff sim signoff/blazerow.toml power_read --corner typical --at temp=27 --samples 0 --out build/run-power-read`, commit f64b399 | extracted column |
+| continuous compute | 0.658 mW | 6.58 pJ | 1.5 mW | typical, same command with power_compute | extracted column |
 | continuous write | 0.118 mW | 1.18 pJ | | typical, same command with power_write | extracted column |
 | idle, clock running | 0.0143 mW | 0.143 pJ | | typical, same command with power_idle | extracted column |
 | continuous compute, inputs through their complement in every cycle | 0.52 mW | 5.2 pJ | 1.5 mW | typical, power bench, sign-off run of commit 04e7f28 | extracted column |
-| standby current, clock stopped | 0.086 uA | | | typical, `signoff sim signoff/blazerow.toml standby --corner typical,fast --samples 0 -j 2 --out build/run-standby`, commit 9a637d5 | extracted column |
-| standby current, clock stopped | 3.93 uA | | | fast, 1.32 V, 85 C, same run | extracted column |
+| standby current, clock stopped | 0.085 uA | | | typical, `signoff sim signoff/blazerow.toml standby --corner typical,fast --samples 0 -j 2 --out build/run-standby`, commit f64b399 | extracted column |
+| standby current, clock stopped | 3.90 uA | | | fast, 1.32 V, 85 C, same run | extracted column |
 | supply current in power-down | 1.85 uA | | 2 uA | fast, 1.32 V, 85 C, retention bench, sign-off run of commit 04e7f28 | extracted column |
 
-`make power-ops` runs the four operations one after the other and `make standby` runs the standby bench. A read and a compute both precharge and sense every column and drive the outputs, so they cost far more than a write, which moves only the write bitlines, one write wordline and the input latches. With the double-tail amplifier a read rose by 0.073 mW and a compute by 0.116 mW against the StrongARM (0.500 mW and 0.495 mW at commit 2423b6b), while write and idle stayed within 0.001 mW, so the increase comes with the cycles that fire the amplifiers. A compute now costs about 7% more than a read. The power bench that the power row judges drives its inputs to their complement after the hold time and back one setup time before the edge, as every macro bench does to check both limits, and the extra input switching costs about 0.04 mW (0.647 mW from `signoff sim signoff/blazerow.toml power --corner typical --samples 0 -j 2 --out build/run-power` at commit 9a637d5, against 0.611 mW).
+`make power-ops` runs the four operations one after the other and `make standby` runs the standby bench. A read and a compute both precharge and sense every column and drive the outputs, so they cost far more than a write, which moves only the write bitlines, one write wordline and the input latches. With the double-tail amplifier a read rose by 0.160 mW and a compute by 0.163 mW against the StrongARM (0.500 mW and 0.495 mW at commit 2423b6b), while write and idle stayed within 0.001 mW, so the increase comes with the cycles that fire the amplifiers. A read and a compute now cost the same to within 0.5%. Against the first double-tail amplifier (0.573 mW and 0.611 mW at commit 9a637d5) a read costs 0.087 mW more and a compute 0.047 mW more. The amplifier changed only by its completion devices, which pull both drains down about 0.3 ns after every SAE edge, and by narrower output PMOS, so the rise comes with the completion devices. The power bench that the power row judges drives its inputs to their complement after the hold time and back one setup time before the edge, as every macro bench does to check both limits, and with the first double-tail amplifier the extra input switching cost about 0.04 mW (0.647 mW from `signoff sim signoff/blazerow.toml power --corner typical --samples 0 -j 2 --out build/run-power` at commit 9a637d5, against that commit's 0.611 mW). The power bench has not been run with the amplifier of commit f64b399.
 
-The standby bench runs two idle cycles, then holds the clock low for 1.2 us and takes the mean current of the last 150 ns, once it differs by less than 2% from the 150 ns before. At typical the current was still falling by about 1% per 150 ns at the end (86.6 nA, then 85.6 nA), so the settled figure is a few nA lower. With the StrongARM the same bench gave 0.066 uA at typical and 3.83 uA at fast (commit 9e658bc). The bench starts the transient from the known standby levels (every line precharged, VGND grounded, every cell on its stored side) and takes no operating point first, because an operating point of the array with VGND grounded found every cell at its metastable point, even with nodesets on the stored side. In standby the array ground is held at VSS, so the standby current at fast is about twice the power-down current, in which the clamp raises VGND and cuts the array's leakage.
+The standby bench runs two idle cycles, then holds the clock low for 1.2 us and takes the mean current of the last 150 ns, once it differs by less than 2% from the 150 ns before. At typical the current was still falling by about 1% per 150 ns at the end (86.0 nA, then 85.0 nA), so the settled figure is a few nA lower. With the StrongARM the same bench gave 0.066 uA at typical and 3.83 uA at fast (commit 9e658bc). The bench starts the transient from the known standby levels (every line precharged, VGND grounded, every cell on its stored side) and takes no operating point first, because an operating point of the array with VGND grounded found every cell at its metastable point, even with nodesets on the stored side. In standby the array ground is held at VSS, so the standby current at fast is about twice the power-down current, in which the clamp raises VGND and cuts the array's leakage.
 
-The leakage target (`make leakage`) prints each block's share of the power-down current at the fast corner (1.32 V, 85 C). The table gives its run at commit 9a637d5 (`signoff sim signoff/blazerow.toml leakage --corner fast --out build/leakage`, extracted column), the first with the double-tail amplifier. The StrongARM column repeats the figures that the datasheet gave before, which were entered at commit fc12295 without naming the commit of their run.
+The leakage target (`make leakage`) prints each block's share of the power-down current at the fast corner (1.32 V, 85 C). The table gives its run at commit f64b399 (`signoff sim signoff/blazerow.toml leakage --corner fast --out build/leakage`, extracted column), with the double-tail amplifier's completion devices and narrower output PMOS. The StrongARM column repeats the figures that the datasheet gave before, which were entered at commit fc12295 without naming the commit of their run.
 
 | Block | Double-tail amplifier | StrongARM amplifier |
 |---|---|---|
-| sense amplifiers (32) | 0.554 uA | 0.42 uA |
+| sense amplifiers (32) | 0.522 uA | 0.42 uA |
 | array with its clamp | 0.380 uA | 0.38 uA |
 | output logic and pin drivers | 0.312 uA | 0.32 uA |
 | timing (dummy wordlines, SAE chain, replica groups, latch control) | 0.174 uA | 0.17 uA |
 | controller | 0.169 uA | 0.17 uA |
 | rest of the periphery (row drivers, decoders, input latches, write drivers, control buffers) | 0.373 uA | 0.37 uA |
-| total | 1.962 uA | 1.84 uA |
+| total | 1.930 uA | 1.84 uA |
 
-The amplifiers now take 17.3 nA each (13.1 nA before), close to the 17.95 nA of one amplifier on its own with its inputs at VDD, and they account for the whole increase. The total is 38 nA below the 2 uA limit, so any further leakage in the periphery has to be paid for elsewhere. The SAE chain's six tracking stacks leak with their full supply across them, which adds about 40 nA against the chain's single stack before.
+The amplifiers now take 16.3 nA each (13.1 nA for the StrongARM), and they account for the whole increase. Against the first double-tail run (0.554 uA at commit 9a637d5) the amplifiers take 32 nA less, the net of the narrower output PMOS and the added completion devices. The total is 70 nA below the 2 uA limit, so any further leakage in the periphery has to be paid for elsewhere. The SAE chain's six tracking stacks leak with their full supply across them, which adds about 40 nA against the chain's single stack before.
 
 ![Power-down current by block at the fast corner](figures/retention_share.png)
 
-The chart shows each block group's power-down current at fast (1.32 V, 85 C) from the same run of `make leakage` at commit 9a637d5, drawn by `make leakage-plot` (scripts/plot_leakage.py).
+The chart shows each block group's power-down current at fast (1.32 V, 85 C) from the same run of `make leakage` at commit f64b399, drawn by `make leakage-plot` (scripts/plot_leakage.py).
 
 ## Noise
 
