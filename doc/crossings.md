@@ -28,20 +28,20 @@ The sensing bench holds one replica group, its four columns with n = 0, 1, 1 and
 | leakage | fast, 1.08 V, 85 C | total 1.46 uA | `signoff sim -j 1 signoff/blazerow.toml leakage --corner fast --at temp=85 --at vdd=1.08` |
 | leakage | sf, 85 C | total 0.39 uA | `signoff sim -j 1 signoff/blazerow.toml leakage --corner sf --at temp=85` |
 | leakage | fs, -40 C | total 0.039 uA | `signoff sim -j 1 signoff/blazerow.toml leakage --corner fs --at temp=-40` |
-| retention | slow, 1.32 V, -40 C | failed, 12 wrong output samples in the first compute after wake-up, VGND 290 mV | `signoff sim -j 1 signoff/blazerow.toml retention --corner slow --at temp=-40 --at vdd=1.32` |
+| retention | slow, 1.32 V, -40 C | t_wake 21.4 ns, lost bits 0, i_leak 0.022 uA, VGND 290 mV (commit f64b399) | `signoff sim -j 1 signoff/blazerow.toml retention --corner slow --at temp=-40 --at vdd=1.32` |
 | retention | fast, 1.08 V, 85 C | t_wake 21.6 ns, lost bits 0, i_leak 1.47 uA, VGND 242 mV | `signoff sim -j 1 signoff/blazerow.toml retention --corner fast --at temp=85 --at vdd=1.08` |
 | retention | sf, 85 C | t_wake 22.1 ns, lost bits 0, i_leak 0.41 uA, VGND 274 mV | `signoff sim -j 1 signoff/blazerow.toml retention --corner sf --at temp=85` |
 | retention | fs, -40 C | not rerun (StrongARM amplifier: t_wake 21.6 ns, lost bits 0, i_leak 0.026 uA, VGND 199 mV) | `signoff sim -j 1 signoff/blazerow.toml retention --corner fs --at temp=-40` |
-| compute | slow, 1.32 V, -40 C | errors 24, access 3.73 ns, margin 70.6 mV, dv1 260 to 268 mV | `signoff sim -j 1 signoff/blazerow.toml compute --corner slow --at temp=-40 --at vdd=1.32` |
+| compute | slow, 1.32 V, -40 C | errors 0, access 1.27 ns, margin 73.5 mV, dv1 265 to 273 mV (commit f64b399) | `signoff sim -j 1 signoff/blazerow.toml compute --corner slow --at temp=-40 --at vdd=1.32` |
 | compute | fast, 1.08 V, 85 C | not rerun (StrongARM amplifier: errors 0, access 1.23 ns, margin 46.6 mV, dv1 212 to 220 mV) | `signoff sim -j 1 signoff/blazerow.toml compute --corner fast --at temp=85 --at vdd=1.08` |
 | compute | sf, 85 C | errors 0, access 1.87 ns, margin 49.3 mV, dv1 200 to 206 mV | `signoff sim -j 1 signoff/blazerow.toml compute --corner sf --at temp=85` |
 | compute | fs, -40 C | not rerun (StrongARM amplifier: errors 0, access 1.41 ns, margin 61.8 mV, dv1 253 to 259 mV) | `signoff sim -j 1 signoff/blazerow.toml compute --corner fs --at temp=-40` |
 
-The figures are from runs at commit 9a637d5, with the double-tail amplifier, each by the command in its row with `--out build/crossings/BENCH-CORNER` added. The rows marked not rerun keep the figures of the StrongARM amplifier.
+The figures are from runs with the double-tail amplifier, each by the command in its row with `--out build/crossings/BENCH-CORNER` added. Most were run at commit 9a637d5, before the amplifier had its completion devices and its smaller output PMOS. The retention and compute rows at slow, 1.32 V, -40 C failed there and were run again at commit f64b399, whose amplifier is the one built. The other rows were not run again with it. The completion devices act only after SAE, so the levels at SAE and the decoder rows are those of the amplifier as built, while the leakage figures of those rows are from an amplifier that leaked about 1 nA more at fast (16.9 nA against 17.95 nA, single-amplifier operating point). The rows marked not rerun keep the figures of the StrongARM amplifier.
 
-The sensing rows in signoff/blazerow.toml hold dv1, the closest level and the wrong outputs at every corner at both temperature ends, and the decoder row holds its errors at every corner, so the sf and fs crossings of those benches are also CI rows now. The two supply crossings stay outside CI. Every bench that was rerun met the rows that apply to it, except the retention and compute benches at slow, 1.32 V, -40 C. The compute bench there had 24 wrong outputs and an access time of 3.73 ns (slowest in cycle 7), against the 3 ns limit and 1.11 ns with the StrongARM amplifier. Which outputs were wrong was not looked into. At sf, 85 C the compute bench passed, with its access time up from 1.60 ns to 1.87 ns.
+The sensing rows in signoff/blazerow.toml hold dv1, the closest level and the wrong outputs at every corner at both temperature ends, and the decoder row holds its errors at every corner, so the sf and fs crossings of those benches are also CI rows now. The two supply crossings stay outside CI.
 
-In the retention bench's first compute after wake-up the OR, NOR and XOR outputs of columns 3, 7, 11 and 15 were still wrong when the bench checks them, 3 ns after the read wordlines rise. These are the columns with both selected cells conducting (n = 2). Their OR outputs switched 3.1 ns after SAE, against 0.5 ns for the AND outputs of the same columns, and the outputs were right at the end of the run. The bench stops at the wrong outputs, so t_wake and i_leak were not measured there. This looks like the late NOR-mode decision at the lowest line levels that misses the sensing_errors row at sf, -40 C (datasheet, Sensing), although the amplifier's internal nodes were not probed in this run. The offset bench holds its inputs still, so its decision times do not show it.
+At commit 9a637d5 the retention and compute benches failed at slow, 1.32 V, -40 C. The compute bench had 24 wrong outputs and an access time of 3.73 ns, and in the retention bench's first compute after wake-up the OR, NOR and XOR outputs of the columns with both selected cells conducting (n = 2) were still wrong 3 ns after the read wordlines rose. The NOR-mode amplifier of those columns stalled, because the read ports and the kickback of SAE took both its inputs under threshold before its drains reached the release level (datasheet, Sense amplifier). The completion devices of commit f64b399 pull both drains down about 0.3 ns after SAE, and both benches then passed there, with the figures in the table.
 
 At the cold crossings some blocks of the leakage deck still drift between its two windows, by under 1 nA, which is the drift of the cold corners that the retention bench also allows for. The cold totals are higher than with the StrongARM amplifier (0.010 uA at slow and 0.026 uA at fs).
 
