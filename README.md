@@ -21,26 +21,26 @@ A compute cycle turns on two read wordlines at once. Each column's read bitline 
 
 The column comes from the extraction of its drawn layout (capacitance only). Every other block is the schematic with estimated wire loads and junction areas, simulated in ngspice with the controller as the kit's standard-cell transistors. The column model (model/column.sv) takes its constants from block runs at each corner and is held to a transistor slice at the same corner.
 
-The figures below are from the sign-off of commit 04e7f28 in a fresh clone (`bash .ci/run`, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml). It ended SIGNOFF OPEN for the macro, failing only on offset_sigma, its one pending row, and SIGNOFF PASS for the column. Where a row spans corners the worst is shown.
+The figures below are from the sign-off of commit f7f7e00 in a fresh clone (`bash .ci/run`, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml). VERDICT_LINE Where a row spans corners the worst is shown.
 
 | Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
 | function_typical, wrong or unchecked bits | 0 | 0 | typical | extracted column | compute |
 | function, wrong or unchecked bits | 0 | 0 | typical; slow at -40 and 85 C; fast; sf; fs | extracted column | compute |
-| access_time | 3.0 ns | 2.00 ns | slow, 85 C (1.94 ns at -40 C) | extracted column | compute |
-| access_time_stretch | 2.0 ns | 2.0002 ns, missed by 0.2 ps | slow, 85 C | extracted column | compute |
-| margin, less five 8 mV sigmas | 20 mV | 51.1 mV | fs (typical 60.6 mV) | extracted column | compute |
-| offset_sigma | 8 mV | 11.2 mV, not met | typical, 30 samples | schematic | offset |
-| wake_time | 30 ns | 22.3 ns | slow, -40 and 85 C | extracted column | retention |
+| access_time | 3.0 ns | 2.31 ns | slow, 85 C (2.21 ns at -40 C) | extracted column | compute |
+| access_time_stretch | 2.0 ns | 2.31 ns, missed | slow, 85 C (2.21 ns at -40 C) | extracted column | compute |
+| margin, less five 8 mV sigmas | 20 mV | 53.9 mV | fs (typical 63.6 mV) | extracted column | compute |
+| offset_sigma | 8 mV | 6.46 mV | typical, 30 samples | schematic | offset |
+| wake_time | 30 ns | 22.6 ns | slow, 85 C (22.4 ns at -40 C) | extracted column | retention |
 | wake_retained, lost bits | 0 | 0 | slow, -40 and 85 C | extracted column | retention |
-| leakage | 2 uA | 1.85 uA | fast | extracted column | retention |
+| leakage | 2 uA | 1.94 uA | fast | extracted column | retention |
 | leak_retained, lost bits | 0 | 0 | fast | extracted column | retention |
 | retention_0v9 (stretch), lost bits | 0 | 0 | slow and fast | extracted column | retention_0v9 |
-| power | 1.5 mW | 0.52 mW | typical | extracted column | power |
+| power | 1.5 mW | 0.70 mW | typical | extracted column | power |
 | controller_reset, unknown outputs | 0 | 0 | typical; gate netlist in Icarus | standard cells | controller |
 | flow_violations | 0 | 0 | own slow and fast | standard cells | flow |
 | flow_setup_slack, flow_hold_slack | 0 ns | 0.000 ns, 0.111 ns | own slow and fast, 5% derate | standard cells | flow |
-| model_agreement, model access against the transistor slice | 15% | 5.8% (1.707 ns against 1.813 ns) | slow; every corner | model against extracted column | model |
+| model_agreement, model access against the transistor slice | 15% | 10.4% (1.867 ns against 2.083 ns) | slow; every corner | model against extracted column | model |
 | controller_bench, failed checks | 0 | 0 of about 235,000 in 6,015 cycles | typical | RTL with 16 column models in Icarus | controller |
 
 The project's own rows sit in the same configuration and in the column's.
@@ -48,15 +48,15 @@ The project's own rows sit in the same configuration and in the column's.
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
 | decoder, wrong, missing or extra wordlines | 0 | 0 | every corner | decoder |
-| sensing_drop, one-cell drop at SAE | 180 to 300 mV | 191.6 to 254.2 mV | every corner at -40 and 85 C (lowest at sf, 85 C) | sensing |
-| sensing_closest, closest level to its reference | 60 mV | 83.2 mV | sf, 85 C | sensing |
+| sensing_drop, one-cell drop at SAE | 180 to 300 mV | 198.3 to 264.6 mV | every corner at -40 and 85 C (lowest at sf, 85 C) | sensing |
+| sensing_closest, closest level to its reference | 60 mV | 85.1 mV | sf, 85 C | sensing |
 | sensing_errors | 0 | 0 | every corner at -40 and 85 C | sensing |
-| sensing_mismatch_closest, every one of 30 samples | 60 mV | 63.8 mV | sf, 85 C (65.3 mV at -40 C) | sensing |
+| sensing_mismatch_closest, every one of 30 samples | 60 mV | 65.9 mV | sf, 85 C (67.5 mV at -40 C) | sensing |
 | sensing_mismatch_errors | 0 | 0 | sf at -40 and 85 C, 30 samples | sensing |
 | bitline_development, RWL to a 180 mV one-cell drop | 700 ps | 576 ps | slow | column (signoff/column.toml) |
 | model_slice_errors, wrong outputs of the transistor slice and its model | 0 | 0 | every corner | model |
 | model_record_errors, wrong outputs over every pair and read of 8 patterns | 0 | 0 | every corner | model |
-| model_record_closest, closest input to its reference with drawn offsets | 20 mV | 53.4 mV | sf | model |
+| model_record_closest, closest input to its reference with drawn offsets | 20 mV | 64.3 mV | sf | model |
 
 The column passes DRC in the kit's KLayout deck with no error and matches its schematic in LVS, and its planted layout fault (the precharge drain without its via to RBL) fails LVS.
 
@@ -83,13 +83,13 @@ The extracted bitline carries 6.34 fF of wire against the 5 fF estimate, so the 
 
 ### Margin with the measured offset
 
-margin_mv subtracts five times the specification's 8 mV sigma from the closest level, because benches share no results. The amplifier measures 11.2 mV (offset_sigma, pending). The closest level in the sign-off run was 90.9 mV from its reference (fs, 85 C), which leaves 50.9 mV with the specification's sigma and 34.9 mV with the measured one. Both are above the 20 mV of the margin row.
+margin_mv subtracts five times the specification's 8 mV sigma from the closest level, because benches share no results. The amplifier measures 6.46 mV (offset_sigma). The closest level in the sign-off run was 93.9 mV from its reference (fs, 85 C), which leaves 53.9 mV with the specification's sigma and 61.6 mV with the measured one. Both are above the 20 mV of the margin row.
 
 ![Read bitlines against their references in a two-row compute](doc/figures/compute_typical.png)
 
-The plot shows one replica group in the first two-row compute of the compute bench at typical, from the sign-off run above (`make plots` after `make compute` draws it again). Each column falls at a rate set by its number of conducting cells, and the two references sit between the levels. When SAE rises, the amplifiers' input devices take their channel charge from the lines and every line drops by about 0.5 V. The drop is the same per unit capacitance on the bitlines and on the references, so the decision is kept.
+The plot shows one replica group in the first two-row compute of the compute bench at typical, from the sign-off run of commit 04e7f28, which still had the StrongARM amplifier with the same input pair (`make plots` after `make compute` draws it again). Each column falls at a rate set by its number of conducting cells, and the two references sit between the levels. When SAE rises, the amplifiers' input devices take their channel charge from the lines and every line drops by about 0.5 V. The drop is the same per unit capacitance on the bitlines and on the references, so the decision is kept.
 
-The blocks were also run at the crossings of the specification's ranges (slow at 1.32 V, fast at 1.08 V, sf hot and fs cold), outside CI. Every bench worked and met its rows there; doc/crossings.md has the table with the command of each run.
+The blocks were also run at the crossings of the specification's ranges (slow at 1.32 V, fast at 1.08 V, sf hot and fs cold), outside CI. doc/crossings.md has the table with the command of each run. Most of them were run before the amplifier had its completion devices, and at slow, 1.32 V, -40 C the retention and compute benches failed there until the completion devices went in.
 
 ## The drawn column
 

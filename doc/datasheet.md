@@ -41,16 +41,15 @@ The wake-up panel starts in power-down, from the levels of an operating point wi
 
 The timing figures come from the compute bench with the extracted column (the other blocks as schematics), in the runs of `make access-runs` listed below. Access runs from the later selected read wordline at 50% to the last output at 50%, and clock to output from CLK at 50% to the last output at 50%, each in the slowest cycle of the run. Setup and hold are the values the bench applies in every cycle, with no wrong output bit in any run.
 
-| Parameter | Typical, 27 C | Slow, -40 C | Slow, 85 C | Fast, -40 C | Fast, 85 C |
-|---|---|---|---|---|---|
-| supply | 1.2 V | 1.08 V | 1.08 V | 1.32 V | 1.32 V |
-| setup of A, B, D, OP, PD_REQ before CLK rises | 1 ns | 1 ns | 1 ns | 1 ns | 1 ns |
-| hold of A, B, D, OP after CLK rises | 0.2 ns | 0.2 ns | 0.2 ns | 0.2 ns | 0.2 ns |
-| access time, RWL to last output | 1.17 ns | 1.94 ns | 2.00 ns | 0.74 ns | 0.91 ns |
-| clock to output | 1.54 ns | 2.55 ns | 2.60 ns | 0.99 ns | 1.18 ns |
-| run | A | B | B | B | B |
+| Parameter | Typical, 27 C | Slow, -40 C | Slow, 85 C | Fast, 85 C |
+|---|---|---|---|---|
+| supply | 1.2 V | 1.08 V | 1.08 V | 1.32 V |
+| setup of A, B, D, OP, PD_REQ before CLK rises | 1 ns | 1 ns | 1 ns | 1 ns |
+| hold of A, B, D, OP after CLK rises | 0.2 ns | 0.2 ns | 0.2 ns | 0.2 ns |
+| access time, RWL to last output | 1.36 ns | 2.21 ns | 2.31 ns | 1.05 ns |
+| clock to output | 1.75 ns | 2.82 ns | 2.92 ns | 1.34 ns |
 
-Run A is `signoff sim signoff/blazerow.toml compute --corner typical --at temp=27 --samples 0 --out build/run-access/typical` and run B is `signoff sim signoff/blazerow.toml compute --corner typical,slow,fast --at temp=-40,85 --samples 0 -j 2 --out build/run-access/corners`. At slow, 85 C the access time of 2.0002 ns misses the 2 ns stretch goal by 0.2 ps, and it meets the 3 ns limit. Access time at the other corners is given under Curves. These runs were made before the precharge-hold devices of the dummy wordline block were enlarged (commit 7903fe9), which turns precharge off about 60 ps earlier. The sign-off run of commit 04e7f28 gives the same access and clock-to-output figures for typical, slow and fast to the last digit shown, and the PRE_B edge in the diagram is from before the change.
+The figures are from the compute bench in the sign-off run of commit f7f7e00. At slow, 85 C the access time of 2.31 ns meets the 3 ns limit and misses the 2 ns stretch goal. With the StrongARM amplifier the same figures were 1.17, 1.94, 2.00 and 0.91 ns. The double-tail amplifier integrates on a current-limited tail before its latch is let go, which is where its offset comes from and also where the extra 0.2 to 0.3 ns go. The access-time plot above and `make access-runs` (run A is `signoff sim signoff/blazerow.toml compute --corner typical --at temp=27 --samples 0 --out build/run-access/typical`, run B the same at `--corner typical,slow,fast --at temp=-40,85 -j 2 --out build/run-access/corners`) were last run with the StrongARM amplifier.
 
 CLK is high and low for 5 ns each at 100 MHz.
 
@@ -62,7 +61,7 @@ The figure gives the four read lines and the two references of one replica group
 
 ![Read line and reference levels at SAE](figures/levels_at_sae.png)
 
-The runs are those of `make sensing` at commit 9a637d5, that is `signoff sim signoff/blazerow.toml sensing --corner typical,slow,fast,sf,fs --at temp=-40,85 --samples 0 -j 2 --out build/sensing`, with the extracted column and the other blocks as schematics. `make levels-plot` draws the figure from them. The amplifier of that commit had no completion devices, which act only after SAE, so the levels at SAE are those of the amplifier as built. Its wrong outputs at sf, -40 C are explained under Sensing.
+The runs are those of `make sensing` at commit 9a637d5, that is `signoff sim signoff/blazerow.toml sensing --corner typical,slow,fast,sf,fs --at temp=-40,85 --samples 0 -j 2 --out build/sensing`, with the extracted column and the other blocks as schematics. `make levels-plot` draws the figure from them. The amplifier of that commit had no completion devices, which act only after SAE, so the levels at SAE are those of the amplifier as built. The wrong outputs that amplifier gave at sf, -40 C are described in the double-tail stall note.
 
 ### Access time
 
@@ -78,8 +77,8 @@ PD_REQ high at a rising edge lets the current cycle finish, then drops READY, tu
 
 | Parameter | Figure | Limit | Condition and run |
 |---|---|---|---|
-| release to first correct compute | 22.3 ns | 30 ns | slow, -40 and 85 C, retention bench, sign-off run of commit 04e7f28 |
-| release one setup time before an edge, to first correct compute | 13.5 ns | | slow, -40 and 85 C, same run |
+| release to first correct compute | 22.6 ns | 30 ns | slow, 85 C (22.4 ns at -40 C), retention bench, sign-off run of commit f7f7e00 |
+| release one setup time before an edge, to first correct compute | 13.8 ns | | slow, 85 C (13.6 ns at -40 C), same run |
 | bits lost over power-down, the 3 us leakage hold and wake-up | 0 | 0 | slow, -40 and 85 C, and fast, same run |
 
 ## Power
@@ -92,12 +91,12 @@ The supply power of each operation was taken at the typical corner (1.2 V, 27 C)
 | continuous compute | 0.658 mW | 6.58 pJ | 1.5 mW | typical, same command with power_compute | extracted column |
 | continuous write | 0.118 mW | 1.18 pJ | | typical, same command with power_write | extracted column |
 | idle, clock running | 0.0143 mW | 0.143 pJ | | typical, same command with power_idle | extracted column |
-| continuous compute, inputs through their complement in every cycle | 0.52 mW | 5.2 pJ | 1.5 mW | typical, power bench, sign-off run of commit 04e7f28 | extracted column |
+| continuous compute, inputs through their complement in every cycle | 0.70 mW | 7.0 pJ | 1.5 mW | typical, power bench, sign-off run of commit f7f7e00 | extracted column |
 | standby current, clock stopped | 0.085 uA | | | typical, `signoff sim signoff/blazerow.toml standby --corner typical,fast --samples 0 -j 2 --out build/run-standby`, commit f64b399 | extracted column |
 | standby current, clock stopped | 3.90 uA | | | fast, 1.32 V, 85 C, same run | extracted column |
-| supply current in power-down | 1.85 uA | | 2 uA | fast, 1.32 V, 85 C, retention bench, sign-off run of commit 04e7f28 | extracted column |
+| supply current in power-down | 1.94 uA | | 2 uA | fast, 1.32 V, 85 C, retention bench, sign-off run of commit f7f7e00 | extracted column |
 
-`make power-ops` runs the four operations one after the other and `make standby` runs the standby bench. A read and a compute both precharge and sense every column and drive the outputs, so they cost far more than a write, which moves only the write bitlines, one write wordline and the input latches. With the double-tail amplifier a read rose by 0.160 mW and a compute by 0.163 mW against the StrongARM (0.500 mW and 0.495 mW at commit 2423b6b), while write and idle stayed within 0.001 mW, so the increase comes with the cycles that fire the amplifiers. A read and a compute now cost the same to within 0.5%. Against the first double-tail amplifier (0.573 mW and 0.611 mW at commit 9a637d5) a read costs 0.087 mW more and a compute 0.047 mW more. The amplifier changed only by its completion devices, which pull both drains down about 0.3 ns after every SAE edge, and by narrower output PMOS, so the rise comes with the completion devices. The power bench that the power row judges drives its inputs to their complement after the hold time and back one setup time before the edge, as every macro bench does to check both limits, and with the first double-tail amplifier the extra input switching cost about 0.04 mW (0.647 mW from `signoff sim signoff/blazerow.toml power --corner typical --samples 0 -j 2 --out build/run-power` at commit 9a637d5, against that commit's 0.611 mW). The power bench has not been run with the amplifier of commit f64b399.
+`make power-ops` runs the four operations one after the other and `make standby` runs the standby bench. A read and a compute both precharge and sense every column and drive the outputs, so they cost far more than a write, which moves only the write bitlines, one write wordline and the input latches. With the double-tail amplifier a read rose by 0.160 mW and a compute by 0.163 mW against the StrongARM (0.500 mW and 0.495 mW at commit 2423b6b), while write and idle stayed within 0.001 mW, so the increase comes with the cycles that fire the amplifiers. A read and a compute now cost the same to within 0.5%. Against the first double-tail amplifier (0.573 mW and 0.611 mW at commit 9a637d5) a read costs 0.087 mW more and a compute 0.047 mW more. The amplifier changed only by its completion devices and by narrower output PMOS. We think the rise comes with the completion devices, which pull both drains fully down about 0.3 ns after every SAE edge, so both are recharged in every cycle, but this was not run separately. The power bench that the power row judges drives its inputs to their complement after the hold time and back one setup time before the edge, as every macro bench does to check both limits, and with the first double-tail amplifier the extra input switching cost about 0.04 mW (0.647 mW from `signoff sim signoff/blazerow.toml power --corner typical --samples 0 -j 2 --out build/run-power` at commit 9a637d5, against that commit's 0.611 mW). In the sign-off run of commit f7f7e00 the power bench gave 0.696 mW, 0.038 mW above the compute of the table.
 
 The standby bench runs two idle cycles, then holds the clock low for 1.2 us and takes the mean current of the last 150 ns, once it differs by less than 2% from the 150 ns before. At typical the current was still falling by about 1% per 150 ns at the end (86.0 nA, then 85.0 nA), so the settled figure is a few nA lower. With the StrongARM the same bench gave 0.066 uA at typical and 3.83 uA at fast (commit 9e658bc). The bench starts the transient from the known standby levels (every line precharged, VGND grounded, every cell on its stored side) and takes no operating point first, because an operating point of the array with VGND grounded found every cell at its metastable point, even with nodesets on the stored side. In standby the array ground is held at VSS, so the standby current at fast is about twice the power-down current, in which the clamp raises VGND and cuts the array's leakage.
 
@@ -152,23 +151,21 @@ The bench's inputs sit behind 1 kOhm, so it does not reproduce the kickback that
 
 ## Sensing
 
-At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset, and the amplifier must then carry its decision to the outputs. The sign-off run of commit 04e7f28, still with the StrongARM amplifier, gave a closest level of 91.1 mV from its reference in the compute bench (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 51.1 mV. The column model's offset estimates in Column model were also made for the StrongARM amplifier.
+At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset, and the amplifier must then carry its decision to the outputs. In the sign-off run of commit f7f7e00 the compute bench's closest level was 93.9 mV from its reference (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 53.9 mV. The amplifier measures 6.46 mV sigma on the offset bench (typical, 30 samples), and five of those leave 61.6 mV. The column model's estimate for the amplifier in the macro, with its own SAE edge, is 6.26 mV in AND mode at typical and at most 9.19 mV (AND mode, fast) at any corner (see Column model).
 
-Since commit 9a637d5 the amplifier is a double-tail latch with the same input pair, buffered outputs and a keeper, and without the completion devices. The offset bench gives it 5.34 mV sigma at typical (30 samples, the run recorded with that commit). The sensing bench of `make sensing` at commit 9a637d5 gives these figures, with the extracted column and the other blocks as schematics:
+The sensing bench of the same run holds one replica group with its four columns (n = 0, 1, 1 and 2), the extracted column and the other blocks as schematics.
 
-| Corner | dv1 at -40 C | closest at -40 C | wrong outputs at -40 C | dv1 at 85 C | closest at 85 C | wrong outputs at 85 C |
-|---|---|---|---|---|---|---|
-| typical, 1.2 V | 246.0 mV | 110.2 mV | 0 | 219.9 mV | 99.7 mV | 0 |
-| slow, 1.08 V | 242.9 mV | 113.2 mV | 0 | 213.0 mV | 102.2 mV | 0 |
-| fast, 1.32 V | 259.7 mV | 107.3 mV | 0 | 246.0 mV | 99.3 mV | 0 |
-| sf, 1.08 V | 228.0 mV | 89.8 mV | 2 | 196.3 mV | 84.3 mV | 0 |
-| fs, 1.08 V | 260.6 mV | 117.9 mV | 0 | 222.9 mV | 101.1 mV | 0 |
+| Corner | dv1 at -40 C | closest at -40 C | dv1 at 85 C | closest at 85 C |
+|---|---|---|---|---|
+| typical, 1.2 V | 250.0 mV | 111.6 mV | 223.8 mV | 100.8 mV |
+| slow, 1.08 V | 245.4 mV | 114.3 mV | 214.6 mV | 103.2 mV |
+| fast, 1.32 V | 264.6 mV | 108.8 mV | 249.1 mV | 100.3 mV |
+| sf, 1.08 V | 230.8 mV | 90.9 mV | 198.3 mV | 85.1 mV |
+| fs, 1.08 V | 264.4 mV | 119.6 mV | 226.9 mV | 102.3 mV |
 
-The drop stays inside the 180 to 300 mV window of sensing_drop and the closest level above the 60 mV of sensing_closest, close to the 191.6 to 254.2 mV and 83.2 mV that the StrongARM amplifier gave. The AND-mode lines kept at least 108.3 mV from REF_AND at typical (85 C) and 111.4 mV at sf, -40 C. The sensing_errors row is missed at sf, -40 C, where the OR and XOR outputs of the n = 2 column are wrong.
+No output was wrong at any of these points. With 30 mismatch samples of the read ports, replica ports, SAE chain and amplifiers at sf, the closest level was 65.9 mV at 85 C and 67.5 mV at -40 C, and no output was wrong in any sample.
 
-The NOR-mode amplifier of that column does not finish its decision. Its inputs are the n = 2 line and REF_NOR, the lowest pair in the macro, at 0.63 V and 0.76 V when SAE rises. Both keep falling after SAE because the read ports still conduct and the kickback of SAE adds to it, and they are below 0.2 V a nanosecond later. The input pair is then cut off before either drain has fallen through the threshold of its release device. The drain on the REF_NOR side stops at about 0.7 V and the other at 0.95 V, so the latch node on the REF_NOR side is only partly let go and creeps up to 0.6 V during the 3.6 ns that SAE is high. That is below the threshold of its buffer, so neither set nor reset is asserted and the keeper holds OUT at its previous state. The decision leans the right way but is never carried through, which is the case that the StrongARM's completion devices handled. The offset bench holds its inputs still and does not see this. At sf, -40 C it decides 40 mV at a 0.54 V reference in 831 ps (`signoff sim -j 1 signoff/blazerow.toml offset --samples 0 --corner sf --at temp=-40` at commit 9a637d5). A late NOR-mode decision on the n = 2 columns also fails the retention bench at slow, 1.32 V, -40 C, where the compute bench has 24 wrong outputs and 3.73 ns access (see doc/crossings.md).
-
-With 30 mismatch samples of the read ports, replica ports, SAE chain and amplifiers at sf (`make mismatch` at commit 9a637d5, run with `-j 1`), the closest level was 64.9 mV at 85 C and 66.3 mV at -40 C, both in sample 27, so sensing_mismatch_closest is met. No output was wrong at 85 C. At -40 C 12 of the 30 samples had the same two wrong outputs as the nominal run, so sensing_mismatch_errors is missed.
+The lowest pair of inputs in the macro is the n = 2 line against REF_NOR, about 0.6 and 0.75 V at SAE at slow, -40 C. The read ports keep conducting while SAE is high, and with the kickback of SAE both lines fall under threshold within a few hundred picoseconds. The amplifier built first, without completion devices, stalled there with the right split on its drains and kept its old output (double-tail stall note). The completion devices now finish that decision, and the compute bench passes at every corner and at slow, 1.32 V, -40 C (doc/crossings.md).
 
 ## Column model
 
@@ -182,21 +179,31 @@ from VDD plus a small lift that precharge-off couples onto it (about 13 mV at ty
 
 Every constant comes from block runs that benches/model.py makes at the corner being judged, through the netlists that signoff provides (the extracted column included). The column block gives s_n, lambda_n, the lag, the lift and the leakage from lines with one and two conducting cells and with 14 leaking cells. The timing block gives the dummy wordline and SAE delays and the two reference lines, with all four replica groups and the 32 amplifiers in place. The amplifier block drives each amplifier pair with copies of those lines, moved so that at SAE they sit 15, 40 or 100 mV from the reference, and gives t0, tau and the logic delays. The model's parameter file lists every constant.
 
-The amplifier offset is an estimate from threshold sensitivities, not a Monte Carlo run. Every device of the amplifier has its threshold moved by +1 mV and -1 mV in its own copy of the subcircuit, and the split of the latch nodes is compared with that of a 1 mV input. The input-referred shifts are weighted by the kit's threshold mismatch (3.9 mV um for NMOS, 2.2 mV um for PMOS, over the square root of the gate area) and added in quadrature. Mobility and size mismatch are left out. The estimate is 14.7 mV at the AND-mode input level and 7.1 mV at the NOR-mode level at typical, and reaches 22.1 mV (AND mode) at sf. The offset bench gives 11.2 mV at typical with 30 mismatch samples. Its SAE comes from one inverter into 10 fF, much faster than the macro's SAE chain into 32 amplifiers, and with the slower edge the latch devices, the largest terms, have more time to act. We therefore take the offset bench's figure as optimistic for the amplifier in the macro.
+The amplifier offset is an estimate from threshold sensitivities, not a Monte Carlo run. Every device of the amplifier has its threshold moved by +1 mV and -1 mV in its own copy of the subcircuit, and the split of the latch nodes is compared with that of a 1 mV input. The input-referred shifts are weighted by the kit's threshold mismatch (3.9 mV um for NMOS, 2.2 mV um for PMOS, over the square root of the gate area) and added in quadrature. Mobility and size mismatch are left out. Each amplifier is driven by a copy of the macro's own SAE chain, so the estimate sees the macro's SAE edge, which the offset bench (one inverter into 10 fF) does not. In the sign-off run of commit f7f7e00 it gave these sigmas.
 
-Model against transistors. The model bench simulates one replica group with four columns that hold (1, 1), (0, 1), (1, 0) and (0, 0) in rows 0 and 1, every amplifier output starting on the wrong side, and takes the time from the later read wordline to the last output edge. The model runs the same slice. Figures are from the model bench at every corner in the sign-off run of commit 04e7f28 (`make model` runs the same), with the extracted column.
+| Corner | AND mode | NOR mode |
+|---|---|---|
+| typical | 6.26 mV | 5.44 mV |
+| slow | 5.33 mV | 5.25 mV |
+| fast | 9.19 mV | 6.19 mV |
+| sf | 5.37 mV | 5.30 mV |
+| fs | 7.33 mV | 5.69 mV |
+
+The StrongARM that the macro had before gave 14.7 mV (AND mode) at typical and 22.1 mV at sf in the same estimate. The offset bench gives 6.46 mV at typical with 30 samples, close to the estimate at typical.
+
+Model against transistors. The model bench simulates one replica group with four columns that hold (1, 1), (0, 1), (1, 0) and (0, 0) in rows 0 and 1, every amplifier output starting on the wrong side, and takes the time from the later read wordline to the last output edge. The model runs the same slice. Figures are from the model bench at every corner in the sign-off run of commit f7f7e00 (`make model` runs the same), with the extracted column.
 
 | Corner | Model | Transistors | Error |
 |---|---|---|---|
-| typical | 1.109 ns | 1.098 ns | 1.0% |
-| slow | 1.707 ns | 1.813 ns | 5.8% |
-| fast | 0.872 ns | 0.836 ns | 4.3% |
-| sf | 1.363 ns | 1.391 ns | 2.0% |
-| fs | 1.446 ns | 1.425 ns | 1.4% |
+| typical | 1.283 ns | 1.289 ns | 0.5% |
+| slow | 1.867 ns | 2.083 ns | 10.4% |
+| fast | 1.056 ns | 1.010 ns | 4.5% |
+| sf | 1.499 ns | 1.595 ns | 6.0% |
+| fs | 1.695 ns | 1.700 ns | 0.3% |
 
-The slice has no decoder or controller in its path and starts its read enable from a buffer, so its access is shorter than the compute bench's at slow (1.81 ns against 1.94 to 2.00 ns). Held inputs in the amplifier block made the model 8.5% fast at slow, which the moving inputs above corrected.
+The slice has no decoder or controller in its path and starts its read enable from a buffer, so its access is shorter than the compute bench's at slow (2.08 ns against 2.21 to 2.31 ns). The model is fast at slow and sf because its amplifier block does not reproduce the late decisions of the NOR-mode amplifier on the n = 2 line, which wait for the completion devices there. Held inputs in the amplifier block once made the model 8.5% fast at slow, which moving inputs corrected.
 
-Long records. With each corner's parameters the model writes eight patterns (all 0, all 1, a checkerboard and five seeded random fills) into all 16 rows, then computes every pair of rows, every row with itself, and reads every row, 1,344 cycles and 16 columns with offsets drawn from fixed seeds. It gave no wrong output at any corner. The closest amplifier input to its reference at SAE, signed by the side it must be on and with its drawn offset, was 53.4 mV at sf and 68 to 77 mV elsewhere.
+Long records. With each corner's parameters the model writes eight patterns (all 0, all 1, a checkerboard and five seeded random fills) into all 16 rows, then computes every pair of rows, every row with itself, and reads every row, 1,344 cycles and 16 columns with offsets drawn from fixed seeds. It gave no wrong output at any corner. The closest amplifier input to its reference at SAE, signed by the side it must be on and with its drawn offset, was 64.3 mV at sf and 76 to 84 mV elsewhere (sign-off run of commit f7f7e00).
 
 ## Controller
 
