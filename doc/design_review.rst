@@ -223,12 +223,14 @@ from Monte Carlo. The figures in the table are the reviewer's unless a bench is 
        The estimate was 5.9 mV (AND) and 6.6 mV (NOR) at typical with them and 5.3 and
        5.2 mV without them.
      - degrades margin
-     - No completion devices. The latch has its own tail, so it cannot stall the way the
-       StrongARM could, and the lowest level only decides later. On the offset bench at
-       slow, -40 C the ±40 mV case at VDD - 0.55 V decides right, but its outputs cross
-       only about 0.1 ns after SAE falls at the bench's 2 ns period, which that bench
-       counts as unresolved. The macro's SAE stays high for half of its 10 ns cycle, and its
-       closest line sits more than 80 mV from its reference.
+     - The amplifier was first built without completion devices. The latch has its own
+       tail, so it cannot stall the way the StrongARM could while its inputs stay up, and
+       the offset bench passed at every corner. In the macro, though, the read ports and
+       the kickback of SAE take the n = 2 line and REF_NOR under threshold at slow,
+       -40 C, and the NOR-mode amplifier then stalled (double-tail stall note). The
+       completion devices were put back behind two inverters whose second has a 0.15/1 um
+       PMOS, so they act about 0.3 ns after SAE, once a normal decision has been released.
+       The offset bench gives 6.46 mV sigma at typical with them.
      - offset row; compute at slow (function and access)
    * - S2
      - The latch stage of the plan (1/0.2 um tail) regenerates slowly, and its SAE-to-output
@@ -243,9 +245,10 @@ from Monte Carlo. The figures in the table are the reviewer's unless a bench is 
        the local SAE inverter and the latch tail the plan drew about 29 nA per amplifier
        against 0.15 uA of headroom for all 32. NMOS longer than 0.13 um leak more, not less.
      - blocks the leakage row
-     - Release gates of 0.6 um2, no completion chain, input tail 0.5/0.13 um, latch tail
-       1.5/0.2 um, small buffer PMOS. A single-amplifier operating point at fast with SAE
-       low gives 17.95 nA against 14.9 nA for the StrongARM.
+     - Release gates of 0.6 um2, minimum devices in the completion chain, input tail
+       0.5/0.13 um, latch tail 1.5/0.2 um, small buffer and output PMOS. A
+       single-amplifier operating point at fast with SAE low gives 16.9 nA against 14.9 nA
+       for the StrongARM, and the macro draws 1.94 uA in the sign-off run.
      - leakage row at fast (retention)
    * - S4
      - Kickback on the references, read from the plan as eight inputs on a REF line of
