@@ -57,8 +57,9 @@ The variants below were run on the offset bench with the same 30 seeds at typica
 | release 1.5/0.4, no completion devices | 7.48 | 17.0 | |
 | same, input tail 0.5/0.13 | 5.34 | 16.1 | |
 | same, input tail 0.3/0.13 | 5.26 | 15.7 | slower at every level |
-| input tail 0.5/0.13, faster second buffers and pull-downs (as built) | 5.34 | 17.95 | |
+| input tail 0.5/0.13, faster second buffers and pull-downs | 5.34 | 17.95 | stalled in the macro at slow and sf, -40 C (double-tail stall note) |
+| same with completion devices about 0.3 ns after SAE and smaller output PMOS (as built) | 6.46 | 16.9 | |
 
-Two levers mattered. The release devices' threshold mismatch is the largest term after the input pair, but their gates sit at VDD through power-down and tunnel about 5 nA per um2 at fast, so their area is capped by the leakage row. A narrow input tail limits the current, so the tail node rises and the pair works at a higher gm/ID for longer before release. That brought 7.5 mV down to 5.3 mV without adding any leaking area. The completion devices were left out because they pull both drains down in the middle of the integration and undo that gain. The latch has its own tail and cannot stall, so at the lowest level it only decides later.
+Two levers mattered. The release devices' threshold mismatch is the largest term after the input pair, but their gates sit at VDD through power-down and tunnel about 5 nA per um2 at fast, so their area is capped by the leakage row. A narrow input tail limits the current, so the tail node rises and the pair works at a higher gm/ID for longer before release. That brought 7.5 mV down to 5.3 mV without adding any leaking area. The completion devices were first left out, because early ones pull both drains down in the middle of the integration and undo that gain. The macro then showed that the amplifier stalls when its inputs fall under threshold after SAE, so they came back about 0.3 ns after SAE, late enough that a normal decision has been released by then.
 
-The amplifier as built gives 5.34 mV on the offset bench (typical, 30 samples), against the specification's 8 mV. The model bench's threshold-sensitivity estimate with the macro's own SAE chain into 32 amplifiers gives 6.39 mV (AND mode) and 5.48 mV (NOR mode) at typical, against 14.7 and 7.1 mV for the StrongARM (model bench at typical, schematic amplifier, commit 9a637d5). The sign-off figures are in the README.
+The amplifier as built gives 6.46 mV on the offset bench (typical, 30 samples, sign-off run of commit f7f7e00), against the specification's 8 mV. The model bench's threshold-sensitivity estimate with the macro's own SAE chain into 32 amplifiers gives 6.26 mV (AND mode) and 5.44 mV (NOR mode) at typical and at most 9.19 mV at any corner (AND mode, fast), against 14.7 and 7.1 mV at typical and 22.1 mV at sf for the StrongARM. The row is met and has left signoff/pending.
