@@ -87,7 +87,7 @@ margin_mv subtracts five times the specification's 8 mV sigma from the closest l
 
 ![Read bitlines against their references in a two-row compute](doc/figures/compute_typical.png)
 
-The plot shows one replica group in the first two-row compute of the compute bench at typical, from the sign-off run of commit 04e7f28, which still had the StrongARM amplifier with the same input pair (`make plots` after `make compute` draws it again). Each column falls at a rate set by its number of conducting cells, and the two references sit between the levels. When SAE rises, the amplifiers' input devices take their channel charge from the lines and every line drops by about 0.5 V. The drop is the same per unit capacitance on the bitlines and on the references, so the decision is kept.
+The plot shows one replica group in the first two-row compute of the compute bench at typical, from the sign-off run of commit f7f7e00 (`make plots` after `make compute` draws it again, and scripts/plot_compute.py drew it from that run's compute.txt). Each column falls at a rate set by its number of conducting cells, and the two references sit between the levels. When SAE rises, the amplifiers' input devices take their channel charge from the lines and every line drops by about 0.5 V. The drop is the same per unit capacitance on the bitlines and on the references, so the decision is kept.
 
 The blocks were also run at the crossings of the specification's ranges (slow at 1.32 V, fast at 1.08 V, sf hot and fs cold), outside CI. doc/crossings.md has the table with the command of each run. Most of them were run before the amplifier had its completion devices, and at slow, 1.32 V, -40 C the retention and compute benches failed there until the completion devices went in.
 
