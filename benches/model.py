@@ -439,24 +439,36 @@ def fit(folder, vdd, netlist):
     points = {"and": [], "nor": []}
     logic = {"and": [], "nor": []}
     xor = []
+    unmoved = 0
     for case in cases:
         i = case["index"]
         decided = {}
         for mode, pins in (("and", ("and", "nand")), ("nor", ("or", "nor"))):
+            moved = [crossings(t, amplifier[f"v({pin}{i})"], half, "either") for pin in pins]
+            if any(not len(edges[edges > sae]) for edges in moved):
+                # The amplifier kept the wrong side it started on, so the lines crossed after
+                # SAE. Such a case is left out of the fit and counted in amplifier_unmoved.
+                unmoved += 1
+                continue
             decided[mode] = max(crossing(t, amplifier[f"v({pin}{i})"], half, "either", sae) for pin in pins)
             points[mode].append((case["step"], decided[mode] - sae))
             # the slower pin of each pair, so that the model gives the last output
             logic[mode].append(max(crossing(t, amplifier[f"v(y_{pin}{i})"], half, "either", sae)
                                    for pin in pins) - decided[mode])
         # XOR moves only with one conducting cell, because both amplifiers start on the wrong side
-        if case["conducting"] == 1:
+        if case["conducting"] == 1 and len(decided) == 2:
             xor.append(crossing(t, amplifier[f"v(y_xor{i})"], half, "either", sae) - max(decided.values()))
     for mode, values in points.items():
+        if len(values) < 2:
+            raise MeasureError(f"only {len(values)} {mode}-mode cases of the amplifier block moved their outputs")
         steps = np.array([s for s, _ in values]) * 1e-3
         delays = np.array([d for _, d in values])
         tau, t0 = np.polyfit(np.log(1.0 / steps), delays, 1)
         params.update({f"{mode}_t0_ns": t0, f"{mode}_tau_ns": tau, f"{mode}_logic_ns": float(np.mean(logic[mode]))})
+    if not xor:
+        raise MeasureError("no XOR output of the amplifier block moved")
     params["xor_ns"] = float(np.mean(xor))
+    params["amplifier_unmoved"] = unmoved
 
     sigma = offset_block(folder, vdd, netlist, {"and": and_level, "nor": nor_level})
     params.update({"and_sigma_mv": sigma["and"], "nor_sigma_mv": sigma["nor"]})
@@ -562,6 +574,7 @@ def main():
     print(f"slice_errors = {wrong + int(model['errors'])}")
     for name in ("and_sigma_mv", "nor_sigma_mv", "sae_ns"):
         print(f"{name} = {params[name]:.4f}")
+    print(f"amplifier_unmoved = {params['amplifier_unmoved']}")
 
     if args.record:
         record = icarus(folder, "model_record_tb", params_path)
