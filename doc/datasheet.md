@@ -177,7 +177,7 @@ A read bitline with n conducting cells and m leaking unselected cells that store
 
 from VDD plus a small lift that precharge-off couples onto it (about 13 mV at typical), starting a fitted lag after the wordline's 50% point. The AND and NOR replica lines follow the same law with one port each, started by the dummy wordline. SAE rises a fixed delay after the dummy wordline. At SAE each amplifier compares its line with its reference, plus its own offset, and its output settles after t0 + tau * ln(1 V / |dV|). The output logic adds one more delay for AND, NAND, OR and NOR, and another for XOR.
 
-Every constant comes from block runs that benches/model.py makes at the corner being judged, through the netlists that signoff provides (the extracted column included). The column block gives s_n, lambda_n, the lag, the lift and the leakage from lines with one and two conducting cells and with 14 leaking cells. The timing block gives the dummy wordline and SAE delays and the two reference lines, with all four replica groups and the 32 amplifiers in place. The amplifier block drives each amplifier pair with copies of those lines, moved so that at SAE they sit 15, 40 or 100 mV from the reference, and gives t0, tau and the logic delays. The model's parameter file lists every constant.
+Every constant comes from block runs that benches/model.py makes at the corner being judged, through the netlists that signoff provides (the extracted column included). The column block gives s_n, lambda_n, the lag, the lift and the leakage from lines with one and two conducting cells and with 14 leaking cells. The timing block gives the dummy wordline and SAE delays and the two reference lines, with all four replica groups and the 32 amplifiers in place. The amplifier block drives each amplifier pair with copies of those lines, moved so that at SAE they sit 15, 40 or 100 mV from the reference, and gives t0, tau and the logic delays. A case whose output keeps the wrong side it started on, because its line and reference cross after SAE, is left out of the fit and counted as amplifier_unmoved. Every corner of the design gives 0, and a faulty reference line gives more. The model's parameter file lists every constant.
 
 The amplifier offset is an estimate from threshold sensitivities, not a Monte Carlo run. Every device of the amplifier has its threshold moved by +1 mV and -1 mV in its own copy of the subcircuit, and the split of the latch nodes is compared with that of a 1 mV input. The input-referred shifts are weighted by the kit's threshold mismatch (3.9 mV um for NMOS, 2.2 mV um for PMOS, over the square root of the gate area) and added in quadrature. Mobility and size mismatch are left out. Each amplifier is driven by a copy of the macro's own SAE chain, so the estimate sees the macro's SAE edge, which the offset bench (one inverter into 10 fF) does not. In the sign-off run of commit f7f7e00 it gave these sigmas.
 
