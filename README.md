@@ -21,7 +21,7 @@ A compute cycle turns on two read wordlines at once. Each column's read bitline 
 
 The column comes from the extraction of its drawn layout (capacitance only). Every other block is the schematic with estimated wire loads and junction areas, simulated in ngspice with the controller as the kit's standard-cell transistors. The column model (model/column.sv) takes its constants from block runs at each corner and is held to a transistor slice at the same corner.
 
-The figures below are from the sign-off of commit f7f7e00 in a fresh clone (`bash .ci/run`, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml). VERDICT_LINE Where a row spans corners the worst is shown.
+The figures below are from the sign-off of commit c3b8617 in a fresh clone with an empty HOME (`bash .ci/run`, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml). It ended SIGNOFF PASS for the macro and for the column, with signoff/pending empty. The run of commit f7f7e00 gave the same row figures, and the datasheet cites it. Where a row spans corners the worst is shown.
 
 | Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The project's own rows sit in the same configuration and in the column's.
 
 The column passes DRC in the kit's KLayout deck with no error and matches its schematic in LVS, and its planted layout fault (the precharge drain without its via to RBL) fails LVS.
 
-Four planted faults, each a patch that the sign-off applies to a copy, were caught in that run:
+Four planted faults, each a patch that the sign-off applies to a copy, were caught in that run (replica_and_ports with a closest input of 5.9 to 13.0 mV at four corners and 22.0 mV at sf, rwl_pullup_width with 2.30 uA):
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -126,7 +126,7 @@ make controller-bench
 
 Other targets: `make tables` regenerates the sizing tables in tables/, `make layout` draws the column into build/gds/column.gds and `make layout-plot` draws its picture, `make area` prints the macro's area estimate, `make leakage` prints every block's power-down leakage at the fast corner, `make sensing` runs the replica-ratio and sensing bench of one replica group at every corner at both temperature ends, `make mismatch` runs it with 30 mismatch samples at sf at both temperature ends, and `make flow` takes the controller through the OpenROAD flow. The decoder bench runs alone with `signoff sim signoff/blazerow.toml decoder --corner slow`.
 
-A whole run of `bash .ci/run` on this machine (8 cores) took 3664 s, twice the 30 minutes that CI aims at: 2648 s for the macro's rows, 977 s for its planted faults and under a minute for the column. In that run the compute bench's seven runs ended 21 to 24 minutes in, the decoder bench at slow started only after 32 minutes and took about 12, and the retention bench's 3 us leakage holds and the 60 mismatch samples of the sensing bench filled the cores in between. The planted leakage fault alone takes about 13 minutes.
+A whole run of `bash .ci/run` on this machine (8 cores) took 2477 s (commit c3b8617), over the 30 minutes that CI aims at: 1772 s for the macro's rows, 680 s for its planted faults and under a minute for the column.
 
 ## Layout of the repository
 
