@@ -444,13 +444,14 @@ def fit(folder, vdd, netlist):
         i = case["index"]
         decided = {}
         for mode, pins in (("and", ("and", "nand")), ("nor", ("or", "nor"))):
-            moved = [crossings(t, amplifier[f"v({pin}{i})"], half, "either") for pin in pins]
-            if any(not len(edges[edges > sae]) for edges in moved):
+            edges = [crossings(t, amplifier[f"v({pin}{i})"], half, "either") for pin in pins]
+            edges = [times[times >= sae] for times in edges]
+            if any(not len(times) for times in edges):
                 # The amplifier kept the wrong side it started on, so the lines crossed after
                 # SAE. Such a case is left out of the fit and counted in amplifier_unmoved.
                 unmoved += 1
                 continue
-            decided[mode] = max(crossing(t, amplifier[f"v({pin}{i})"], half, "either", sae) for pin in pins)
+            decided[mode] = max(float(times[0]) for times in edges)
             points[mode].append((case["step"], decided[mode] - sae))
             # the slower pin of each pair, so that the model gives the last output
             logic[mode].append(max(crossing(t, amplifier[f"v(y_{pin}{i})"], half, "either", sae)

@@ -4,8 +4,8 @@
 The copy is cells/sense_amp.spice with the completion devices' gates tied to VSS and the
 input pair's drains brought out as ports. With SAE held high in an operating point the
 completion devices would otherwise ground both drains, which in a real decision happens
-only about 0.3 ns after SAE. The bench holds the
-drains where they are during the integration through the new ports.
+only about 0.3 ns after SAE. The bench holds the drains where they are during the
+integration through the new ports.
 """
 import re
 import sys
