@@ -25,26 +25,26 @@ XDA AL3 AL2 AL1 AL0 supply SA0 SA1 SA2 SA3 SA4 SA5 SA6 SA7 SA8 SA9 SA10 SA11 SA1
 XDB BL3 BL2 BL1 BL0 EN_B SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 SB8 SB9 SB10 SB11 SB12 SB13 SB14 SB15 supply 0 decoder
 
 * row drivers
-XRD0 SA0 SB0 RD_EN WR_EN RWL0 WWL0 FOOT0 supply 0 row_driver
-XRD1 SA1 SB1 RD_EN WR_EN RWL1 WWL1 FOOT1 supply 0 row_driver
-XRD2 SA2 SB2 RD_EN WR_EN RWL2 WWL2 FOOT2 supply 0 row_driver
-XRD3 SA3 SB3 RD_EN WR_EN RWL3 WWL3 FOOT3 supply 0 row_driver
-XRD4 SA4 SB4 RD_EN WR_EN RWL4 WWL4 FOOT4 supply 0 row_driver
-XRD5 SA5 SB5 RD_EN WR_EN RWL5 WWL5 FOOT5 supply 0 row_driver
-XRD6 SA6 SB6 RD_EN WR_EN RWL6 WWL6 FOOT6 supply 0 row_driver
-XRD7 SA7 SB7 RD_EN WR_EN RWL7 WWL7 FOOT7 supply 0 row_driver
-XRD8 SA8 SB8 RD_EN WR_EN RWL8 WWL8 FOOT8 supply 0 row_driver
-XRD9 SA9 SB9 RD_EN WR_EN RWL9 WWL9 FOOT9 supply 0 row_driver
-XRD10 SA10 SB10 RD_EN WR_EN RWL10 WWL10 FOOT10 supply 0 row_driver
-XRD11 SA11 SB11 RD_EN WR_EN RWL11 WWL11 FOOT11 supply 0 row_driver
-XRD12 SA12 SB12 RD_EN WR_EN RWL12 WWL12 FOOT12 supply 0 row_driver
-XRD13 SA13 SB13 RD_EN WR_EN RWL13 WWL13 FOOT13 supply 0 row_driver
-XRD14 SA14 SB14 RD_EN WR_EN RWL14 WWL14 FOOT14 supply 0 row_driver
-XRD15 SA15 SB15 RD_EN WR_EN RWL15 WWL15 FOOT15 supply 0 row_driver
+XRD0 SA0 SB0 RD_EN WR_EN 0 RWL0 WWL0 FOOT0 supply supply 0 row_driver
+XRD1 SA1 SB1 RD_EN WR_EN 0 RWL1 WWL1 FOOT1 supply supply 0 row_driver
+XRD2 SA2 SB2 RD_EN WR_EN 0 RWL2 WWL2 FOOT2 supply supply 0 row_driver
+XRD3 SA3 SB3 RD_EN WR_EN 0 RWL3 WWL3 FOOT3 supply supply 0 row_driver
+XRD4 SA4 SB4 RD_EN WR_EN 0 RWL4 WWL4 FOOT4 supply supply 0 row_driver
+XRD5 SA5 SB5 RD_EN WR_EN 0 RWL5 WWL5 FOOT5 supply supply 0 row_driver
+XRD6 SA6 SB6 RD_EN WR_EN 0 RWL6 WWL6 FOOT6 supply supply 0 row_driver
+XRD7 SA7 SB7 RD_EN WR_EN 0 RWL7 WWL7 FOOT7 supply supply 0 row_driver
+XRD8 SA8 SB8 RD_EN WR_EN 0 RWL8 WWL8 FOOT8 supply supply 0 row_driver
+XRD9 SA9 SB9 RD_EN WR_EN 0 RWL9 WWL9 FOOT9 supply supply 0 row_driver
+XRD10 SA10 SB10 RD_EN WR_EN 0 RWL10 WWL10 FOOT10 supply supply 0 row_driver
+XRD11 SA11 SB11 RD_EN WR_EN 0 RWL11 WWL11 FOOT11 supply supply 0 row_driver
+XRD12 SA12 SB12 RD_EN WR_EN 0 RWL12 WWL12 FOOT12 supply supply 0 row_driver
+XRD13 SA13 SB13 RD_EN WR_EN 0 RWL13 WWL13 FOOT13 supply supply 0 row_driver
+XRD14 SA14 SB14 RD_EN WR_EN 0 RWL14 WWL14 FOOT14 supply supply 0 row_driver
+XRD15 SA15 SB15 RD_EN WR_EN 0 RWL15 WWL15 FOOT15 supply supply 0 row_driver
 
 * dummy wordlines and sense enable, which hold the latches closed
-XDW RD_EN WR_EN PRE DWL DWWL PRE_B WEN supply 0 dummy_wl
-XSAE DWL SAE supply 0 sae_chain
+XDW RD_EN WR_EN PRE 0 DWL DWWL PRE_B WEN supply supply 0 dummy_wl
+XSAE DWL 0 SAE supply 0 sae_chain
 
 * DWL load: the 32 selected ports of the four replica groups
 XDWL 0 DWL 0 0 sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=32

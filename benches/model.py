@@ -72,12 +72,12 @@ def read_enable(vdd):
             f"RRD rd_source rd_in {SOURCE_OHM}",
             "XBRD rd_in RD_EN supply 0 buffer",
             "XBPRE rd_in PRE supply 0 buffer",
-            "XDW RD_EN 0 PRE DWL DWWL PRE_B WEN supply 0 dummy_wl"]
+            "XDW RD_EN 0 PRE 0 DWL DWWL PRE_B WEN supply supply 0 dummy_wl"]
 
 
 def sae_chain(vdd, suffix=""):
     """The SAE chain on DWL, starting with its tracking node precharged and SAE low."""
-    return [f"XSAE{suffix} DWL SAE{suffix} supply 0 sae_chain",
+    return [f"XSAE{suffix} DWL 0 SAE{suffix} supply 0 sae_chain",
             f".ic v(xsae{suffix}.x)={vdd} v(xsae{suffix}.y)=0 v(xsae{suffix}.z)={vdd} v(sae{suffix})=0"]
 
 
@@ -103,8 +103,8 @@ def same_latch_ic(instance, vdd):
 
 
 def row_drivers():
-    return ["XRD0 supply 0 RD_EN 0 RWL0 WWL0 FOOT0 supply 0 row_driver",
-            "XRD1 0 supply RD_EN 0 RWL1 WWL1 FOOT1 supply 0 row_driver"]
+    return ["XRD0 supply 0 RD_EN 0 0 RWL0 WWL0 FOOT0 supply supply 0 row_driver",
+            "XRD1 0 supply RD_EN 0 0 RWL1 WWL1 FOOT1 supply supply 0 row_driver"]
 
 
 # block runs
@@ -185,7 +185,7 @@ def amplifier_block(folder, vdd, lines_at, references, strobe):
             lines.append(f"XSAA{index} la{index} ra{index} SAE and{index} nand{index} supply 0 sense_amp")
             lines.append(f"XSAN{index} ln{index} rn{index} SAE or{index} nor{index} supply 0 sense_amp")
             lines += amplifier_ic(f"xsaa{index}", vdd) + amplifier_ic(f"xsan{index}", vdd)
-            lines.append(f"XLOG{index} and{index} nand{index} or{index} nor{index} 0 SAE "
+            lines.append(f"XLOG{index} and{index} nand{index} or{index} nor{index} 0 SAE 0 "
                          f"y_and{index} y_nand{index} y_or{index} y_nor{index} y_xor{index} supply 0 col_logic")
             lines += same_latch_ic(f"xlog{index}", vdd)
             for pin in ("and", "nand", "or", "nor", "xor"):
@@ -499,7 +499,7 @@ def slice_run(folder, vdd, netlist):
         lines.append(f"XSAA{column} RBL{column} REF_AND SAE AND{column} NAND{column} supply 0 sense_amp")
         lines.append(f"XSAN{column} RBL{column} REF_NOR SAE OR{column} NOR{column} supply 0 sense_amp")
         lines += amplifier_ic(f"xsaa{column}", vdd) + amplifier_ic(f"xsan{column}", vdd)
-        lines.append(f"XLOG{column} AND{column} NAND{column} OR{column} NOR{column} 0 SAE Y_AND{column} "
+        lines.append(f"XLOG{column} AND{column} NAND{column} OR{column} NOR{column} 0 SAE 0 Y_AND{column} "
                      f"Y_NAND{column} Y_OR{column} Y_NOR{column} Y_XOR{column} supply 0 col_logic")
         lines += same_latch_ic(f"xlog{column}", vdd)
         y_and = first & second

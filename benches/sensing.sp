@@ -9,13 +9,13 @@ VRD rd_source 0 pwl(0 0 1n 0 {1n+tr} {vdd} {1n+ton} {vdd} {1n+ton+tr} 0)
 RRD rd_source rd_in 500
 XBRD rd_in RD_EN supply 0 buffer
 XBPRE rd_in PRE supply 0 buffer
-XDW RD_EN 0 PRE DWL DWWL PRE_B WEN supply 0 dummy_wl
-XSAE DWL SAE supply 0 sae_chain
+XDW RD_EN 0 PRE 0 DWL DWWL PRE_B WEN supply supply 0 dummy_wl
+XSAE DWL 0 SAE supply 0 sae_chain
 XREP DWL REF_AND REF_NOR PRE_B supply 0 replica
 
 * rows 0 and 1 selected, the other rows idle
-XRD0 supply 0 RD_EN 0 RWL0 WWL0 FOOT0 supply 0 row_driver
-XRD1 0 supply RD_EN 0 RWL1 WWL1 FOOT1 supply 0 row_driver
+XRD0 supply 0 RD_EN 0 0 RWL0 WWL0 FOOT0 supply supply 0 row_driver
+XRD1 0 supply RD_EN 0 0 RWL1 WWL1 FOOT1 supply supply 0 row_driver
 
 * columns
 XCOL0 RBL0 supply supply RWL0 RWL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WWL0 WWL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 FOOT0 FOOT1 supply supply supply supply supply supply supply supply supply supply supply supply supply supply PRE_B supply 0 0 column
@@ -32,25 +32,25 @@ XSAA2 RBL2 REF_AND SAE AND2 NAND2 supply 0 sense_amp
 XSAN2 RBL2 REF_NOR SAE OR2 NOR2 supply 0 sense_amp
 XSAA3 RBL3 REF_AND SAE AND3 NAND3 supply 0 sense_amp
 XSAN3 RBL3 REF_NOR SAE OR3 NOR3 supply 0 sense_amp
-XLOG0 AND0 NAND0 OR0 NOR0 0 SAE Y_AND0 Y_NAND0 Y_OR0 Y_NOR0 Y_XOR0 supply 0 col_logic
+XLOG0 AND0 NAND0 OR0 NOR0 0 SAE 0 Y_AND0 Y_NAND0 Y_OR0 Y_NOR0 Y_XOR0 supply 0 col_logic
 CY_AND0 Y_AND0 0 10f
 CY_NAND0 Y_NAND0 0 10f
 CY_OR0 Y_OR0 0 10f
 CY_NOR0 Y_NOR0 0 10f
 CY_XOR0 Y_XOR0 0 10f
-XLOG1 AND1 NAND1 OR1 NOR1 0 SAE Y_AND1 Y_NAND1 Y_OR1 Y_NOR1 Y_XOR1 supply 0 col_logic
+XLOG1 AND1 NAND1 OR1 NOR1 0 SAE 0 Y_AND1 Y_NAND1 Y_OR1 Y_NOR1 Y_XOR1 supply 0 col_logic
 CY_AND1 Y_AND1 0 10f
 CY_NAND1 Y_NAND1 0 10f
 CY_OR1 Y_OR1 0 10f
 CY_NOR1 Y_NOR1 0 10f
 CY_XOR1 Y_XOR1 0 10f
-XLOG2 AND2 NAND2 OR2 NOR2 0 SAE Y_AND2 Y_NAND2 Y_OR2 Y_NOR2 Y_XOR2 supply 0 col_logic
+XLOG2 AND2 NAND2 OR2 NOR2 0 SAE 0 Y_AND2 Y_NAND2 Y_OR2 Y_NOR2 Y_XOR2 supply 0 col_logic
 CY_AND2 Y_AND2 0 10f
 CY_NAND2 Y_NAND2 0 10f
 CY_OR2 Y_OR2 0 10f
 CY_NOR2 Y_NOR2 0 10f
 CY_XOR2 Y_XOR2 0 10f
-XLOG3 AND3 NAND3 OR3 NOR3 0 SAE Y_AND3 Y_NAND3 Y_OR3 Y_NOR3 Y_XOR3 supply 0 col_logic
+XLOG3 AND3 NAND3 OR3 NOR3 0 SAE 0 Y_AND3 Y_NAND3 Y_OR3 Y_NOR3 Y_XOR3 supply 0 col_logic
 CY_AND3 Y_AND3 0 10f
 CY_NAND3 Y_NAND3 0 10f
 CY_OR3 Y_OR3 0 10f

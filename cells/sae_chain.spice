@@ -1,5 +1,5 @@
 * sense-enable chain; its tracking node falls through copies of the read-port stack, so its delay follows the read current
-.subckt sae_chain DWL SAE VDD VSS
+.subckt sae_chain DWL ISO SAE VDD VSS
 
 * tracking stage
 * X is precharged while DWL is low and falls through six read-port stacks when
@@ -29,16 +29,20 @@ XTD5 XM5 VDD VSS VSS sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0
 * carries 0.55 of the six stacks' current at typical, 0.42 at fs, -40 C and 0.69
 * at sf, 85 C. It must stay well under 1 at every corner, or X stalls above the
 * detector's threshold and SAE never rises. Long, so its current follows
-* temperature like the ports'; it carries no current in power-down (X at VDD).
+* temperature like the ports'; it carries no current in light sleep (X at VDD).
 XTK X VSS VDD VDD sg13_lv_pmos w=1.15u l=1u ad=0.391p as=0.391p pd=2.98u ps=2.98u
 
 * buffer to 32 amplifiers
 XB1N Y X VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XB1P Y X VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u    $ leaks 5 nA in power-down at fast
+XB1P Y X VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u    $ leaks 5 nA in light sleep at fast
 XB2N Z Y VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XB2P Z Y VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XB3N SAE Z VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u    $ 32 tails of 1 um and 150 um of wire
 XB3P SAE Z VDD VDD sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* isolation clamp
+* SAE reaches the latch control on VDD, so it is held low while VDDP is off.
+XSC SAE ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * wire: SAE spans 16 columns
 CX X VSS 0.3f

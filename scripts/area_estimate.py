@@ -12,6 +12,8 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+THICK = ("sg13_hv_nmos", "sg13_hv_pmos")
+THICK_DIFFUSION_UM = 0.38
 
 
 def subcircuits(path):
@@ -25,13 +27,17 @@ def subcircuits(path):
             continue
         if words[0].lower() == ".subckt":
             name = words[1]
-            found[name] = {"devices": [], "instances": []}
+            found[name] = {"devices": [], "instances": [], "drawn": 0.0}
         elif words[0].lower().startswith(".ends"):
             name = None
         elif name and words[0][0] in "Xx":
             nodes = [word for word in words[1:] if "=" not in word]
             width = re.search(r"\bw=([\d.]+)(u|n)", line)
-            if nodes[-1] in MOS:
+            if nodes[-1] in THICK:
+                # thick-oxide devices are counted at their own finger pitch, not the logic density
+                length = re.search(r"\bl=([\d.]+)u", line)
+                found[name]["drawn"] += float(width[1]) * (float(length[1]) + THICK_DIFFUSION_UM)
+            elif nodes[-1] in MOS:
                 if not width:
                     raise ValueError(f"{path}: no width on {words[0]} of {name}")
                 found[name]["devices"].append(float(width[1]) * (1e-3 if width[2] == "n" else 1))
@@ -44,6 +50,8 @@ def flatten(library, name, counts):
     """Total device width (um) and device count of a subcircuit, with its standard cells counted apart."""
     cell = library[name]
     width, devices = sum(cell["devices"]), len(cell["devices"])
+    if cell["drawn"]:
+        counts["drawn"] += cell["drawn"]
     for child in cell["instances"]:
         if child not in library:
             raise ValueError(f"{name} instantiates {child}, which no file defines")
@@ -90,8 +98,10 @@ def main():
     for block, count in sorted(Counter(library["blazerow"]["instances"]).items()):
         if block in ("column", "controller"):
             continue
-        width, devices = flatten(library, block, Counter())
-        rows.append((block, count, devices * count, width * count, width * count * density))
+        drawn = Counter()
+        width, devices = flatten(library, block, drawn)
+        rows.append((block, count, devices * count, width * count,
+                     (width * density + drawn["drawn"]) * count))
     periphery = sum(row[4] for row in rows) + logic_area
     array = 16 * column_area
 
