@@ -2,8 +2,8 @@
 
 CONTROLLER_DIR := build/controller
 CONTROLLER_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-CONTROLLER_PORTS := CLK RST_N OP1 OP0 PD_REQ A3 A2 A1 A0 B3 B2 B1 B0 \
-                    PRE RD_EN WR_EN EN_B PG_EN SAME READY VDD VSS
+CONTROLLER_PORTS := CLK RST_N OP1 OP0 PD_REQ PD_MODE1 PD_MODE0 A3 A2 A1 A0 B3 B2 B1 B0 \
+                    PRE RD_EN WR_EN EN_B PG_EN SAME READY ISO SLEEP SHUT VDD VSS
 
 .PHONY: controller controller-reset controller-bench
 

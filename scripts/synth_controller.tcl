@@ -11,6 +11,11 @@ yosys hierarchy -check -top controller
 yosys synth -top controller -flatten
 
 # technology mapping
+# dfflibmap cannot use the kit's only flip-flop with both set and reset, a scan cell, and emulates
+# one with two flip-flops and a latch instead. The state flip-flops are mapped onto that cell here
+# with the scan input held off.
+yosys dfflegalize -cell \$_DFFSR_PNN_ 0 -cell \$_DLATCH_NN0_ 0 -cell \$_DFF_PN0_ 0 -cell \$_DFF_P_ 0
+yosys techmap -map scripts/controller_dffsr_map.v
 yosys dfflibmap -liberty $liberty
 # Map for delay, without o21ai and nor2, so that PRE and RD_EN both come from one NAND of CLK and
 # the read latch, one gate apart. The default area mapping derived PRE from RD_EN and turned the
@@ -21,10 +26,17 @@ yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys insbuf -buf sg13g2_buf_1 A X
 yosys opt_clean -purge
 
+# state flip-flops by name
+# The retention bench sets the deep-sleep state on these instances, so they get fixed names.
+yosys rename -enumerate -pattern state1_flop% t:sg13g2_sdfbbp_1 w:ISO %ci1 %i
+yosys rename -enumerate -pattern state0_flop% t:sg13g2_sdfbbp_1 w:ISO %ci1 %d
+
 # checks
 yosys check -assert
 yosys select -assert-none t:\$*
 yosys select -assert-max 5 t:sg13g2_df* t:sg13g2_dl* t:sg13g2_sdf*
+yosys select -assert-count 1 t:sg13g2_sdfbbp_1 c:state1_flop0 %i
+yosys select -assert-count 1 t:sg13g2_sdfbbp_1 c:state0_flop0 %i
 yosys tee -o $out_dir/controller_stat.txt stat -liberty $liberty
 
 yosys write_verilog -noattr -noexpr -nohex -nodec $out_dir/controller.v
