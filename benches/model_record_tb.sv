@@ -15,7 +15,7 @@ module model_record_tb;
 
   logic [15:0] rwl = '0, wwl = '0;
   logic [COLUMNS-1:0] wbl = '0;
-  logic pre_b = 0, dwl = 0, same = 0, pg_en = 1;
+  logic pre_b = 0, dwl = 0, same = 0, pg_en = 1, iso = 0, shut = 0;
   logic [COLUMNS-1:0] y_and, y_nand, y_or, y_nor, y_xor, sae;
   logic [COLUMNS-1:0] memory [ROWS];
   real closest [COLUMNS];
@@ -26,7 +26,7 @@ module model_record_tb;
 
   for (genvar c = 0; c < COLUMNS; c++) begin : columns
     column_model #(.SEED(101 + c)) column (
-      .rwl, .wwl, .wbl(wbl[c]), .pre_b, .dwl, .same, .pg_en, .sae(sae[c]),
+      .rwl, .wwl, .wbl(wbl[c]), .pre_b, .dwl, .same, .pg_en, .iso, .shut, .sae(sae[c]),
       .y_and(y_and[c]), .y_nand(y_nand[c]), .y_or(y_or[c]), .y_nor(y_nor[c]), .y_xor(y_xor[c]));
     always @(posedge done) closest[c] = column.closest_mv;
   end

@@ -24,6 +24,8 @@ module column_model #(
   input  logic        dwl,     // dummy wordline: replica lines and SAE chain
   input  logic        same,    // one row selected, captured at SAE
   input  logic        pg_en,   // cell ground connected
+  input  logic        iso,     // isolation: outputs clamped low, amplifiers unpowered
+  input  logic        shut,    // clamp switch open: the cells lose their data
   output logic        sae,
   output logic        y_and,
   output logic        y_nand,
@@ -178,9 +180,11 @@ module column_model #(
   end
 
   // writes: the selected cell follows the data while its write wordline is high
-  always @(wwl, wbl, pg_en) begin
-    for (int row = 0; row < 16; row++)
-      if (wwl[row]) stored[row] = pg_en ? wbl : 1'bx;
+  always @(wwl, wbl, pg_en, shut) begin
+    if (shut === 1'b1) stored = 'x;
+    else
+      for (int row = 0; row < 16; row++)
+        if (wwl[row]) stored[row] = pg_en ? wbl : 1'bx;
   end
 
   // read ports conduct a fixed lag after the wordline's 50% point
@@ -261,15 +265,26 @@ module column_model #(
     if (!decided_nor) out_or = 1'bx;
   end
 
+  // The header turns off together with isolation, so the amplifiers and the output logic forget
+  // their last decision and the outputs are unknown after the release until the next SAE.
+  always @(posedge iso) begin
+    out_and = 'x;
+    out_or = 'x;
+  end
+
   // output logic: OR and NOR come from the AND amplifier when one row is read
-  always @(out_and, out_or, same_latched) begin
+  always @(out_and, out_or, same_latched, iso) begin
     logic or_value;
     or_value = same_latched ? out_and : out_or;
-    y_and  <= #(and_logic_ns) out_and;
-    y_nand <= #(and_logic_ns) !out_and;
-    y_or   <= #(same_latched ? and_logic_ns : nor_logic_ns) or_value;
-    y_nor  <= #(same_latched ? and_logic_ns : nor_logic_ns) !or_value;
-    y_xor  <= #(xor_ns) or_value && !out_and && !same_latched;
+    if (iso !== 1'b0) begin
+      {y_and, y_nand, y_or, y_nor, y_xor} <= iso === 1'b1 ? 5'b0 : 5'bx;
+    end else begin
+      y_and  <= #(and_logic_ns) out_and;
+      y_nand <= #(and_logic_ns) !out_and;
+      y_or   <= #(same_latched ? and_logic_ns : nor_logic_ns) or_value;
+      y_nor  <= #(same_latched ? and_logic_ns : nor_logic_ns) !or_value;
+      y_xor  <= #(xor_ns) or_value && !out_and && !same_latched;
+    end
   end
 
 endmodule
