@@ -17,6 +17,9 @@ reports=$work/reports/ihp-sg13g2/controller/base
 kit_lib=${PDK_ROOT:-}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 [ -f rtl/controller.sv ] && [ -f "$config" ] || fail "run from the project root"
+[ -f build/controller/controller.v ] || fail "build/controller/controller.v is missing, run 'make controller'"
+[ build/controller/controller.v -nt rtl/controller.sv ] \
+  || fail "build/controller/controller.v is older than rtl/controller.sv, run 'make controller'"
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not point at the flow"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 for tool in make openroad; do

@@ -6,7 +6,10 @@ KIT_LIB_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 export DESIGN_NAME = controller
 export PLATFORM = ihp-sg13g2
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/controller.sv
+# The flow takes the netlist of `make controller`, because its own synthesis would emulate the
+# state flip-flops' asynchronous set and reset with extra flip-flops and a latch.
+export VERILOG_FILES = $(PROJECT_DIR)/build/controller/controller.v
+export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export WORK_HOME ?= $(PROJECT_DIR)/build/flow
 export NUM_CORES = 2

@@ -32,12 +32,12 @@ module controller (
   localparam logic [1:0] MODE_LIGHT = 2'd1;
   localparam logic [1:0] MODE_SHUT  = 2'd2;
 
-  // State codes: bit 1 is isolation (deep sleep and shut-down), bit 0 marks light sleep and
-  // shut-down, so ISO is a flip-flop output and no decode sits between the state and READY.
+  // State codes: bit 1 is isolation (deep sleep and shut-down), and each requested bit leaves out
+  // one mode, so ISO is a flip-flop output and the decode of PD_MODE stays small.
   localparam logic [1:0] STATE_ACTIVE = 2'b00;
   localparam logic [1:0] STATE_LIGHT  = 2'b01;
-  localparam logic [1:0] STATE_DEEP   = 2'b10;
-  localparam logic [1:0] STATE_SHUT   = 2'b11;
+  localparam logic [1:0] STATE_SHUT   = 2'b10;
+  localparam logic [1:0] STATE_DEEP   = 2'b11;
 
   logic [1:0] state;
   logic       asleep;

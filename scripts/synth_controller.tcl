@@ -19,8 +19,10 @@ yosys techmap -map scripts/controller_dffsr_map.v
 yosys dfflibmap -liberty $liberty
 # Map for delay, without o21ai and nor2, so that PRE and RD_EN both come from one NAND of CLK and
 # the read latch, one gate apart. The default area mapping derived PRE from RD_EN and turned the
-# precharge off about 80 ps after the wordline enable at typical.
-yosys abc -liberty $liberty -dont_use sg13g2_o21ai_1 -dont_use sg13g2_nor2_1 -script "+strash;dch,-f;map,-D,1"
+# precharge off about 80 ps after the wordline enable at typical. nor3 is left out as well, because
+# abc took PD_REQ and both state bits into one nor3 ahead of the operation decode, and its slow
+# rising edge cost 0.14 ns of setup at slow; without it READY feeds the decode as before.
+yosys abc -liberty $liberty -dont_use sg13g2_o21ai_1 -dont_use sg13g2_nor2_1 -dont_use sg13g2_nor3_1 -script "+strash;dch,-f;map,-D,1"
 yosys opt_clean -purge
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys insbuf -buf sg13g2_buf_1 A X
