@@ -32,48 +32,47 @@ module controller (
   localparam logic [1:0] MODE_LIGHT = 2'd1;
   localparam logic [1:0] MODE_SHUT  = 2'd2;
 
-  // State codes: bit 1 is isolation (deep sleep and shut-down), and each requested bit leaves out
-  // one mode, so ISO is a flip-flop output and the decode of PD_MODE stays small.
-  localparam logic [1:0] STATE_ACTIVE = 2'b00;
-  localparam logic [1:0] STATE_LIGHT  = 2'b01;
-  localparam logic [1:0] STATE_SHUT   = 2'b10;
-  localparam logic [1:0] STATE_DEEP   = 2'b11;
-
-  logic [1:0] state;
-  logic       asleep;
-  logic       power_down;
-  logic       issue;
-  logic       rd_next, wr_next, cmp_next;
-  logic       rd_latched, wr_latched, cmp_latched;
+  // The state is two bits: iso_state is set in deep sleep and shut-down, retain_state in deep and
+  // light sleep, and both are clear when active. ISO is then a flip-flop output, and each bit's
+  // request leaves out one mode.
+  logic iso_state, retain_state;
+  logic asleep;
+  logic power_down;
+  logic issue;
+  logic rd_next, wr_next, cmp_next;
+  logic rd_latched, wr_latched, cmp_latched;
 
   // requested state
-  // Kept as its own net so that synthesis leaves RST_N as a direct input of the gates that drive
-  // the flip-flops' set and reset. A hazard on those pins would flip the state while RST_N is high.
-  (* keep *) logic [1:0] requested;
+  // Kept as nets of their own so that synthesis leaves RST_N as a direct input of the gates that
+  // drive the flip-flops' set and reset. A hazard on those pins would flip the state while RST_N
+  // is high.
+  (* keep *) logic iso_request, retain_request;
 
-  always_comb begin
-    if (!PD_REQ)                    requested = STATE_ACTIVE;
-    else if (PD_MODE == MODE_LIGHT) requested = STATE_LIGHT;
-    else if (PD_MODE == MODE_SHUT)  requested = STATE_SHUT;
-    else                            requested = STATE_DEEP;
-  end
+  assign iso_request    = PD_REQ && PD_MODE != MODE_LIGHT;
+  assign retain_request = PD_REQ && PD_MODE != MODE_SHUT;
 
   // power-down state, loaded asynchronously during reset
-  logic [1:0] set_n, reset_n;
+  logic iso_set_n, iso_reset_n, retain_set_n, retain_reset_n;
 
-  assign set_n   = ~({2{~RST_N}} & requested);
-  assign reset_n = ~({2{~RST_N}} & ~requested);
+  assign iso_set_n      = RST_N || !iso_request;
+  assign iso_reset_n    = RST_N || iso_request;
+  assign retain_set_n   = RST_N || !retain_request;
+  assign retain_reset_n = RST_N || retain_request;
 
-  for (genvar bit_index = 0; bit_index < 2; bit_index++) begin : state_flop
-    always_ff @(posedge CLK or negedge set_n[bit_index] or negedge reset_n[bit_index]) begin
-      if (!set_n[bit_index])        state[bit_index] <= 1'b1;
-      else if (!reset_n[bit_index]) state[bit_index] <= 1'b0;
-      else                          state[bit_index] <= requested[bit_index];
-    end
+  always_ff @(posedge CLK or negedge iso_set_n or negedge iso_reset_n) begin
+    if (!iso_set_n)        iso_state <= 1'b1;
+    else if (!iso_reset_n) iso_state <= 1'b0;
+    else                   iso_state <= iso_request;
   end
 
-  assign asleep = state != STATE_ACTIVE;
-  assign power_down = asleep & PD_REQ;
+  always_ff @(posedge CLK or negedge retain_set_n or negedge retain_reset_n) begin
+    if (!retain_set_n)        retain_state <= 1'b1;
+    else if (!retain_reset_n) retain_state <= 1'b0;
+    else                      retain_state <= retain_request;
+  end
+
+  assign asleep = iso_state || retain_state;
+  assign power_down = asleep && PD_REQ;
 
   // operation decode
   always_comb begin
@@ -105,9 +104,9 @@ module controller (
   // power switches and handshake
   assign PG_EN = !power_down;
   assign READY = !asleep;
-  assign ISO   = state[1];
-  assign SLEEP = state[1] & PD_REQ;
-  assign SHUT  = (state == STATE_SHUT) & PD_REQ;
+  assign ISO   = iso_state;
+  assign SLEEP = iso_state & PD_REQ;
+  assign SHUT  = iso_state & !retain_state & PD_REQ;
 
   // A and B settle at the rising edge, so SAME follows them combinationally and is steady well
   // before the sense amplifiers latch it.

@@ -30,15 +30,15 @@ yosys opt_clean -purge
 
 # state flip-flops by name
 # The retention bench sets the deep-sleep state on these instances, so they get fixed names.
-yosys rename -enumerate -pattern state1_flop% t:sg13g2_sdfbbp_1 w:ISO %ci1 %i
-yosys rename -enumerate -pattern state0_flop% t:sg13g2_sdfbbp_1 w:ISO %ci1 %d
+yosys rename -enumerate -pattern iso_flop% t:sg13g2_sdfbbp_1 w:iso_request %co1 %i
+yosys rename -enumerate -pattern retain_flop% t:sg13g2_sdfbbp_1 w:retain_request %co1 %i
 
 # checks
 yosys check -assert
 yosys select -assert-none t:\$*
 yosys select -assert-max 5 t:sg13g2_df* t:sg13g2_dl* t:sg13g2_sdf*
-yosys select -assert-count 1 t:sg13g2_sdfbbp_1 c:state1_flop0 %i
-yosys select -assert-count 1 t:sg13g2_sdfbbp_1 c:state0_flop0 %i
+yosys select -assert-count 1 t:sg13g2_sdfbbp_1 c:iso_flop0 %i
+yosys select -assert-count 1 t:sg13g2_sdfbbp_1 c:retain_flop0 %i
 yosys tee -o $out_dir/controller_stat.txt stat -liberty $liberty
 
 yosys write_verilog -noattr -noexpr -nohex -nodec $out_dir/controller.v
