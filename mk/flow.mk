@@ -2,5 +2,5 @@
 
 .PHONY: flow
 
-flow:
+flow: $(CONTROLLER_DIR)/controller.v
 	benches/flow.sh
