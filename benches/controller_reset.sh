@@ -48,3 +48,5 @@ cat "$work/sim.log"
 
 count=$(grep -c -E '^unknown_outputs = [0-9]+$' "$work/sim.log")
 [ "$count" -eq 1 ] || fail "expected one 'unknown_outputs = N' line, found $count"
+count=$(grep -c -E '^wrong_outputs = [0-9]+$' "$work/sim.log")
+[ "$count" -eq 1 ] || fail "expected one 'wrong_outputs = N' line, found $count"
