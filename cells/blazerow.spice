@@ -167,9 +167,9 @@ XCOL15 RBL15 WBL15 WBLB15
 + PRE_B VDD VGND VSS column
 
 * write drivers on VDDP
-* While VDDP is off the write bitlines float. Only the off access devices of the
-* cells reach them from VDD, and the drivers' PMOS conduct into VDDP long before
-* a drain junction could open, so the lines stay near VDDP.
+* While VDDP is off the write bitlines sit at VDDP through the drivers' PMOS.
+* Only the off access devices of the cells reach them from VDD, and a PMOS channel
+* conducts into VDDP well before its drain junction could open.
 XWD0 DL0 WEN WBL0 WBLB0 VDDP VSS write_driver
 XWD1 DL1 WEN WBL1 WBLB1 VDDP VSS write_driver
 XWD2 DL2 WEN WBL2 WBLB2 VDDP VSS write_driver
