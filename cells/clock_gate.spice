@@ -38,8 +38,8 @@ XBP2 HELDB HELD BM VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u 
 * gate delay. The input latches close on CLK_G, and the host may change their
 * inputs 0.2 ns after the rising edge. HELD only moves while CLK is low, so the
 * gate never opens or closes on a high clock.
-XGN CLK_G HELD CLK VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ latch_control's NOR4 and the controller's clock pins
-XGP CLK_G HELDB CLK VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XGN CLK_G HELD CLK VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u    $ latch_control's NOR4 and the controller's clock pins
+XGP CLK_G HELDB CLK VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XGK CLK_G HELDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u    $ holds CLK_G low while the gate is shut
 
 * wire
