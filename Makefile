@@ -26,10 +26,12 @@ build/stimulus/decoder.inc: benches/decoder_pattern.py benches/pattern.py
 	$(PYTHON) benches/decoder_pattern.py $@
 
 # generated decks
-decks: build/bench/leakage.sp build/bench/sense_amp_integration.spice
+LEAKAGE_MODES := deep light shut
 
-build/bench/leakage.sp: scripts/leakage_deck.py
-	$(PYTHON) scripts/leakage_deck.py $@
+decks: $(foreach mode,$(LEAKAGE_MODES),build/bench/leakage_$(mode).sp) build/bench/sense_amp_integration.spice
+
+build/bench/leakage_%.sp: scripts/leakage_deck.py
+	$(PYTHON) scripts/leakage_deck.py $@ --mode $*
 
 build/bench/sense_amp_integration.spice: scripts/sa_integration.py cells/sense_amp.spice
 	$(PYTHON) scripts/sa_integration.py $@
@@ -65,9 +67,10 @@ compute: all
 signoff: all
 	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# retention leakage of each block in its power-down state, fast corner
+# leakage of each block in deep sleep, light sleep and shut-down, fast corner
 leakage: all
-	signoff sim $(SIGNOFF_CONFIG) leakage --corner fast --out build/leakage
+	signoff sim $(SIGNOFF_CONFIG) $(foreach mode,$(LEAKAGE_MODES),leakage_$(mode)) --corner fast --samples 0 -j 3 \
+		--out build/leakage
 
 # supply power of each operation at typical, 27 C, one run after the other
 power-ops: all
@@ -79,9 +82,10 @@ power-ops: all
 standby: all
 	signoff sim $(SIGNOFF_CONFIG) standby --corner typical,fast --samples 0 -j 2 --out build/run-standby
 
-# each block's share of the power-down current, from the last leakage run
+# each block's current by power-down mode, from the last leakage run
 leakage-plot:
-	$(PYTHON) scripts/plot_leakage.py build/leakage/spec/leakage/fast/run.log doc/figures/retention_share.png
+	$(PYTHON) scripts/plot_leakage.py $(foreach mode,$(LEAKAGE_MODES),--$(mode) build/leakage/spec/leakage_$(mode)/fast/run.log) \
+		doc/figures/leakage_by_mode.png
 
 # sense amplifier input-referred noise estimate at typical
 sa-noise: all

@@ -1,4 +1,4 @@
-"""Figures of the compute bench: wrong or unchecked bits, access time, sensing margin."""
+"""Figures of the compute bench: wrong or unchecked bits, access time, sensing margin, VDDP droop."""
 import os
 import sys
 from pathlib import Path
@@ -36,6 +36,18 @@ def margin_mv(distance_mv):
     return distance_mv - 5 * OFFSET_SIGMA_MV
 
 
+def vddp_drops(time, vddp, sae, vdd, start):
+    """VDD less VDDP at the lowest SAE rising edge, and VDD less the lowest VDDP, from start on (mV)."""
+    edges = [t for t in crossings(time, sae, vdd / 2, "rise") if t >= start]
+    if not edges:
+        raise MeasureError(f"SAE never rises after {start:.6g}")
+    later = time >= start
+    if later.sum() < 2:
+        raise MeasureError(f"no record after {start:.6g}")
+    at_sae = min(value_at(time, vddp, t) for t in edges)
+    return (vdd - at_sae) * 1e3, (vdd - float(vddp[later].min())) * 1e3
+
+
 def logic_level(value, vdd):
     if value > 0.8 * vdd:
         return 1
@@ -48,7 +60,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     outputs = [f"v(y_{name}{column})" for name in FUNCTIONS for column in range(pattern.WIDTH)]
-    waves = read_wrdata(folder / "compute.txt", expect=["v(clk)", "v(xdut.sae)"] + outputs)
+    waves = read_wrdata(folder / "compute.txt", expect=["v(clk)", "v(xdut.sae)", "v(xdut.vddp)"] + outputs)
     time = waves.time * 1e9
     sae = waves["v(xdut.sae)"]
     half = vdd / 2
@@ -135,6 +147,9 @@ def main():
     print(f"margin_mv = {margin_mv(distance):.2f}")
     print(f"dv1_min_mv = {min(one_cell_drops):.1f}")
     print(f"dv1_max_mv = {max(one_cell_drops):.1f}")
+    at_sae, lowest = vddp_drops(time, waves["v(xdut.vddp)"], sae, vdd, pattern.edge_ns(0))
+    print(f"vddp_sae_drop_mv = {at_sae:.1f}")
+    print(f"vddp_drop_max_mv = {lowest:.1f}")
     print(f"# slowest access in {slowest}, slowest clock to output in {slowest_clock}, "
           f"closest level in {closest}", file=sys.stderr)
 

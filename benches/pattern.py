@@ -31,6 +31,7 @@ class Cycle:
     b: int = 0
     d: int = 0
     pd_req: int = 0
+    pd_mode: int = 0
 
 
 COMPUTE_SEQUENCE = [
@@ -156,11 +157,27 @@ def synchronous_points(values, edges, end_ns, high="{vdd}", steady=False):
     return points
 
 
+def requested_modes(cycles):
+    """PD_MODE of each cycle: the mode of the last power-down request, held through its release.
+
+    A mode pin that moved together with a falling PD_REQ would race the release, so it
+    changes only where a new request asks for another mode.
+    """
+    requests = [cycle.pd_mode for cycle in cycles if cycle.pd_req]
+    mode = requests[0] if requests else 0
+    modes = []
+    for cycle in cycles:
+        if cycle.pd_req:
+            mode = cycle.pd_mode
+        modes.append(mode)
+    return modes
+
+
 def stimulus(cycles, end_ns, reset_ns=2.0, first=FIRST_EDGE_NS, pd_changes=None, steady=False):
     """SPICE lines driving every input pin for the given cycles.
 
-    OP, A, B and D follow synchronous_points. PD_REQ of cycle k changes HOLD_NS after
-    edge k-1 unless pd_changes gives the times. Without reset_ns, RST_N is high from the start.
+    OP, A, B and D follow synchronous_points. PD_REQ and PD_MODE of cycle k change HOLD_NS
+    after edge k-1 unless pd_changes gives the times. Without reset_ns, RST_N is high from the start.
     """
     edges = [edge_ns(index, first) for index in range(len(cycles))]
     if pd_changes is None:
@@ -175,6 +192,9 @@ def stimulus(cycles, end_ns, reset_ns=2.0, first=FIRST_EDGE_NS, pd_changes=None,
     else:
         lines += pin("RST_N", [(0.0, "0"), (reset_ns, "0"), (reset_ns + EDGE_NS, "{vdd}"), (end_ns, "{vdd}")])
     lines += pin("PD_REQ", step_points([cycle.pd_req for cycle in cycles], pd_changes, end_ns))
+    modes = requested_modes(cycles)
+    lines += pin("PD_MODE1", step_points([mode >> 1 & 1 for mode in modes], pd_changes, end_ns))
+    lines += pin("PD_MODE0", step_points([mode & 1 for mode in modes], pd_changes, end_ns))
 
     op = [OPS[cycle.op] for cycle in cycles]
     lines += pin("OP1", synchronous_points([value >> 1 & 1 for value in op], edges, end_ns, steady=steady))
@@ -193,8 +213,8 @@ def cell_node(column, row, side, top="xdut."):
 
 
 def storage_ic(rows):
-    """.ic lines setting every cell's latch."""
-    lines = []
+    """.ic lines setting every cell's latch, with the macro awake (VDDP up)."""
+    lines = [".ic v(xdut.vddp)={vdd}"]
     for row in range(ROWS):
         for column in range(WIDTH):
             value = bit(rows[row], column)
@@ -243,7 +263,7 @@ def macro_lines(supply="supply"):
     a = " ".join(f"A{i}" for i in range(3, -1, -1))
     b = " ".join(f"B{i}" for i in range(3, -1, -1))
     d = " ".join(f"D{i}" for i in range(WIDTH - 1, -1, -1))
-    lines = [f"XDUT CLK RST_N OP1 OP0 {a} {b}", f"+ {d}", "+ PD_REQ READY"]
+    lines = [f"XDUT CLK RST_N OP1 OP0 {a} {b}", f"+ {d}", "+ PD_REQ PD_MODE1 PD_MODE0 READY"]
     for name in FUNCTIONS:
         lines.append("+ " + " ".join(f"Y_{name}{i}" for i in range(WIDTH - 1, -1, -1)))
     lines.append(f"+ {supply} 0 blazerow")

@@ -1,21 +1,28 @@
-"""Retention bench: leakage in power-down, wake-up time and retained bits.
+"""Retention bench: deep-sleep leakage, wake-up time and retained bits.
 
-Runs as a command bench. An operating point of the array in power-down gives the
-levels that VGND, the read bitlines and the reference lines settle to, which take
-microseconds to reach in a transient. The macro transient then starts from them.
+Runs as a command bench, and holds the helpers that the other power-down benches share.
+An operating point of the array in power-down gives the levels that VGND, each cell's own
+footer node, the read bitlines and the reference lines settle to, which take microseconds
+to reach in a transient. Every macro transient starts from them.
 """
 import argparse
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import pattern
+from benches.compute_post import margin_mv, signed_distance
 from benches.ngspice import includes, run
-from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at
+from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at, worst
+
+MODES = {"deep": 0, "light": 1, "shut": 2}
 
 LEAK_END_NS = 3000.0
 LEAK_WINDOWS_NS = ((2000.0, 2500.0), (2500.0, 3000.0))
@@ -24,6 +31,8 @@ LEAK_WINDOWS_NS = ((2000.0, 2500.0), (2500.0, 3000.0))
 LEAK_SETTLED = 0.05
 LEAK_SETTLED_A = 10e-9
 COMPUTE = pattern.Cycle("compute", a=0, b=5)
+RESET_NS = 2.0
+VDDP_BAND = 0.010
 
 
 def stored_rows():
@@ -32,12 +41,20 @@ def stored_rows():
     return rows
 
 
-def settled_levels(folder, supply_pd):
+# power-down start state
+
+def footer_node(column, row, top="xdut."):
+    """A cell's own ground behind its footer, a piece of VGND in the extracted column."""
+    return f"v({top}xcol{column}.xc{row}_src)"
+
+
+def settled_levels(folder, supply_pd, mode="deep"):
     """Operating point of the array, replicas and power gate with power-down bias."""
     rows = stored_rows()
-    lines = ["blazerow array in power-down, operating point"] + includes()
+    shut = supply_pd if mode == "shut" else 0
+    lines = [f"blazerow array in {mode} power-down, operating point"] + includes()
     lines.append(f"VDD supply 0 {supply_pd}")
-    lines.append("XPG 0 vgnd supply 0 power_gate")
+    lines.append(f"XPG 0 {shut} vgnd supply 0 power_gate")
     for group in range(4):
         lines.append(f"XREP{group} 0 ref_and{group} ref_nor{group} supply supply 0 replica")
     idle = " ".join(["0"] * 16)
@@ -49,81 +66,193 @@ def settled_levels(folder, supply_pd):
             high, low = ("{0}".format(supply_pd), "0.3") if pattern.bit(rows[row], column) else ("0.3", "{0}".format(supply_pd))
             lines.append(f".nodeset {pattern.cell_node(column, row, 'q', top='')}={high} "
                          f"{pattern.cell_node(column, row, 'qb', top='')}={low}")
+    cells = [probe for r in range(pattern.ROWS) for c in range(pattern.WIDTH)
+             for probe in (pattern.cell_node(c, r, "q", top=""), pattern.cell_node(c, r, "qb", top=""),
+                           footer_node(c, r, top=""))]
     probes = ["v(vgnd)"] + [f"v(rbl{c})" for c in range(16)] + [f"v(ref_and{g})" for g in range(4)] + \
-             [f"v(ref_nor{g})" for g in range(4)] + \
-        [pattern.cell_node(c, r, "q", top="") for r in range(16) for c in range(16)]
+             [f"v(ref_nor{g})" for g in range(4)] + cells
     lines += [".control", "op"] + [f"print {probe}" for probe in probes] + [".endc", ".end"]
-    text = run("\n".join(lines) + "\n", folder, "settle")
+    text = run("\n".join(lines) + "\n", folder, f"settle_{mode}")
     levels = {}
     for probe in probes:
         found = re.search(rf"(?m)^{re.escape(probe)} = (\S+)", text)
         if not found:
             raise MeasureError(f"the power-down operating point printed no {probe}")
         levels[probe] = float(found[1])
-    for row in range(pattern.ROWS):
-        for column in range(pattern.WIDTH):
-            q = levels[pattern.cell_node(column, row, "q", top="")]
-            if (q > supply_pd / 2) != bool(pattern.bit(rows[row], column)):
-                raise MeasureError(f"the power-down operating point lost cell row {row} column {column}")
+
+    # after a shut-down the contents are undefined
+    if mode != "shut":
+        for row in range(pattern.ROWS):
+            for column in range(pattern.WIDTH):
+                q = levels[pattern.cell_node(column, row, "q", top="")]
+                if (q > supply_pd / 2) != bool(pattern.bit(rows[row], column)):
+                    raise MeasureError(f"the power-down operating point lost cell row {row} column {column}")
     return levels
 
 
-def controller_state_ic(vdd):
-    """.ic lines that put the controller's power-down flip-flop in the set state with CLK low."""
+def controller_state_ic(vdd, mode):
+    """.ic lines that start the controller and the nets it drives in the power-down state of mode.
+
+    Both state flip-flops and the nets they drive start at the mode's levels, and RST_N is low
+    for the first RESET_NS of every run with PD_REQ high, so the flip-flops' asynchronous set and
+    reset hold the requested mode while the rest of the macro settles from its start.
+    """
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    found = re.search(r"(?m)^(X\S+) pd_q CLK PD_REQ RST_N VDD VSS sg13g2_dfrbpq_1$", netlist)
-    if not found:
-        raise MeasureError("no sg13g2_dfrbpq_1 drives pd_q in the controller netlist")
-    flop = f"xdut.xctl.{found[1].lower()}"
-    nodes = {"net5": vdd, "net2": 0, "net1": 0, "net6": 0, "net4": vdd, "clkneg": vdd, "clkpos": 0, "db": 0}
-    lines = [f".ic v({flop}.{node})={value}" for node, value in nodes.items()]
-    lines += [f".ic v(xdut.xctl.pd_q)={vdd} v(xdut.pg_en)=0 v(xdut.pre)={vdd} v(xdut.ready)=0",
-              f".ic v(xdut.xdw.pren)=0 v(xdut.pre_b)={vdd}"]
+    ports = re.search(r"(?m)^\.subckt controller (.*)$", netlist)
+    instance = re.search(r"(?m)^XCTL ((?:.|\n\+)*?) controller$", (ROOT / "cells/blazerow.spice").read_text())
+    if not ports or not instance:
+        raise MeasureError("no controller subcircuit in the netlist or no XCTL instance in cells/blazerow.spice")
+    outer = dict(zip(ports[1].split(), instance[1].replace("\n+", " ").split()))
+    flops = re.findall(r"(?m)^X\S+ (\S+) (\S+) CLK requested(\d) .* sg13g2_sdfbbp_1$", netlist)
+    if sorted(bit for _, _, bit in flops) != ["0", "1"]:
+        raise MeasureError(f"expected two sg13g2_sdfbbp_1 state flip-flops in the controller, found {len(flops)}")
+    code = MODES[mode]
+    lines = []
+    for q, q_n, bit in flops:
+        value = code >> int(bit) & 1
+        for net, level in ((q, value), (q_n, 1 - value)):
+            node = f"xdut.{outer[net].lower()}" if net in outer else f"xdut.xctl.{net.lower()}"
+            lines.append(f".ic v({node})={vdd if level else 0}")
+    iso = vdd if mode in ("deep", "shut") else 0
+    shut = vdd if mode == "shut" else 0
+    lines += [f".ic v(xdut.pg_en)=0 v(xdut.pre)={vdd} v(xdut.ready)=0",
+              f".ic v(xdut.sleep)={iso} v(xdut.shut)={shut}",
+              f".ic v(xdut.clk_g)=0 v(xdut.pre_b)={vdd}"]
     return lines
 
 
-def macro_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, leak=False):
-    rows = stored_rows()
-    vgnd = levels["v(vgnd)"]
-    lines = ["blazerow wake-up from power-down"] + includes() + [f".include {ROOT / 'cells/blazerow.spice'}"]
-    if supply_pd == vdd:
-        lines.append("VDD supply 0 {vdd}")
-    elif leak:
-        lines.append(f"VDD supply 0 {supply_pd}")
-    else:
-        ramp = changes[1] - 2.0
-        lines.append(f"VDD supply 0 PWL(0 {supply_pd} {ramp - 1.0}n {supply_pd} {ramp}n {{vdd}})")
-    lines += pattern.macro_lines()
-    stimulus = pattern.stimulus(cycles, end_ns, reset_ns=None, first=first, pd_changes=changes)
-    if leak:
-        # the clock stays low all through a leakage run
-        stimulus = [line for line in stimulus if not line.startswith("VCLK ")]
-        stimulus.append(f"VCLK CLK_src 0 PWL(0 0 {end_ns}n 0)")
-    lines += stimulus
+def start_ic(levels, supply, mode):
+    """.ic lines of the settled power-down state.
+
+    Every piece of VGND is set: the port net and each cell's footer node of the extracted
+    column. VDDP starts at 0 with the header off, which is also the largest wake-up charge.
+    """
+    lines = []
     for row in range(pattern.ROWS):
         for column in range(pattern.WIDTH):
-            q, qb = (supply_pd, vgnd) if pattern.bit(rows[row], column) else (vgnd, supply_pd)
-            lines.append(f".ic {pattern.cell_node(column, row, 'q')}={q} {pattern.cell_node(column, row, 'qb')}={qb}")
-    lines.append(f".ic v(xdut.vgnd)={vgnd}")
+            lines.append(f".ic {pattern.cell_node(column, row, 'q')}="
+                         f"{levels[pattern.cell_node(column, row, 'q', top='')]} "
+                         f"{pattern.cell_node(column, row, 'qb')}={levels[pattern.cell_node(column, row, 'qb', top='')]} "
+                         f"{footer_node(column, row)}={levels[footer_node(column, row, top='')]}")
+    lines.append(f".ic v(xdut.vgnd)={levels['v(vgnd)']}")
     lines += [f".ic v(xdut.rbl{c})={levels[f'v(rbl{c})']}" for c in range(16)]
     lines += [f".ic v(xdut.ref_and{g})={levels[f'v(ref_and{g})']} v(xdut.ref_nor{g})={levels[f'v(ref_nor{g})']}"
               for g in range(4)]
-    lines += [f".ic v(xdut.wbl{c})={supply_pd} v(xdut.wblb{c})={supply_pd}" for c in range(16)]
-    lines += [f".ic v(xdut.foot{r})={supply_pd}" for r in range(16)]
-    lines += controller_state_ic(supply_pd)
-    if leak:
-        # Nothing switches, but steps of 5 ns or more stop with "timestep too small" at
-        # slow, -40 C while the uic start settles, so the step is held to 1 ns.
-        saves = ["vdd#branch", "v(supply)", "v(xdut.vgnd)"] + storage_nodes()
-        lines.append(f".tran 1n {end_ns}n 0 1n uic")
-    else:
-        saves = ["vdd#branch", "v(pd_req)", "v(xdut.sae)", "v(clk)", "v(ready)", "v(xdut.pg_en)", "v(xdut.vgnd)",
-                 "v(xdut.pre_b)", "v(op1)", "v(op0)", "v(xdut.wwl0)"] + [f"v(xdut.rwl{r})" for r in range(16)] + \
-            pattern.output_vectors() + [pattern.cell_node(c, r, "q") for r in range(16) for c in range(16)]
-        lines.append(f".tran 50p {end_ns}n 0 200p uic")
-    lines += [".control", "save " + " ".join(saves), "run",
-              "set wr_singlescale", "set wr_vecnames", "wrdata wake.txt " + " ".join(saves), ".endc", ".end"]
+    lines += [f".ic v(xdut.wbl{c})={supply} v(xdut.wblb{c})={supply}" for c in range(16)]
+    lines += [f".ic v(xdut.foot{r})={supply}" for r in range(16)]
+    lines.append(f".ic v(xdut.vddp)={supply if mode == 'light' else 0}")
+    lines += controller_state_ic(supply, mode)
+    return lines
+
+
+def deck_head(title, levels, supply, mode):
+    lines = [title] + includes() + [f".include {ROOT / 'cells/blazerow.spice'}"]
+    lines.append(f"* start: {mode} power-down levels from the array's operating point, every VGND node set")
+    lines += start_ic(levels, supply, mode)
+    lines += pattern.macro_lines()
+    return lines
+
+
+def deck_tail(lines, saves, data, step):
+    lines += [step, ".control", "save " + " ".join(saves), "run",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# holds
+
+@dataclass
+class Segment:
+    """Part of a hold: the clock low, high or running at 100 MHz, and every host pin low or high."""
+    name: str
+    clock: str
+    pins: int
+    length_ns: float
+
+
+def hold_plan(segments):
+    """Start and stop of each segment, end to end from 0."""
+    plan, start = [], 0.0
+    for segment in segments:
+        if segment.clock not in ("low", "high", "run"):
+            raise MeasureError(f"clock {segment.clock!r} in segment {segment.name}")
+        if segment.clock == "run" and segment.length_ns % pattern.PERIOD_NS:
+            raise MeasureError(f"segment {segment.name} holds no whole number of clock periods")
+        plan.append((segment, start, start + segment.length_ns))
+        start += segment.length_ns
+    return plan
+
+
+def hold_windows(start, stop, window_ns):
+    """The last two windows of a segment, each window_ns long."""
+    if stop - start < 3 * window_ns:
+        raise MeasureError(f"a segment of {stop - start:.0f} ns leaves no settling time before two "
+                           f"windows of {window_ns:.0f} ns")
+    return ((stop - 2 * window_ns, stop - window_ns), (stop - window_ns, stop))
+
+
+def hold_stimulus(plan, mode):
+    end = plan[-1][2]
+    clock_values, clock_changes, pin_values, pin_changes = [], [], [], []
+    for segment, start, stop in plan:
+        pin_values.append(segment.pins)
+        pin_changes.append(start)
+        if segment.clock == "run":
+            edges = np.arange(start + pattern.PERIOD_NS / 4, stop, pattern.PERIOD_NS / 2)
+            clock_values += [0] + [index % 2 == 0 for index in range(len(edges))]
+            clock_changes += [start] + list(edges)
+        else:
+            clock_values.append(segment.clock == "high")
+            clock_changes.append(start)
+    clock_values = [int(value) for value in clock_values]
+    lines = pattern.pin("CLK", pattern.step_points(clock_values, clock_changes, end))
+    lines += pattern.pin("RST_N", [(0.0, "0"), (RESET_NS, "0"), (RESET_NS + pattern.EDGE_NS, "{vdd}"),
+                                   (end, "{vdd}")])
+    lines += pattern.pin("PD_REQ", [(0.0, "{vdd}"), (end, "{vdd}")])
+    code = MODES[mode]
+    for name, value in (("PD_MODE1", code >> 1 & 1), ("PD_MODE0", code & 1)):
+        level = "{vdd}" if value else "0"
+        lines += pattern.pin(name, [(0.0, level), (end, level)])
+    host = ["OP1", "OP0"] + [f"A{i}" for i in range(4)] + [f"B{i}" for i in range(4)] + \
+        [f"D{i}" for i in range(pattern.WIDTH)]
+    for name in host:
+        lines += pattern.pin(name, pattern.step_points(pin_values, pin_changes, end))
+    return lines
+
+
+def hold_deck(levels, supply, mode, plan, saves, data):
+    lines = deck_head(f"blazerow held in {mode} power-down", levels, supply, mode)
+    lines.append(f"VDD supply 0 {supply}")
+    lines += hold_stimulus(plan, mode)
+    # Nothing in the array switches, but steps of 5 ns or more stop with "timestep too small"
+    # at slow, -40 C while the uic start settles, so the step is held to 1 ns.
+    return deck_tail(lines, saves, data, f".tran 1n {plan[-1][2]}n 0 1n uic")
+
+
+def window_means(time_ns, current, windows, run_name):
+    """Mean supply current in each window of a hold, weighted by time."""
+    means = []
+    for start, stop in windows:
+        inside = (time_ns > start) & (time_ns < stop)
+        if time_ns[0] > start or time_ns[-1] < stop:
+            raise MeasureError(f"window {start} to {stop} ns lies outside the {run_name} run")
+        if inside.sum() < 5:
+            raise MeasureError(f"only {inside.sum()} points between {start} and {stop} ns of the {run_name} run")
+        times = np.concatenate(([start], time_ns[inside], [stop]))
+        values = np.concatenate(([np.interp(start, time_ns, current)], current[inside],
+                                 [np.interp(stop, time_ns, current)]))
+        means.append(float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start)))
+    return means
+
+
+def settled_mean(means, what, fraction=LEAK_SETTLED, floor=LEAK_SETTLED_A):
+    """The later window's mean, once it agrees with the earlier one."""
+    if not all(np.isfinite(means)) or min(means) <= 0:
+        raise MeasureError(f"{what} not positive: {means[0]:.4e} then {means[1]:.4e} A")
+    change = abs(means[1] - means[0])
+    if change > fraction * means[1] and change > floor:
+        raise MeasureError(f"{what} not settled: {means[0]:.4e} then {means[1]:.4e} A")
+    return means[1]
 
 
 def storage_nodes():
@@ -152,61 +281,127 @@ def flipped(waves):
     return count
 
 
-def window_means(time_ns, current, windows, run_name):
-    """Mean supply current in each window of a hold."""
-    means = []
-    for start, stop in windows:
-        inside = (time_ns >= start) & (time_ns <= stop)
-        if inside.sum() < 5:
-            raise MeasureError(f"only {inside.sum()} points between {start} and {stop} ns of the {run_name} run")
-        means.append(float(current[inside].mean()))
-    return means
-
-
 def leakage(levels, supply_pd, vdd, folder):
-    """Supply current of the macro held in power-down until every floating node has settled,
-    and the bits lost by then."""
-    hold = [pattern.Cycle("idle", pd_req=1)]
-    run(macro_deck(levels, hold, [0.0], LEAK_END_NS, LEAK_END_NS, supply_pd, vdd, leak=True), folder, "leak")
-    (folder / "wake.txt").rename(folder / "leak.txt")
-    waves = read_wrdata(folder / "leak.txt", expect=["vdd#branch", "v(supply)", "v(xdut.vgnd)"] + storage_nodes())
+    """Supply current of the macro held in deep sleep with the clock low until every floating
+    node has settled, the bits lost by then, and VGND at the end."""
+    plan = hold_plan([Segment("leak", "low", 0, LEAK_END_NS)])
+    saves = ["vdd#branch", "v(supply)", "v(xdut.vgnd)"] + storage_nodes()
+    run(hold_deck(levels, supply_pd, "deep", plan, saves, "leak.txt"), folder, "leak")
+    waves = read_wrdata(folder / "leak.txt", expect=saves)
     means = window_means(waves.time * 1e9, -waves["vdd#branch"], LEAK_WINDOWS_NS, "leakage")
-    change = abs(means[1] - means[0])
-    unsettled = change > LEAK_SETTLED * means[1] and change > LEAK_SETTLED_A
-    if min(means) <= 0 or (unsettled and supply_pd == vdd):
-        raise MeasureError(f"power-down supply current not settled: {means[0]:.4e} then {means[1]:.4e} A")
-    return means[1], flipped(waves)
+    if supply_pd == vdd:
+        current = settled_mean(means, "deep-sleep supply current")
+    elif min(means) <= 0:
+        raise MeasureError(f"deep-sleep supply current not positive: {means[0]:.4e} then {means[1]:.4e} A")
+    else:
+        current = means[1]
+    return current, flipped(waves), waves["v(xdut.vgnd)"][-1]
 
 
-def first_compute(waves, edge, vdd, release):
-    """Check the compute after wake-up; return the time its outputs settled, after the release."""
+# wake-up
+
+def check_cycle(waves, index, cycle, stored, vdd, first, sample_end=None):
+    """Wrong output bits of one read or compute, the time of its last output edge and its
+    levels at SAE, each level signed by the side it must be on (mV)."""
     time = waves.time * 1e9
     half = vdd / 2
-    rows = stored_rows()
-    want = pattern.expected([COMPUTE], rows)[0]
-    rwl = max(crossing(time, waves[f"v(xdut.rwl{row})"], half, "rise", edge, edge + 5) for row in (COMPUTE.a, COMPUTE.b))
+    edge = pattern.edge_ns(index, first)
+    want = pattern.expected([cycle], stored)[0]
+    selected = {cycle.a} | ({cycle.b} if cycle.op == "compute" else set())
+    rwl = max(crossing(time, waves[f"v(xdut.rwl{row})"], half, "rise", edge, edge + 5) for row in selected)
     strobe = crossing(time, waves["v(xdut.sae)"], half, "rise", edge, edge + 5)
-    samples = [rwl + 3.0, time[-1]]
+    end = min(edge + pattern.PERIOD_NS, time[-1]) if sample_end is None else sample_end
+    samples = [rwl + 3.0, end]
     wrong = 0
-    settled = strobe
+    last = strobe
     for name in pattern.FUNCTIONS:
         for column in range(pattern.WIDTH):
             trace = waves[f"v(y_{name.lower()}{column})"]
             expected = pattern.bit(want[name], column)
-            for t in samples:
-                value = value_at(time, trace, t)
-                if not ((value > 0.8 * vdd) if expected else (value < 0.2 * vdd)):
-                    wrong += 1
+            values = [value_at(time, trace, t) for t in samples]
+            if not all((value > 0.8 * vdd) if expected else (value < 0.2 * vdd) for value in values):
+                wrong += 1
             edges = [t for t in crossings(time, trace, half, "either") if edge <= t <= samples[0]]
             if edges:
-                settled = max(settled, max(edges))
-    if wrong:
-        raise MeasureError(f"the first compute after wake-up has {wrong} wrong output samples")
-    return settled - release
+                last = max(last, max(edges))
+
+    distances = {}
+    two_rows = cycle.op == "compute" and cycle.a != cycle.b
+    for column in range(pattern.WIDTH):
+        group = column // 4
+        line = value_at(time, waves[f"v(xdut.rbl{column})"], strobe)
+        conducting = sum(1 - pattern.bit(stored[row], column) for row in selected)
+        reference = value_at(time, waves[f"v(xdut.ref_and{group})"], strobe)
+        distances[f"column {column} AND"] = signed_distance(line, reference, "AND", conducting) * 1e3
+        if two_rows:
+            reference = value_at(time, waves[f"v(xdut.ref_nor{group})"], strobe)
+            distances[f"column {column} NOR"] = signed_distance(line, reference, "NOR", conducting) * 1e3
+    return wrong, last, distances
+
+
+def settle_time(time, values, target, band, start, stop):
+    """Time after start from which values stay within band of target up to stop."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"no record between {start:.6g} and {stop:.6g}")
+    window_time, window_values = time[inside], values[inside]
+    outside = np.abs(window_values - target) > band
+    if outside[-1]:
+        raise MeasureError(f"still {abs(window_values[-1] - target) * 1e3:.1f} mV from {target:.3f} V "
+                           f"at {stop:.6g}")
+    if not outside.any():
+        return 0.0
+    last = int(np.flatnonzero(outside)[-1])
+    return float(window_time[last + 1] - start)
+
+
+def peak_current(time, current, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"no record between {start:.6g} and {stop:.6g}")
+    return float(current[inside].max())
+
+
+WAKE_SAVES = ["vdd#branch", "v(supply)", "v(pd_req)", "v(xdut.sae)", "v(clk)", "v(ready)", "v(xdut.pg_en)",
+              "v(xdut.vgnd)", "v(xdut.vddp)", "v(xdut.pre_b)", "v(op1)", "v(op0)", "v(xdut.wwl0)"]
+
+
+def wake_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, mode, saves):
+    lines = deck_head(f"blazerow wake-up from {mode} power-down", levels, supply_pd, mode)
+    if supply_pd == vdd:
+        lines.append("VDD supply 0 {vdd}")
+    else:
+        ramp = changes[1] - 2.0
+        lines.append(f"VDD supply 0 PWL(0 {supply_pd} {ramp - 1.0}n {supply_pd} {ramp}n {{vdd}})")
+    lines += pattern.stimulus(cycles, end_ns, reset_ns=RESET_NS, first=first, pd_changes=changes)
+    return deck_tail(lines, saves, "wake.txt", f".tran 50p {end_ns}n 0 200p uic")
+
+
+def wake(levels, first, release_ns, supply_pd, vdd, folder, name, mode="deep"):
+    """Power-down released at release_ns, READY on the next edge, a compute on the edge after.
+
+    Returns the wake-up time, the bits lost, the first compute's wrong bits and levels at SAE,
+    the peak supply current from release to READY and VDDP's settling time.
+    """
+    cycles = [pattern.Cycle("idle", pd_req=1, pd_mode=MODES[mode]), pattern.Cycle("idle"), COMPUTE]
+    changes = [0.0, release_ns, first + pattern.PERIOD_NS + pattern.HOLD_NS]
+    end = first + 2 * pattern.PERIOD_NS + 8.0
+    saves = WAKE_SAVES + [f"v(xdut.rwl{r})" for r in range(16)] + [f"v(xdut.rbl{c})" for c in range(16)] + \
+        [f"v(xdut.ref_and{g})" for g in range(4)] + [f"v(xdut.ref_nor{g})" for g in range(4)] + \
+        pattern.output_vectors() + [pattern.cell_node(c, r, "q") for r in range(16) for c in range(16)]
+    run(wake_deck(levels, cycles, changes, first, end, supply_pd, vdd, mode, saves), folder, name)
+    (folder / "wake.txt").rename(folder / f"{name}.txt")
+    waves = read_wrdata(folder / f"{name}.txt", expect=saves)
+    time = waves.time * 1e9
+    release = crossing(time, waves["v(pd_req)"], vdd / 2, "fall", 0, end)
+    ready_edge = first + pattern.PERIOD_NS
+    wrong, last, distances = check_cycle(waves, 2, COMPUTE, stored_rows(), vdd, first, sample_end=time[-1])
+    return {"t_wake": last - release, "lost": lost(waves, vdd), "errors": wrong, "distances": distances,
+            "surge": peak_current(time, -waves["vdd#branch"], release, ready_edge),
+            "t_vddp": settle_time(time, waves["v(xdut.vddp)"], vdd, VDDP_BAND, release, ready_edge)}
 
 
 def lost(waves, supply):
-    time = waves.time
     rows = stored_rows()
     count = 0
     for row in range(pattern.ROWS):
@@ -218,17 +413,18 @@ def lost(waves, supply):
     return count
 
 
-def wake(levels, first, release_ns, supply_pd, vdd, folder, name):
-    """Power-down released at release_ns, READY on the next edge, a compute on the edge after."""
-    cycles = [pattern.Cycle("idle", pd_req=1), pattern.Cycle("idle"), COMPUTE]
-    changes = [0.0, release_ns, first + pattern.PERIOD_NS + pattern.HOLD_NS]
-    end = first + 2 * pattern.PERIOD_NS + 8.0
-    run(macro_deck(levels, cycles, changes, first, end, supply_pd, vdd), folder, name)
-    (folder / "wake.txt").rename(folder / f"{name}.txt")
-    waves = read_wrdata(folder / f"{name}.txt", expect=["vdd#branch", "v(pd_req)"])
-    time = waves.time * 1e9
-    release = crossing(time, waves["v(pd_req)"], vdd / 2, "fall", 0, end)
-    return first_compute(waves, first + 2 * pattern.PERIOD_NS, vdd, release), lost(waves, vdd)
+def report_wakes(wakes, prefix=""):
+    """Print the worst of several wake-up runs; a wrong first compute ends the bench."""
+    closest, distance = worst({f"{name} {key}": value for name, result in wakes.items()
+                               for key, value in result["distances"].items()}, largest=False)
+    errors = sum(result["errors"] for result in wakes.values())
+    print(f"{prefix}wake_errors = {errors}")
+    print(f"{prefix}wake_margin_mv = {margin_mv(distance):.2f}")
+    print(f"{prefix}i_wake_peak_ma = {max(result['surge'] for result in wakes.values()) * 1e3:.3f}")
+    print(f"{prefix}t_vddp_settle_ns = {max(result['t_vddp'] for result in wakes.values()):.3f}")
+    print(f"# closest level after wake-up in {closest}", file=sys.stderr)
+    if errors:
+        raise MeasureError(f"the first compute after wake-up has {errors} wrong outputs")
 
 
 def main():
@@ -243,23 +439,24 @@ def main():
 
     # release just after a rising edge: the longest wake-up
     first = 15.0
-    t_wake, lost_bits = wake(levels, first, first + pattern.HOLD_NS, supply_pd, vdd, folder, "wake_late")
+    wakes = {"wake_late": wake(levels, first, first + pattern.HOLD_NS, supply_pd, vdd, folder, "wake_late")}
 
     # every bit after the long hold
-    current, lost_leak = leakage(levels, supply_pd, vdd, folder)
-    lost_bits += lost_leak
+    current, lost_leak, vgnd_hold = leakage(levels, supply_pd, vdd, folder)
+    print(f"vgnd_hold_mv = {vgnd_hold * 1e3:.1f}")
+    lost_bits = wakes["wake_late"]["lost"] + lost_leak
     if supply_pd == vdd:
         print(f"i_leak_ua = {current * 1e6:.4f}")
 
         # release one setup time before a rising edge: the shortest settling
         first = 5.0
-        t_early, lost_early = wake(levels, first, first + pattern.PERIOD_NS - pattern.SETUP_NS, supply_pd, vdd,
+        wakes["wake_early"] = wake(levels, first, first + pattern.PERIOD_NS - pattern.SETUP_NS, supply_pd, vdd,
                                    folder, "wake_early")
-        print(f"t_wake_early_ns = {t_early:.3f}")
-        t_wake = max(t_wake, t_early)
-        lost_bits += lost_early
-    print(f"t_wake_ns = {t_wake:.3f}")
+        print(f"t_wake_early_ns = {wakes['wake_early']['t_wake']:.3f}")
+        lost_bits += wakes["wake_early"]["lost"]
     print(f"lost_bits = {lost_bits}")
+    report_wakes(wakes)
+    print(f"t_wake_ns = {max(result['t_wake'] for result in wakes.values()):.3f}")
 
 
 if __name__ == "__main__":

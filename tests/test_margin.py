@@ -57,3 +57,31 @@ def test_closest_is_the_wrong_side_level_in_either_order():
 def test_bad_mode_or_count_is_refused(mode, conducting):
     with pytest.raises(MeasureError):
         signed_distance(0.9, 0.95, mode, conducting)
+
+
+# VDDP at SAE
+
+from benches.compute_post import vddp_drops  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def test_vddp_at_sae_and_lowest():
+    time = np.linspace(0.0, 30.0, 3001)
+    sae = np.where(((time > 7.0) & (time < 9.0)) | ((time > 17.0) & (time < 19.0)), 1.2, 0.0)
+    # VDDP dips 20 mV at the first SAE edge and 12 mV at the second, and 45 mV at 25 ns
+    vddp = 1.2 - 0.020 * np.exp(-((time - 7.0) / 0.3) ** 2) - 0.012 * np.exp(-((time - 17.0) / 0.3) ** 2) \
+        - 0.045 * np.exp(-((time - 25.0) / 0.3) ** 2)
+    at_sae, lowest = vddp_drops(time, vddp, sae, 1.2, 5.0)
+    assert at_sae == pytest.approx(20.0, abs=0.3)
+    assert lowest == pytest.approx(45.0, abs=0.1)
+    swapped = 1.2 - 0.012 * np.exp(-((time - 7.0) / 0.3) ** 2) - 0.020 * np.exp(-((time - 17.0) / 0.3) ** 2)
+    assert vddp_drops(time, swapped, sae, 1.2, 5.0)[0] == pytest.approx(20.0, abs=0.3)
+
+
+def test_vddp_without_sae_fails():
+    time = np.linspace(0.0, 30.0, 301)
+    with pytest.raises(MeasureError, match="SAE never rises"):
+        vddp_drops(time, np.full_like(time, 1.2), np.zeros_like(time), 1.2, 5.0)
+    sae = np.where(time > 7.0, 1.2, 0.0)
+    with pytest.raises(MeasureError, match="SAE never rises"):
+        vddp_drops(time, np.full_like(time, 1.2), sae, 1.2, 8.0)

@@ -7,36 +7,78 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import MeasureError  # noqa: E402
+from scripts.leakage_deck import GROUPS, MODES, deck  # noqa: E402
 from scripts.plot_leakage import main, read_currents  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+DEEP = (CASES / "leakage_deep.log").read_text()
+
+
+def variant(tmp_path, old, new, name="run.log"):
+    assert old in DEEP
+    path = tmp_path / name
+    path.write_text(DEEP.replace(old, new))
+    return path
 
 
 def test_known_run():
-    currents, total = read_currents(CASES / "leakage_fast.log")
-    assert currents["amps"] == pytest.approx(424.8002)
+    currents, total = read_currents(CASES / "leakage_deep.log")
     assert currents["array"] == pytest.approx(379.989)
-    assert currents["buffers"] == pytest.approx(28.19037)
+    assert currents["amps"] == pytest.approx(11.3)
     # the early windows are separate measures and must not be taken
     assert currents["controller"] == pytest.approx(169.1902)
-    assert total == pytest.approx(1.83944)
-    assert len(currents) == 10
+    # the header's figure less the seven VDDP groups (30.5 nA)
+    assert currents["header"] == pytest.approx(15.5)
+    assert total == pytest.approx(0.706726)
+    assert sum(currents.values()) * 1e-3 == pytest.approx(total, rel=1e-4)
+    assert len(currents) == len(GROUPS) == 15
 
 
-def test_bad_runs_fail():
-    with pytest.raises(MeasureError, match="i_timing_na is nan"):
-        read_currents(CASES / "leakage_garbled.log")
+def test_bad_runs_fail(tmp_path):
+    with pytest.raises(MeasureError, match="i_rows_na is nan"):
+        read_currents(variant(tmp_path, "i_rows_na           =  2.200000e+00", "i_rows_na           =  nan"))
     with pytest.raises(MeasureError, match="0 lines give i_amps_na"):
-        read_currents(CASES / "leakage_missing.log")
+        read_currents(variant(tmp_path, "i_amps_na ", "i_amp_na  "))
     with pytest.raises(MeasureError, match="add up"):
-        read_currents(CASES / "leakage_total_wrong.log")
+        read_currents(variant(tmp_path, "i_total_ua          =  7.06726e-01", "i_total_ua          =  1.41345e+00"))
+    with pytest.raises(MeasureError, match="i_array_na is"):
+        read_currents(variant(tmp_path, "i_array_na          =  3.79989", "i_array_na          =  -3.79989"))
+    with pytest.raises(MeasureError, match="more than the header"):
+        read_currents(variant(tmp_path, "i_amps_na           =  1.130000e+01", "i_amps_na           =  5.130000e+01"))
     with pytest.raises(MeasureError, match="cannot read"):
         read_currents(CASES / "no_such_run.log")
 
 
+def test_tiny_negative_vddp_group_reads_as_zero(tmp_path):
+    currents, _ = read_currents(variant(tmp_path, "i_writers_na        =  7.000000e-01",
+                                        "i_writers_na        =  -2.000000e-03"))
+    assert currents["writers"] == 0.0
+    assert currents["header"] == pytest.approx(16.2)
+
+
 def test_no_figure_without_a_run(tmp_path, monkeypatch, capsys):
-    out = tmp_path / "share.png"
-    monkeypatch.setattr(sys, "argv", ["plot_leakage.py", str(CASES / "leakage_missing.log"), str(out)])
+    out = tmp_path / "modes.png"
+    missing = variant(tmp_path, "i_amps_na ", "i_amp_na  ", "missing.log")
+    good = str(CASES / "leakage_deep.log")
+    monkeypatch.setattr(sys, "argv", ["plot_leakage.py", "--deep", good, "--light", good, "--shut", str(missing),
+                                      str(out)])
     assert main() == 1
     assert not out.exists()
     assert "total" not in capsys.readouterr().out
+
+
+def test_figure_from_three_runs(tmp_path, monkeypatch):
+    out = tmp_path / "modes.png"
+    good = str(CASES / "leakage_deep.log")
+    monkeypatch.setattr(sys, "argv", ["plot_leakage.py", "--deep", good, "--light", good, "--shut", good, str(out)])
+    assert main() == 0
+    assert out.stat().st_size > 1000
+
+
+def test_decks_set_each_mode():
+    for mode, code in MODES.items():
+        text = deck(mode)
+        assert f"VPDM1 PD_MODE1 0 {'{vdd}' if code >> 1 else 0}" in text
+        assert f"VPDM0 PD_MODE0 0 {'{vdd}' if code & 1 else 0}" in text
+        for group in GROUPS:
+            assert f"i_{group}_na " in text

@@ -45,7 +45,7 @@ def test_negative_or_short_record_fails():
         settled_current(TIME_NS, np.full_like(TIME_NS, -1e-6))
     with pytest.raises(MeasureError, match="not positive"):
         settled_current(TIME_NS, np.full_like(TIME_NS, np.nan))
-    with pytest.raises(MeasureError, match="points"):
+    with pytest.raises(MeasureError, match="outside"):
         settled_current(TIME_NS[:1000], np.full(1000, 1e-6))
 
 
