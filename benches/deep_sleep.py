@@ -1,10 +1,4 @@
-"""Deep-sleep bench: supply current with the clock stopped and running and the host pins low
-and high, VDDP behind the header, and the bits kept through the hold.
-
-Runs as a command bench at fast, on the retention bench's helpers. One hold walks through
-every clock and pin case, each change of one at a time, so every case after the first
-starts from a settled deep sleep and needs only a short settling time.
-"""
+"""Deep-sleep bench: supply current, VDDP and retained bits at fast."""
 import os
 import sys
 from pathlib import Path
@@ -12,19 +6,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.ngspice import run
-from benches.retention import (Segment, flipped, hold_deck, hold_plan, hold_windows, settled_levels,
+from benches.retention import (Segment, flipped, hold_deck, hold_plan, hold_windows, run, settled_levels,
                                settled_mean, storage_nodes, window_means)
 from meas.waves import MeasureError, crossings, read_wrdata, worst
 
-# The first case starts from the array's operating point and waits for the periphery and
-# VDDP to drain. A case counts as settled when its last two quarters agree within 5 % or 10 nA.
+# One hold walks through every clock and pin case, changing one at a time, so only the first
+# case waits for the start to settle and the others start from a settled deep sleep. A case
+# counts as settled when its last two quarters agree within 5 % or 10 nA.
 SEGMENTS = [Segment("clock_low_pins_low", "low", 0, 2000.0),
             Segment("clock_running_pins_low", "run", 0, 600.0),
             Segment("clock_high_pins_low", "high", 0, 600.0),
             Segment("clock_high_pins_high", "high", 1, 600.0),
             Segment("clock_running_pins_high", "run", 1, 600.0),
             Segment("clock_low_pins_high", "low", 1, 600.0)]
+# VDDP counts as settled when its two window means agree within a tenth of its 0.1 V limit
+VDDP_SETTLED = 0.010
 SAVES = ["vdd#branch", "v(supply)", "v(xdut.vgnd)", "v(xdut.vddp)", "v(xdut.clk_g)", "v(xdut.pg_en)",
          "v(xdut.iso)", "v(ready)"]
 
@@ -39,6 +35,10 @@ def case_figures(waves, plan):
         windows = hold_windows(start, stop, segment.length_ns / 4)
         means = window_means(time, current, windows, segment.name)
         currents[segment.name] = settled_mean(means, f"deep-sleep current with {segment.name}")
+        drift = window_means(time, vddp, windows, segment.name)
+        if abs(drift[1] - drift[0]) > VDDP_SETTLED:
+            raise MeasureError(f"VDDP not settled with {segment.name}: {drift[0] * 1e3:.1f} then "
+                               f"{drift[1] * 1e3:.1f} mV")
         inside = (time >= windows[0][0]) & (time <= windows[1][1])
         levels[segment.name] = float(vddp[inside].max())
     return currents, levels

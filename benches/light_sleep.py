@@ -1,5 +1,4 @@
-"""Light-sleep bench: supply current at fast with the clock running at 100 MHz, and the bits
-kept through the hold. Runs as a command bench on the retention bench's helpers."""
+"""Light-sleep bench: supply current at fast with the clock running."""
 import os
 import sys
 from pathlib import Path
@@ -7,13 +6,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.ngspice import run
-from benches.retention import (Segment, flipped, hold_deck, hold_plan, hold_windows, settled_levels,
+from benches.retention import (Segment, flipped, hold_deck, hold_plan, hold_windows, run, settled_levels,
                                settled_mean, storage_nodes, window_means)
 from meas.waves import MeasureError, read_wrdata
 
-# The periphery stays powered, so only the array's floating nodes settle. Two windows of
-# 500 ns that agree within 5 % or 10 nA count as settled.
+# Two windows of 500 ns that agree within 5 % or 10 nA count as settled.
 HOLD = Segment("clock_running", "run", 0, 2000.0)
 SAVES = ["vdd#branch", "v(supply)", "v(xdut.vgnd)", "v(xdut.vddp)", "v(xdut.iso)", "v(xdut.pg_en)"]
 

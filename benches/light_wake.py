@@ -1,6 +1,4 @@
-"""Wake-up from light sleep: release just after a rising edge, READY on the next edge and a
-compute on the edge after, with every bit checked. Runs as a command bench on the retention
-bench's helpers; only the late release is run, the longest wake-up of the two."""
+"""Light-sleep wake-up bench: release to the first correct compute, and the bits kept."""
 import os
 import sys
 from pathlib import Path
@@ -12,15 +10,17 @@ from benches import pattern
 from benches.retention import report_wakes, settled_levels, wake
 from meas.waves import MeasureError
 
-FIRST_EDGE_NS = 15.0
+# The uic start upsets every node that has no .ic. A microsecond in light sleep brings the
+# array and the periphery back to their held levels before the release.
+HOLD_NS = 1000.0
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     levels = settled_levels(folder, vdd, "light")
-    result = wake(levels, FIRST_EDGE_NS, FIRST_EDGE_NS + pattern.HOLD_NS, vdd, vdd, folder, "wake_late",
-                  mode="light")
+    # only the release just after an edge, the longer wake-up of the two
+    _, result = wake(levels, HOLD_NS, pattern.HOLD_NS, vdd, vdd, folder, "wake_late", mode="light")
     print(f"lost_bits = {result['lost']}")
     report_wakes({"wake_late": result})
     print(f"t_wake_ns = {result['t_wake']:.3f}")

@@ -19,7 +19,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches import pattern
 from benches.compute_post import margin_mv, signed_distance
-from benches.ngspice import includes, run
+from benches.ngspice import includes
+from benches.ngspice import run as run_ngspice
 from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at, worst
 
 MODES = {"deep": 0, "light": 1, "shut": 2}
@@ -33,6 +34,15 @@ LEAK_SETTLED_A = 10e-9
 COMPUTE = pattern.Cycle("compute", a=0, b=5)
 RESET_NS = 2.0
 VDDP_BAND = 0.010
+
+
+def run(deck, folder, name):
+    """ngspice run that also fails on an .ic that names no node, so a renamed net cannot start unset."""
+    text = run_ngspice(deck, folder, name)
+    missing = re.search(r"(?m)^Warning : IC on non-existent node - (\S+)", text)
+    if missing:
+        raise MeasureError(f"{name}.sp sets {missing[1]}, which the netlist does not have")
+    return text
 
 
 def stored_rows():
@@ -115,7 +125,7 @@ def controller_state_ic(vdd, mode):
             lines.append(f".ic v({node})={vdd if level else 0}")
     iso = vdd if mode in ("deep", "shut") else 0
     shut = vdd if mode == "shut" else 0
-    lines += [f".ic v(xdut.pg_en)=0 v(xdut.pre)={vdd} v(xdut.ready)=0",
+    lines += [f".ic v(xdut.pg_en)=0 v(xdut.pre)={vdd} v(ready)=0",
               f".ic v(xdut.sleep)={iso} v(xdut.shut)={shut}",
               f".ic v(xdut.clk_g)=0 v(xdut.pre_b)={vdd}"]
     return lines
@@ -260,42 +270,27 @@ def storage_nodes():
             for node in ("q", "qb")]
 
 
-def flipped(waves):
-    """Cells whose latch at the end of the record is not clearly on the stored side.
+def flipped(waves, at_ns=None):
+    """Cells whose latch at at_ns (default: the end of the record) is not clearly on the stored side.
 
     A cell holds between the supply and VGND, which sits a few hundred mV up in power-down,
     so the two storage nodes are compared with each other and not with ground.
     """
-    swing = waves["v(supply)"][-1] - waves["v(xdut.vgnd)"][-1]
+    time = waves.time * 1e9
+    sample = lambda name: waves[name][-1] if at_ns is None else value_at(time, waves[name], at_ns)
+    swing = sample("v(supply)") - sample("v(xdut.vgnd)")
     if swing <= 0:
         raise MeasureError(f"no hold voltage across the cells at the end of {waves.path}")
     rows = stored_rows()
     count = 0
     for row in range(pattern.ROWS):
         for column in range(pattern.WIDTH):
-            difference = waves[pattern.cell_node(column, row, "q")][-1] - waves[pattern.cell_node(column, row, "qb")][-1]
+            difference = sample(pattern.cell_node(column, row, "q")) - sample(pattern.cell_node(column, row, "qb"))
             if not pattern.bit(rows[row], column):
                 difference = -difference
             if difference < swing / 2:
                 count += 1
     return count
-
-
-def leakage(levels, supply_pd, vdd, folder):
-    """Supply current of the macro held in deep sleep with the clock low until every floating
-    node has settled, the bits lost by then, and VGND at the end."""
-    plan = hold_plan([Segment("leak", "low", 0, LEAK_END_NS)])
-    saves = ["vdd#branch", "v(supply)", "v(xdut.vgnd)"] + storage_nodes()
-    run(hold_deck(levels, supply_pd, "deep", plan, saves, "leak.txt"), folder, "leak")
-    waves = read_wrdata(folder / "leak.txt", expect=saves)
-    means = window_means(waves.time * 1e9, -waves["vdd#branch"], LEAK_WINDOWS_NS, "leakage")
-    if supply_pd == vdd:
-        current = settled_mean(means, "deep-sleep supply current")
-    elif min(means) <= 0:
-        raise MeasureError(f"deep-sleep supply current not positive: {means[0]:.4e} then {means[1]:.4e} A")
-    else:
-        current = means[1]
-    return current, flipped(waves), waves["v(xdut.vgnd)"][-1]
 
 
 # wake-up
@@ -363,42 +358,61 @@ def peak_current(time, current, start, stop):
 
 
 WAKE_SAVES = ["vdd#branch", "v(supply)", "v(pd_req)", "v(xdut.sae)", "v(clk)", "v(ready)", "v(xdut.pg_en)",
-              "v(xdut.vgnd)", "v(xdut.vddp)", "v(xdut.pre_b)", "v(op1)", "v(op0)", "v(xdut.wwl0)"]
+              "v(xdut.vgnd)", "v(xdut.vddp)", "v(xdut.iso)", "v(xdut.pre_b)", "v(op1)", "v(op0)", "v(xdut.wwl0)"]
+PACE_NS = 0.2
 
 
-def wake_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, mode, saves):
+def pace(start_ns, end_ns):
+    """A source with a corner every PACE_NS from start_ns on.
+
+    ngspice takes a time point at every corner, which holds the step to PACE_NS through the
+    wake-up while the hold before it runs at 1 ns steps.
+    """
+    corners = np.arange(start_ns, end_ns, PACE_NS)
+    points = " ".join(f"{t:.4f}n {index % 2}m" for index, t in enumerate(corners))
+    return [f"VPACE pace 0 PWL(0 0 {points})"]
+
+
+def wake_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, mode, saves, hold_ns):
     lines = deck_head(f"blazerow wake-up from {mode} power-down", levels, supply_pd, mode)
+    lines.append(f"* the macro holds in {mode} power-down for {hold_ns:.0f} ns and settles there before the release")
     if supply_pd == vdd:
         lines.append("VDD supply 0 {vdd}")
     else:
         ramp = changes[1] - 2.0
         lines.append(f"VDD supply 0 PWL(0 {supply_pd} {ramp - 1.0}n {supply_pd} {ramp}n {{vdd}})")
     lines += pattern.stimulus(cycles, end_ns, reset_ns=RESET_NS, first=first, pd_changes=changes)
-    return deck_tail(lines, saves, "wake.txt", f".tran 50p {end_ns}n 0 200p uic")
+    lines += pace(hold_ns, end_ns)
+    # Steps of 5 ns or more stop with "timestep too small" at slow, -40 C while the uic
+    # start settles, so the hold runs at 1 ns steps.
+    return deck_tail(lines, saves, "wake.txt", f".tran 50p {end_ns}n 0 1n uic")
 
 
-def wake(levels, first, release_ns, supply_pd, vdd, folder, name, mode="deep"):
-    """Power-down released at release_ns, READY on the next edge, a compute on the edge after.
+def wake(levels, hold_ns, offset_ns, supply_pd, vdd, folder, name, mode="deep"):
+    """Power-down held for hold_ns, released offset_ns after the next rising edge, READY on
+    the edge after the release and a compute on the edge after that.
 
-    Returns the wake-up time, the bits lost, the first compute's wrong bits and levels at SAE,
-    the peak supply current from release to READY and VDDP's settling time.
+    Returns the waves and the wake-up time, the bits lost, the first compute's wrong bits and
+    levels at SAE, and from release to the compute's edge the peak supply current and VDDP's
+    settling time.
     """
+    first = hold_ns + 15.0
     cycles = [pattern.Cycle("idle", pd_req=1, pd_mode=MODES[mode]), pattern.Cycle("idle"), COMPUTE]
-    changes = [0.0, release_ns, first + pattern.PERIOD_NS + pattern.HOLD_NS]
+    changes = [0.0, first + offset_ns, first + pattern.PERIOD_NS + pattern.HOLD_NS]
     end = first + 2 * pattern.PERIOD_NS + 8.0
     saves = WAKE_SAVES + [f"v(xdut.rwl{r})" for r in range(16)] + [f"v(xdut.rbl{c})" for c in range(16)] + \
         [f"v(xdut.ref_and{g})" for g in range(4)] + [f"v(xdut.ref_nor{g})" for g in range(4)] + \
-        pattern.output_vectors() + [pattern.cell_node(c, r, "q") for r in range(16) for c in range(16)]
-    run(wake_deck(levels, cycles, changes, first, end, supply_pd, vdd, mode, saves), folder, name)
+        pattern.output_vectors() + storage_nodes()
+    run(wake_deck(levels, cycles, changes, first, end, supply_pd, vdd, mode, saves, hold_ns), folder, name)
     (folder / "wake.txt").rename(folder / f"{name}.txt")
     waves = read_wrdata(folder / f"{name}.txt", expect=saves)
     time = waves.time * 1e9
-    release = crossing(time, waves["v(pd_req)"], vdd / 2, "fall", 0, end)
-    ready_edge = first + pattern.PERIOD_NS
+    release = crossing(time, waves["v(pd_req)"], vdd / 2, "fall", hold_ns, end)
+    compute_edge = first + 2 * pattern.PERIOD_NS
     wrong, last, distances = check_cycle(waves, 2, COMPUTE, stored_rows(), vdd, first, sample_end=time[-1])
-    return {"t_wake": last - release, "lost": lost(waves, vdd), "errors": wrong, "distances": distances,
-            "surge": peak_current(time, -waves["vdd#branch"], release, ready_edge),
-            "t_vddp": settle_time(time, waves["v(xdut.vddp)"], vdd, VDDP_BAND, release, ready_edge)}
+    return waves, {"t_wake": last - release, "lost": lost(waves, vdd), "errors": wrong, "distances": distances,
+                   "surge": peak_current(time, -waves["vdd#branch"], release, compute_edge),
+                   "t_vddp": settle_time(time, waves["v(xdut.vddp)"], vdd, VDDP_BAND, release, compute_edge)}
 
 
 def lost(waves, supply):
@@ -437,23 +451,28 @@ def main():
     levels = settled_levels(folder, supply_pd)
     print(f"vgnd_pd_mv = {levels['v(vgnd)'] * 1e3:.1f}")
 
-    # release just after a rising edge: the longest wake-up
-    first = 15.0
-    wakes = {"wake_late": wake(levels, first, first + pattern.HOLD_NS, supply_pd, vdd, folder, "wake_late")}
-
-    # every bit after the long hold
-    current, lost_leak, vgnd_hold = leakage(levels, supply_pd, vdd, folder)
-    print(f"vgnd_hold_mv = {vgnd_hold * 1e3:.1f}")
-    lost_bits = wakes["wake_late"]["lost"] + lost_leak
+    # release just after a rising edge, the longest wake-up, after the leakage hold
+    waves, late = wake(levels, LEAK_END_NS, pattern.HOLD_NS, supply_pd, vdd, folder, "wake_late")
+    wakes = {"wake_late": late}
+    time = waves.time * 1e9
+    means = window_means(time, -waves["vdd#branch"], LEAK_WINDOWS_NS, "leakage")
+    if supply_pd == vdd:
+        current = settled_mean(means, "deep-sleep supply current")
+    elif min(means) <= 0:
+        raise MeasureError(f"deep-sleep supply current not positive: {means[0]:.4e} then {means[1]:.4e} A")
+    else:
+        current = means[1]
+    print(f"vgnd_hold_mv = {value_at(time, waves['v(xdut.vgnd)'], LEAK_END_NS) * 1e3:.1f}")
+    lost_bits = late["lost"] + flipped(waves, LEAK_END_NS)
     if supply_pd == vdd:
         print(f"i_leak_ua = {current * 1e6:.4f}")
 
-        # release one setup time before a rising edge: the shortest settling
-        first = 5.0
-        wakes["wake_early"] = wake(levels, first, first + pattern.PERIOD_NS - pattern.SETUP_NS, supply_pd, vdd,
-                                   folder, "wake_early")
-        print(f"t_wake_early_ns = {wakes['wake_early']['t_wake']:.3f}")
-        lost_bits += wakes["wake_early"]["lost"]
+        # release one setup time before a rising edge, the shortest settling
+        _, early = wake(levels, LEAK_END_NS, pattern.PERIOD_NS - pattern.SETUP_NS, supply_pd, vdd, folder,
+                        "wake_early")
+        wakes["wake_early"] = early
+        print(f"t_wake_early_ns = {early['t_wake']:.3f}")
+        lost_bits += early["lost"]
     print(f"lost_bits = {lost_bits}")
     report_wakes(wakes)
     print(f"t_wake_ns = {max(result['t_wake'] for result in wakes.values()):.3f}")

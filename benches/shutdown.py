@@ -1,9 +1,4 @@
-"""Shut-down bench: supply current at fast with the clock stopped, then a release, a write of
-every row and a read back of every row. Runs as a command bench on the retention bench's helpers.
-
-After a shut-down the contents are undefined, so both runs start from the operating point of
-the array with its clamp open, and the words written are new.
-"""
+"""Shut-down bench: supply current, then every row written and read back after the release."""
 import os
 import sys
 from pathlib import Path
@@ -12,34 +7,31 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import pattern
-from benches.ngspice import run
-from benches.retention import (MODES, WAKE_SAVES, Segment, check_cycle, hold_deck, hold_plan, hold_windows,
-                               settled_levels, settled_mean, wake_deck, window_means)
+from benches.retention import (MODES, WAKE_SAVES, check_cycle, run, settled_levels, settled_mean, wake_deck,
+                               window_means)
 from meas.waves import MeasureError, crossing, read_wrdata
 
 # VGND floats up to its shut-down level, which the operating point gives. Two windows
 # of 500 ns that agree within 5 % or 10 nA count as settled.
-HOLD = Segment("clock_low", "low", 0, 2000.0)
-HOLD_SAVES = ["vdd#branch", "v(supply)", "v(xdut.vgnd)", "v(xdut.vddp)", "v(xdut.shut)", "v(xdut.iso)"]
-FIRST_EDGE_NS = 15.0
+HOLD_NS = 2000.0
+WINDOWS_NS = ((1000.0, 1500.0), (1500.0, 2000.0))
+FIRST_EDGE_NS = HOLD_NS + 15.0
 
-# row r holds r in every group of four columns, so each word differs and each column stores both values
+# The contents are undefined after a shut-down, so every row is written before it is read.
+# Row r holds r in every group of four columns, so each word differs and each column stores both values.
 WORDS = {row: row * 0x1111 for row in range(pattern.ROWS)}
 CYCLES = [pattern.Cycle("idle", pd_req=1, pd_mode=MODES["shut"]), pattern.Cycle("idle")] + \
     [pattern.Cycle("write", a=row, d=WORDS[row]) for row in range(pattern.ROWS)] + \
     [pattern.Cycle("read", a=row) for row in range(pattern.ROWS)]
 
 
-def hold_current(levels, vdd, folder):
-    plan = hold_plan([HOLD])
-    run(hold_deck(levels, vdd, "shut", plan, HOLD_SAVES, "shut.txt"), folder, "shut")
-    waves = read_wrdata(folder / "shut.txt", expect=HOLD_SAVES)
-    late = waves.time * 1e9 > 10.0
+def hold_current(waves, vdd):
+    time = waves.time * 1e9
+    held = (time > 10.0) & (time < HOLD_NS)
     for name in ("v(xdut.shut)", "v(xdut.iso)"):
-        if waves[name][late].min() < vdd / 2:
-            raise MeasureError(f"{name} falls to {waves[name][late].min():.3f} V during the shut-down hold")
-    windows = hold_windows(0.0, HOLD.length_ns, HOLD.length_ns / 4)
-    return settled_mean(window_means(waves.time * 1e9, -waves["vdd#branch"], windows, "shut-down"),
+        if waves[name][held].min() < vdd / 2:
+            raise MeasureError(f"{name} falls to {waves[name][held].min():.3f} V during the shut-down hold")
+    return settled_mean(window_means(time, -waves["vdd#branch"], WINDOWS_NS, "shut-down"),
                         "shut-down supply current")
 
 
@@ -61,17 +53,16 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     levels = settled_levels(folder, vdd, "shut")
     print(f"vgnd_shut_mv = {levels['v(vgnd)'] * 1e3:.1f}")
-    print(f"i_shut_ua = {hold_current(levels, vdd, folder) * 1e6:.4f}")
 
-    changes = [0.0, FIRST_EDGE_NS + pattern.HOLD_NS] + \
-        [pattern.edge_ns(index, FIRST_EDGE_NS) + pattern.HOLD_NS for index in range(1, len(CYCLES) - 1)]
+    changes = [0.0] + [pattern.edge_ns(index, FIRST_EDGE_NS) + pattern.HOLD_NS for index in range(len(CYCLES) - 1)]
     end = pattern.edge_ns(len(CYCLES), FIRST_EDGE_NS) + 1.0
-    saves = WAKE_SAVES + [f"v(xdut.rwl{r})" for r in range(16)] + [f"v(xdut.rbl{c})" for c in range(16)] + \
-        [f"v(xdut.ref_and{g})" for g in range(4)] + [f"v(xdut.ref_nor{g})" for g in range(4)] + \
-        pattern.output_vectors()
-    run(wake_deck(levels, CYCLES, changes, FIRST_EDGE_NS, end, vdd, vdd, "shut", saves), folder, "rows")
+    saves = WAKE_SAVES + ["v(xdut.shut)"] + [f"v(xdut.rwl{r})" for r in range(16)] + \
+        [f"v(xdut.rbl{c})" for c in range(16)] + [f"v(xdut.ref_and{g})" for g in range(4)] + \
+        [f"v(xdut.ref_nor{g})" for g in range(4)] + pattern.output_vectors()
+    run(wake_deck(levels, CYCLES, changes, FIRST_EDGE_NS, end, vdd, vdd, "shut", saves, HOLD_NS), folder, "rows")
     waves = read_wrdata(folder / "wake.txt", expect=saves)
-    crossing(waves.time * 1e9, waves["v(pd_req)"], vdd / 2, "fall", 0, end)
+    crossing(waves.time * 1e9, waves["v(pd_req)"], vdd / 2, "fall", HOLD_NS, end)
+    print(f"i_shut_ua = {hold_current(waves, vdd) * 1e6:.4f}")
     print(f"errors = {read_back_errors(waves, vdd)}")
 
 

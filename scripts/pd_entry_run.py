@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the macro into power-down after a compute, for the timing diagram."""
+"""Run the macro into deep sleep after a compute, for the timing diagram."""
 import argparse
 import re
 import subprocess
@@ -14,7 +14,8 @@ from benches import pattern  # noqa: E402
 # PD_REQ rises 0.2 ns after the compute's edge and is sampled on the next one
 CYCLES = [pattern.Cycle("compute", a=0, b=5)] + [pattern.Cycle("idle", pd_req=1)] * 3
 SAVES = ["v(clk)", "v(op1)", "v(op0)", "v(xdut.pre_b)", "v(xdut.rwl0)", "v(xdut.rwl5)", "v(xdut.wwl0)",
-         "v(xdut.sae)", "v(y_and0)", "v(pd_req)", "v(ready)", "v(xdut.pg_en)", "v(xdut.vgnd)"]
+         "v(xdut.sae)", "v(y_and0)", "v(pd_req)", "v(ready)", "v(xdut.pg_en)", "v(xdut.iso)", "v(xdut.vddp)",
+         "v(xdut.vgnd)"]
 
 
 def deck(run):

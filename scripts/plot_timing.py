@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Timing diagram of a write, a compute, a read, power-down and wake-up, drawn from simulation."""
+"""Timing diagram of a write, a compute, a read, deep-sleep entry and wake-up, drawn from simulation."""
 import argparse
 import sys
 from pathlib import Path
@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import pattern  # noqa: E402
+from benches.retention import LEAK_END_NS  # noqa: E402
 from meas.waves import MeasureError, crossing, read_wrdata  # noqa: E402
 
 # compute bench cycles: write row 0, compute rows 0 and 5, read row 0
@@ -19,9 +20,9 @@ AFTER_NS = 8.5
 ENTRY_REQUEST_NS = 5.0
 ENTRY_WINDOW_NS = (3.5, 27.0)
 
-# retention bench, wake_late: released 0.2 ns after the edge at 15 ns, compute on the edge at 35 ns
-WAKE_FIRST_EDGE_NS = 15.0
-WAKE_WINDOW_NS = (13.5, 43.5)
+# retention bench, wake_late: released 0.2 ns after the first edge after the hold, compute two edges later
+WAKE_FIRST_EDGE_NS = LEAK_END_NS + 15.0
+WAKE_WINDOW_NS = (WAKE_FIRST_EDGE_NS - 1.5, WAKE_FIRST_EDGE_NS + 28.5)
 
 OUTPUT = "v(y_and0)"
 ROWS = (
@@ -37,6 +38,8 @@ ROWS = (
     ("PD_REQ", "v(pd_req)"),
     ("READY", "v(ready)"),
     ("PG_EN", "v(xdut.pg_en)"),
+    ("ISO", "v(xdut.iso)"),
+    ("VDDP", "v(xdut.vddp)"),
     ("VGND", "v(xdut.vgnd)"),
 )
 
@@ -61,12 +64,12 @@ def panels(compute, entry, wake, vdd):
     request = crossing(time, entry["v(pd_req)"], vdd / 2, "rise", ENTRY_REQUEST_NS - 1, ENTRY_WINDOW_NS[1])
     if not ENTRY_REQUEST_NS < request < ENTRY_REQUEST_NS + 1:
         raise MeasureError(f"PD_REQ rises at {request:.2f} ns, not just after the edge at {ENTRY_REQUEST_NS} ns")
-    chosen.append(("compute, then power-down", time, entry, ENTRY_WINDOW_NS))
+    chosen.append(("compute, then deep sleep", time, entry, ENTRY_WINDOW_NS))
     time = wake.time * 1e9
     release = crossing(time, wake["v(pd_req)"], vdd / 2, "fall", WAKE_FIRST_EDGE_NS - 1, WAKE_WINDOW_NS[1])
     if not WAKE_FIRST_EDGE_NS < release < WAKE_FIRST_EDGE_NS + 1:
         raise MeasureError(f"PD_REQ falls at {release:.2f} ns, not just after the edge at {WAKE_FIRST_EDGE_NS} ns")
-    chosen.append(("wake-up from power-down, then compute rows 0 and 5", time, wake, WAKE_WINDOW_NS))
+    chosen.append(("wake-up from deep sleep, then compute rows 0 and 5", time, wake, WAKE_WINDOW_NS))
     return chosen
 
 
@@ -76,7 +79,7 @@ def plot(chosen, vdd, path, caption):
     import matplotlib.pyplot as plt
 
     widths = [window[1] - window[0] for _, _, _, window in chosen]
-    figure, grid = plt.subplots(len(ROWS), len(chosen), figsize=(9.6, 6.4), dpi=100, sharey=True,
+    figure, grid = plt.subplots(len(ROWS), len(chosen), figsize=(9.6, 7.2), dpi=100, sharey=True,
                                 gridspec_kw={"width_ratios": widths, "hspace": 0.12, "wspace": 0.06})
     for column, (title, time, waves, (start, stop)) in enumerate(chosen):
         inside = (time >= start) & (time <= stop)

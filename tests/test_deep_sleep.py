@@ -51,6 +51,13 @@ def test_drifting_current_fails():
         case_figures(hold_record(0.6, 0.7, drift=0.5), PLAN)
 
 
+def test_rising_vddp_fails():
+    record = hold_record(0.6, 0.7)
+    record["v(xdut.vddp)"][:] = np.linspace(0.0, 0.3, len(record.time))
+    with pytest.raises(MeasureError, match="VDDP not settled"):
+        case_figures(record, PLAN)
+
+
 def test_short_record_fails():
     record = hold_record(0.6, 0.7)
     short = Waves("deep.txt", "time", ["vdd#branch", "v(xdut.vddp)"],
