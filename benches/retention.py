@@ -24,6 +24,7 @@ from benches.ngspice import run as run_ngspice
 from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at, worst
 
 MODES = {"deep": 0, "light": 1, "shut": 2}
+STATE_BITS = {"deep": {"iso": 1, "retain": 1}, "light": {"iso": 0, "retain": 1}, "shut": {"iso": 1, "retain": 0}}
 
 LEAK_END_NS = 3000.0
 LEAK_WINDOWS_NS = ((2000.0, 2500.0), (2500.0, 3000.0))
@@ -113,13 +114,13 @@ def controller_state_ic(vdd, mode):
     if not ports or not instance:
         raise MeasureError("no controller subcircuit in the netlist or no XCTL instance in cells/blazerow.spice")
     outer = dict(zip(ports[1].split(), instance[1].replace("\n+", " ").split()))
-    flops = re.findall(r"(?m)^X\S+ (\S+) (\S+) CLK requested(\d) .* sg13g2_sdfbbp_1$", netlist)
-    if sorted(bit for _, _, bit in flops) != ["0", "1"]:
-        raise MeasureError(f"expected two sg13g2_sdfbbp_1 state flip-flops in the controller, found {len(flops)}")
-    code = MODES[mode]
+    flops = re.findall(r"(?m)^X\S+ (\S+) (\S+) CLK (\w+)_request .* sg13g2_sdfbbp_1$", netlist)
+    if sorted(name for _, _, name in flops) != sorted(STATE_BITS[mode]):
+        raise MeasureError(f"expected the state flip-flops {', '.join(STATE_BITS[mode])} in the controller, "
+                           f"found {', '.join(name for _, _, name in flops) or 'none'}")
     lines = []
-    for q, q_n, bit in flops:
-        value = code >> int(bit) & 1
+    for q, q_n, name in flops:
+        value = STATE_BITS[mode][name]
         for net, level in ((q, value), (q_n, 1 - value)):
             node = f"xdut.{outer[net].lower()}" if net in outer else f"xdut.xctl.{net.lower()}"
             lines.append(f".ic v({node})={vdd if level else 0}")
@@ -335,19 +336,20 @@ def check_cycle(waves, index, cycle, stored, vdd, first, sample_end=None):
 
 
 def settle_time(time, values, target, band, start, stop):
-    """Time after start from which values stay within band of target up to stop."""
+    """Time after start at which a rising supply first comes within band of target, before stop.
+
+    Later dips belong to the operations that follow and are judged by the compute bench.
+    """
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 2:
         raise MeasureError(f"no record between {start:.6g} and {stop:.6g}")
-    window_time, window_values = time[inside], values[inside]
-    outside = np.abs(window_values - target) > band
-    if outside[-1]:
-        raise MeasureError(f"still {abs(window_values[-1] - target) * 1e3:.1f} mV from {target:.3f} V "
-                           f"at {stop:.6g}")
-    if not outside.any():
+    if values[inside][0] >= target - band:
         return 0.0
-    last = int(np.flatnonzero(outside)[-1])
-    return float(window_time[last + 1] - start)
+    try:
+        return crossing(time, values, target - band, "rise", start, stop) - start
+    except MeasureError:
+        raise MeasureError(f"VDDP stays more than {band * 1e3:.0f} mV under {target:.3f} V "
+                           f"from {start:.6g} to {stop:.6g}") from None
 
 
 def peak_current(time, current, start, stop):

@@ -97,15 +97,18 @@ def test_settle_time_of_a_ramp():
     vddp = np.clip(1.2 * time / 4.0, 0.0, 1.2)
     # within 10 mV of 1.2 V from 3.967 ns, released at 1 ns
     assert settle_time(time, vddp, 1.2, 0.010, 1.0, 20.0) == pytest.approx(2.9667, abs=0.02)
-    with pytest.raises(MeasureError, match="still"):
+    slower = np.clip(1.2 * time / 8.0, 0.0, 1.2)
+    assert settle_time(time, slower, 1.2, 0.010, 1.0, 20.0) == pytest.approx(6.9333, abs=0.02)
+    with pytest.raises(MeasureError, match="stays"):
         settle_time(time, vddp * 0.95, 1.2, 0.010, 1.0, 20.0)
 
 
-def test_settle_time_counts_the_last_dip():
+def test_settle_time_ignores_a_later_dip():
     time = np.linspace(0.0, 20.0, 2001)
-    vddp = np.full_like(time, 1.2)
+    vddp = np.clip(1.2 * time / 4.0, 0.0, 1.2)
     vddp[(time > 7.0) & (time < 8.0)] = 1.15
-    assert settle_time(time, vddp, 1.2, 0.010, 2.0, 20.0) == pytest.approx(6.0, abs=0.02)
+    assert settle_time(time, vddp, 1.2, 0.010, 1.0, 20.0) == pytest.approx(2.9667, abs=0.02)
+    assert settle_time(time, np.full_like(time, 1.2), 1.2, 0.010, 1.0, 20.0) == 0.0
 
 
 def test_peak_current_inside_its_window():
