@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 POWER_OPS := read compute write idle
 
 .PHONY: all stimulus decks tables layout layout-plot area test compute signoff check leakage leakage-plot sensing mismatch model \
-	power-ops standby sa-noise plots clean levels-plot access-runs access-plot timing-run timing-plot
+	power-ops power-modes standby sa-noise plots clean levels-plot access-runs access-plot timing-run timing-plot
 
 all: tables stimulus decks controller layout
 
@@ -77,6 +77,11 @@ power-ops: all
 	for op in $(POWER_OPS); do \
 	  signoff sim $(SIGNOFF_CONFIG) power_$$op --corner typical --at temp=27 --samples 0 --out build/run-power-$$op || exit 1; \
 	done
+
+# deep sleep, light sleep and shut-down at fast, the light-sleep wake-up at slow at both temperature ends
+power-modes: all
+	signoff sim $(SIGNOFF_CONFIG) deep_sleep light_sleep shutdown --corner fast --at temp=85 --samples 0 -j 3 --out build/run-power-modes
+	signoff sim $(SIGNOFF_CONFIG) light_wake --corner slow --at temp=-40,85 --samples 0 -j 2 --out build/run-light-wake
 
 # standby current with the clock stopped, at typical and fast
 standby: all
