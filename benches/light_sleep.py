@@ -10,8 +10,10 @@ from benches.retention import (Segment, flipped, hold_deck, hold_plan, hold_wind
                                settled_mean, storage_nodes, window_means)
 from meas.waves import MeasureError, read_wrdata
 
-# Two windows of 500 ns that agree within 5 % or 10 nA count as settled.
-HOLD = Segment("clock_running", "run", 0, 2000.0)
+# The hold settles from its start with the clock low, which keeps the steps long, and the
+# clock then runs at 100 MHz. The running part counts as settled when its last two quarters
+# agree within 5 % or 10 nA.
+SEGMENTS = [Segment("clock_low", "low", 0, 1500.0), Segment("clock_running", "run", 0, 400.0)]
 SAVES = ["vdd#branch", "v(supply)", "v(xdut.vgnd)", "v(xdut.vddp)", "v(xdut.iso)", "v(xdut.pg_en)"]
 
 
@@ -29,12 +31,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     levels = settled_levels(folder, vdd, "light")
-    plan = hold_plan([HOLD])
+    plan = hold_plan(SEGMENTS)
     saves = SAVES + storage_nodes()
     run(hold_deck(levels, vdd, "light", plan, saves, "light.txt"), folder, "light")
     waves = read_wrdata(folder / "light.txt", expect=saves)
     check_state(waves, vdd)
-    windows = hold_windows(0.0, HOLD.length_ns, HOLD.length_ns / 4)
+    running, start, stop = plan[-1]
+    windows = hold_windows(start, stop, running.length_ns / 4)
     current = settled_mean(window_means(waves.time * 1e9, -waves["vdd#branch"], windows, "light-sleep"),
                            "light-sleep supply current")
     print(f"i_light_ua = {current * 1e6:.4f}")
