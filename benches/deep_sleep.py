@@ -11,15 +11,16 @@ from benches.retention import (Segment, flipped, hold_deck, hold_plan, hold_wind
 from meas.waves import MeasureError, crossings, read_wrdata, worst
 
 # One hold walks through every clock and pin case, changing one at a time, so only the first
-# case waits for the start to settle and the others start from a settled deep sleep. A case
-# counts as settled when its last two quarters agree within 5 % or 10 nA.
-SEGMENTS = [Segment("clock_low_pins_low", "low", 0, 2000.0),
-            Segment("clock_running_pins_low", "run", 0, 600.0),
-            Segment("clock_high_pins_low", "high", 0, 600.0),
-            Segment("clock_high_pins_high", "high", 1, 600.0),
-            Segment("clock_running_pins_high", "run", 1, 600.0),
-            Segment("clock_low_pins_high", "low", 1, 600.0)]
-# VDDP counts as settled when its two window means agree within a tenth of its 0.1 V limit
+# case waits for the start to settle. VDDP drains over microseconds, and the current with it,
+# so a case counts as settled when its last quarter is under its third quarter or agrees with
+# it within 5 % or 10 nA. A falling figure then bounds the settled one from above.
+SEGMENTS = [Segment("clock_low_pins_low", "low", 0, 3000.0),
+            Segment("clock_running_pins_low", "run", 0, 400.0),
+            Segment("clock_high_pins_low", "high", 0, 400.0),
+            Segment("clock_high_pins_high", "high", 1, 400.0),
+            Segment("clock_running_pins_high", "run", 1, 400.0),
+            Segment("clock_low_pins_high", "low", 1, 400.0)]
+# VDDP must not rise by more than a tenth of its 0.1 V limit between the two windows
 VDDP_SETTLED = 0.010
 SAVES = ["vdd#branch", "v(supply)", "v(xdut.vgnd)", "v(xdut.vddp)", "v(xdut.clk_g)", "v(xdut.pg_en)",
          "v(xdut.iso)", "v(ready)"]
@@ -34,10 +35,10 @@ def case_figures(waves, plan):
     for segment, start, stop in plan:
         windows = hold_windows(start, stop, segment.length_ns / 4)
         means = window_means(time, current, windows, segment.name)
-        currents[segment.name] = settled_mean(means, f"deep-sleep current with {segment.name}")
+        currents[segment.name] = settled_mean(means, f"deep-sleep current with {segment.name}", falling=True)
         drift = window_means(time, vddp, windows, segment.name)
-        if abs(drift[1] - drift[0]) > VDDP_SETTLED:
-            raise MeasureError(f"VDDP not settled with {segment.name}: {drift[0] * 1e3:.1f} then "
+        if drift[1] - drift[0] > VDDP_SETTLED:
+            raise MeasureError(f"VDDP still rising with {segment.name}: {drift[0] * 1e3:.1f} then "
                                f"{drift[1] * 1e3:.1f} mV")
         inside = (time >= windows[0][0]) & (time <= windows[1][1])
         levels[segment.name] = float(vddp[inside].max())

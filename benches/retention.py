@@ -256,11 +256,17 @@ def window_means(time_ns, current, windows, run_name):
     return means
 
 
-def settled_mean(means, what, fraction=LEAK_SETTLED, floor=LEAK_SETTLED_A):
-    """The later window's mean, once it agrees with the earlier one."""
+def settled_mean(means, what, fraction=LEAK_SETTLED, floor=LEAK_SETTLED_A, falling=False):
+    """The later window's mean, once it agrees with the earlier one.
+
+    With falling, a current still falling is accepted, because its later window is then an
+    upper bound of the settled value.
+    """
     if not all(np.isfinite(means)) or min(means) <= 0:
         raise MeasureError(f"{what} not positive: {means[0]:.4e} then {means[1]:.4e} A")
     change = abs(means[1] - means[0])
+    if falling and means[1] <= means[0]:
+        return means[1]
     if change > fraction * means[1] and change > floor:
         raise MeasureError(f"{what} not settled: {means[0]:.4e} then {means[1]:.4e} A")
     return means[1]

@@ -46,16 +46,21 @@ def test_vddp_spike_inside_a_window_counts():
     assert case_figures(record, PLAN)[1]["second"] == pytest.approx(0.2)
 
 
-def test_drifting_current_fails():
+def test_rising_current_fails_and_falling_is_an_upper_bound():
     with pytest.raises(MeasureError, match="not settled"):
         case_figures(hold_record(0.6, 0.7, drift=0.5), PLAN)
+    currents, _ = case_figures(hold_record(0.6, 0.7, drift=-0.3), PLAN)
+    # the later window's mean, above the level at the end of the case
+    assert currents["second"] == pytest.approx(0.7e-6 * (1 - 0.3 * 2525 / 2600), rel=2e-3)
 
 
 def test_rising_vddp_fails():
     record = hold_record(0.6, 0.7)
     record["v(xdut.vddp)"][:] = np.linspace(0.0, 0.3, len(record.time))
-    with pytest.raises(MeasureError, match="VDDP not settled"):
+    with pytest.raises(MeasureError, match="VDDP still rising"):
         case_figures(record, PLAN)
+    record["v(xdut.vddp)"][:] = np.linspace(0.3, 0.0, len(record.time))
+    assert case_figures(record, PLAN)[1]["second"] == pytest.approx(0.3 * 300 / 2600, rel=0.01)
 
 
 def test_short_record_fails():

@@ -90,6 +90,9 @@ def test_settled_mean_takes_the_later_window_in_either_order():
         settled_mean([1.1e-6, 1.0e-6], "test")
     with pytest.raises(MeasureError, match="not positive"):
         settled_mean([float("nan"), 1e-6], "test")
+    assert settled_mean([1.1e-6, 1.0e-6], "test", falling=True) == pytest.approx(1.0e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_mean([1.0e-6, 1.1e-6], "test", falling=True)
 
 
 def test_settle_time_of_a_ramp():
