@@ -28,8 +28,10 @@ STATE_BITS = {"deep": {"iso": 1, "retain": 1}, "light": {"iso": 0, "retain": 1},
 
 LEAK_END_NS = 3000.0
 LEAK_WINDOWS_NS = ((2000.0, 2500.0), (2500.0, 3000.0))
-# Cold corners still drift after microseconds, by a few nA. A change between the two
-# windows of under 5 % or under 10 nA (half a percent of the leakage limit) counts as settled.
+# Cold corners still drift after microseconds, by a few nA, and VDDP drains for several
+# microseconds with the current falling behind it. A change between the two windows of under
+# 5 % or under 10 nA (half a percent of the leakage limit) counts as settled, and so does a
+# fall, since the later window then bounds the settled current from above.
 LEAK_SETTLED = 0.05
 LEAK_SETTLED_A = 10e-9
 COMPUTE = pattern.Cycle("compute", a=0, b=5)
@@ -465,7 +467,7 @@ def main():
     time = waves.time * 1e9
     means = window_means(time, -waves["vdd#branch"], LEAK_WINDOWS_NS, "leakage")
     if supply_pd == vdd:
-        current = settled_mean(means, "deep-sleep supply current")
+        current = settled_mean(means, "deep-sleep supply current", falling=True)
     elif min(means) <= 0:
         raise MeasureError(f"deep-sleep supply current not positive: {means[0]:.4e} then {means[1]:.4e} A")
     else:
