@@ -1,4 +1,4 @@
-"""Shut-down bench: supply current, then every row written and read back after the release."""
+"""Shut-down benches: supply current in the hold, or every row written and read back after the release."""
 import os
 import sys
 from pathlib import Path
@@ -7,15 +7,21 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import pattern
-from benches.retention import (MODES, WAKE_SAVES, check_cycle, run, settled_levels, settled_mean, wake_deck,
-                               window_means)
+import argparse
+
+from benches.retention import (MODES, WAKE_SAVES, Segment, check_cycle, hold_deck, hold_plan, run, settled_levels,
+                               settled_mean, wake_deck, window_means)
 from meas.waves import MeasureError, crossing, read_wrdata
 
 # VGND floats up to its shut-down level, which the operating point gives. Two windows
-# of 500 ns that agree within 5 % or 10 nA count as settled.
-HOLD_NS = 2000.0
+# of 500 ns that agree within 5 % or 10 nA, or a falling current, count as settled.
+HOLD = Segment("clock_low", "low", 0, 2000.0)
 WINDOWS_NS = ((1000.0, 1500.0), (1500.0, 2000.0))
-FIRST_EDGE_NS = HOLD_NS + 15.0
+HOLD_SAVES = ["vdd#branch", "v(supply)", "v(xdut.vgnd)", "v(xdut.vddp)", "v(xdut.shut)", "v(xdut.iso)"]
+
+# The read-back needs only VGND well up and the contents lost, which half a microsecond gives.
+ROWS_HOLD_NS = 500.0
+FIRST_EDGE_NS = ROWS_HOLD_NS + 15.0
 
 # The contents are undefined after a shut-down, so every row is written before it is read.
 # Row r holds r in every group of four columns, so each word differs and each column stores both values.
@@ -25,14 +31,17 @@ CYCLES = [pattern.Cycle("idle", pd_req=1, pd_mode=MODES["shut"]), pattern.Cycle(
     [pattern.Cycle("read", a=row) for row in range(pattern.ROWS)]
 
 
-def hold_current(waves, vdd):
+def hold_current(levels, vdd, folder):
+    plan = hold_plan([HOLD])
+    run(hold_deck(levels, vdd, "shut", plan, HOLD_SAVES, "shut.txt"), folder, "shut")
+    waves = read_wrdata(folder / "shut.txt", expect=HOLD_SAVES)
     time = waves.time * 1e9
-    held = (time > 10.0) & (time < HOLD_NS)
+    held = time > 10.0
     for name in ("v(xdut.shut)", "v(xdut.iso)"):
         if waves[name][held].min() < vdd / 2:
             raise MeasureError(f"{name} falls to {waves[name][held].min():.3f} V during the shut-down hold")
     return settled_mean(window_means(time, -waves["vdd#branch"], WINDOWS_NS, "shut-down"),
-                        "shut-down supply current")
+                        "shut-down supply current", falling=True)
 
 
 def read_back_errors(waves, vdd):
@@ -48,22 +57,30 @@ def read_back_errors(waves, vdd):
     return errors
 
 
+def read_back(levels, vdd, folder):
+    changes = [0.0] + [pattern.edge_ns(index, FIRST_EDGE_NS) + pattern.HOLD_NS for index in range(len(CYCLES) - 1)]
+    end = pattern.edge_ns(len(CYCLES), FIRST_EDGE_NS) + 1.0
+    saves = WAKE_SAVES + [f"v(xdut.rwl{r})" for r in range(16)] + \
+        [f"v(xdut.rbl{c})" for c in range(16)] + [f"v(xdut.ref_and{g})" for g in range(4)] + \
+        [f"v(xdut.ref_nor{g})" for g in range(4)] + pattern.output_vectors()
+    run(wake_deck(levels, CYCLES, changes, FIRST_EDGE_NS, end, vdd, vdd, "shut", saves, ROWS_HOLD_NS), folder, "rows")
+    waves = read_wrdata(folder / "wake.txt", expect=saves)
+    crossing(waves.time * 1e9, waves["v(pd_req)"], vdd / 2, "fall", ROWS_HOLD_NS, end)
+    return read_back_errors(waves, vdd)
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rows", action="store_true", help="write and read back every row after the release")
+    arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     levels = settled_levels(folder, vdd, "shut")
     print(f"vgnd_shut_mv = {levels['v(vgnd)'] * 1e3:.1f}")
-
-    changes = [0.0] + [pattern.edge_ns(index, FIRST_EDGE_NS) + pattern.HOLD_NS for index in range(len(CYCLES) - 1)]
-    end = pattern.edge_ns(len(CYCLES), FIRST_EDGE_NS) + 1.0
-    saves = WAKE_SAVES + ["v(xdut.shut)"] + [f"v(xdut.rwl{r})" for r in range(16)] + \
-        [f"v(xdut.rbl{c})" for c in range(16)] + [f"v(xdut.ref_and{g})" for g in range(4)] + \
-        [f"v(xdut.ref_nor{g})" for g in range(4)] + pattern.output_vectors()
-    run(wake_deck(levels, CYCLES, changes, FIRST_EDGE_NS, end, vdd, vdd, "shut", saves, HOLD_NS), folder, "rows")
-    waves = read_wrdata(folder / "wake.txt", expect=saves)
-    crossing(waves.time * 1e9, waves["v(pd_req)"], vdd / 2, "fall", HOLD_NS, end)
-    print(f"i_shut_ua = {hold_current(waves, vdd) * 1e6:.4f}")
-    print(f"errors = {read_back_errors(waves, vdd)}")
+    if arguments.rows:
+        print(f"errors = {read_back(levels, vdd, folder)}")
+    else:
+        print(f"i_shut_ua = {hold_current(levels, vdd, folder) * 1e6:.4f}")
 
 
 if __name__ == "__main__":
