@@ -166,26 +166,26 @@ XCOL15 RBL15 WBL15 WBLB15
 + FOOT0 FOOT1 FOOT2 FOOT3 FOOT4 FOOT5 FOOT6 FOOT7 FOOT8 FOOT9 FOOT10 FOOT11 FOOT12 FOOT13 FOOT14 FOOT15
 + PRE_B VDD VGND VSS column
 
-* write drivers on VDDP
-* While VDDP is off the write bitlines sit at VDDP through the drivers' PMOS.
-* Only the off access devices of the cells reach them from VDD, and a PMOS channel
-* conducts into VDDP well before its drain junction could open.
-XWD0 DL0 WEN WBL0 WBLB0 VDDP VSS write_driver
-XWD1 DL1 WEN WBL1 WBLB1 VDDP VSS write_driver
-XWD2 DL2 WEN WBL2 WBLB2 VDDP VSS write_driver
-XWD3 DL3 WEN WBL3 WBLB3 VDDP VSS write_driver
-XWD4 DL4 WEN WBL4 WBLB4 VDDP VSS write_driver
-XWD5 DL5 WEN WBL5 WBLB5 VDDP VSS write_driver
-XWD6 DL6 WEN WBL6 WBLB6 VDDP VSS write_driver
-XWD7 DL7 WEN WBL7 WBLB7 VDDP VSS write_driver
-XWD8 DL8 WEN WBL8 WBLB8 VDDP VSS write_driver
-XWD9 DL9 WEN WBL9 WBLB9 VDDP VSS write_driver
-XWD10 DL10 WEN WBL10 WBLB10 VDDP VSS write_driver
-XWD11 DL11 WEN WBL11 WBLB11 VDDP VSS write_driver
-XWD12 DL12 WEN WBL12 WBLB12 VDDP VSS write_driver
-XWD13 DL13 WEN WBL13 WBLB13 VDDP VSS write_driver
-XWD14 DL14 WEN WBL14 WBLB14 VDDP VSS write_driver
-XWD15 DL15 WEN WBL15 WBLB15 VDDP VSS write_driver
+* write drivers on VDD
+* Both write lines stay high through every power-down, as between writes, so no
+* cell node at VDD leaks through its access device into a discharged line.
+* WEN comes from VDDP and is clamped low on ISO in dummy_wl.
+XWD0 DL0 WEN WBL0 WBLB0 VDD VSS write_driver
+XWD1 DL1 WEN WBL1 WBLB1 VDD VSS write_driver
+XWD2 DL2 WEN WBL2 WBLB2 VDD VSS write_driver
+XWD3 DL3 WEN WBL3 WBLB3 VDD VSS write_driver
+XWD4 DL4 WEN WBL4 WBLB4 VDD VSS write_driver
+XWD5 DL5 WEN WBL5 WBLB5 VDD VSS write_driver
+XWD6 DL6 WEN WBL6 WBLB6 VDD VSS write_driver
+XWD7 DL7 WEN WBL7 WBLB7 VDD VSS write_driver
+XWD8 DL8 WEN WBL8 WBLB8 VDD VSS write_driver
+XWD9 DL9 WEN WBL9 WBLB9 VDD VSS write_driver
+XWD10 DL10 WEN WBL10 WBLB10 VDD VSS write_driver
+XWD11 DL11 WEN WBL11 WBLB11 VDD VSS write_driver
+XWD12 DL12 WEN WBL12 WBLB12 VDD VSS write_driver
+XWD13 DL13 WEN WBL13 WBLB13 VDD VSS write_driver
+XWD14 DL14 WEN WBL14 WBLB14 VDD VSS write_driver
+XWD15 DL15 WEN WBL15 WBLB15 VDD VSS write_driver
 
 * sense amplifiers on VDDP, AND mode and NOR mode; each replica group serves four columns
 XSAA0 RBL0 REF_AND0 SAE AND0 NAND0 VDDP VSS sense_amp

@@ -31,10 +31,12 @@ XG2 VSS DWWL VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps
 XG3 VSS DWWL VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
 
 * isolation clamps
-* DWL and DWWL reach the latch control and the PRE_B driver on VDD, so they are
-* held low while VDDP is off and while it comes back up.
+* DWL and DWWL reach the latch control and the PRE_B driver on VDD, and WEN the
+* write drivers on VDD, so they are held low while VDDP is off and while it comes
+* back up.
 XDWC DWL ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XDWWC DWWL ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XWENC WEN ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * precharge hold on VDD: PRE_B = PRE or DWL
 * Precharge stays off after CLK falls until DWL, and so every wordline, is low.

@@ -11,8 +11,8 @@ MODES = {"deep": 0, "light": 1, "shut": 2}
 
 # Groups on VDD have their own source. Groups on VDDP draw from the header's output through
 # a 0 V source each, so the header's own figure holds all of them.
-VDD_GROUPS = ["array", "replicas", "latches", "controller", "clock", "feet", "precharge", "header"]
-VDDP_GROUPS = ["buffers", "decoders", "rows", "timing", "writers", "amps", "logic"]
+VDD_GROUPS = ["array", "replicas", "latches", "controller", "clock", "feet", "precharge", "writers", "header"]
+VDDP_GROUPS = ["buffers", "decoders", "rows", "timing", "amps", "logic"]
 GROUPS = VDD_GROUPS + VDDP_GROUPS
 FUNCTIONS = ("AND", "NAND", "OR", "NOR", "XOR")
 

@@ -27,9 +27,9 @@ def test_known_run():
     assert currents["amps"] == pytest.approx(11.3)
     # the early windows are separate measures and must not be taken
     assert currents["controller"] == pytest.approx(169.1902)
-    # the header's figure less the seven VDDP groups (30.5 nA)
-    assert currents["header"] == pytest.approx(15.5)
-    assert total == pytest.approx(0.706726)
+    # the header's figure less the six VDDP groups (29.8 nA)
+    assert currents["header"] == pytest.approx(16.2)
+    assert total == pytest.approx(0.707426)
     assert sum(currents.values()) * 1e-3 == pytest.approx(total, rel=1e-4)
     assert len(currents) == len(GROUPS) == 15
 
@@ -40,7 +40,7 @@ def test_bad_runs_fail(tmp_path):
     with pytest.raises(MeasureError, match="0 lines give i_amps_na"):
         read_currents(variant(tmp_path, "i_amps_na ", "i_amp_na  "))
     with pytest.raises(MeasureError, match="add up"):
-        read_currents(variant(tmp_path, "i_total_ua          =  7.06726e-01", "i_total_ua          =  1.41345e+00"))
+        read_currents(variant(tmp_path, "i_total_ua          =  7.07426e-01", "i_total_ua          =  1.41485e+00"))
     with pytest.raises(MeasureError, match="i_array_na is"):
         read_currents(variant(tmp_path, "i_array_na          =  3.79989", "i_array_na          =  -3.79989"))
     with pytest.raises(MeasureError, match="more than the header"):
@@ -50,10 +50,10 @@ def test_bad_runs_fail(tmp_path):
 
 
 def test_tiny_negative_vddp_group_reads_as_zero(tmp_path):
-    currents, _ = read_currents(variant(tmp_path, "i_writers_na        =  7.000000e-01",
-                                        "i_writers_na        =  -2.000000e-03"))
-    assert currents["writers"] == 0.0
-    assert currents["header"] == pytest.approx(16.2)
+    currents, _ = read_currents(variant(tmp_path, "i_timing_na         =  1.500000e+00",
+                                        "i_timing_na         =  -2.000000e-03"))
+    assert currents["timing"] == 0.0
+    assert currents["header"] == pytest.approx(17.7)
 
 
 def test_no_figure_without_a_run(tmp_path, monkeypatch, capsys):
