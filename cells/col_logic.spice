@@ -50,33 +50,29 @@ XXN3 XO NOR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps
 XXP1 XP1 SL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XXP2 XP2 AND XP1 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XXP3 XO NOR XP2 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XXIN XOB XO VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XXIP XOB XO VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XXIN XOB XO VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+XXIP XOB XO VDD VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u    $ the XOR pin falls last at slow, 85 C
 
-* pin drivers, 10 fF each, as NOR2 with ISO
-* ISO stays high until the first rising edge after release, while VDDP is already
-* up. The series PMOS cuts each pull-up then, so the low clamp never fights a
-* driver that holds its pin high. Both PMOS are twice the old single pull-up to
-* keep the rise time.
-XDAN Y_AND NAND VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XDAP DAM NAND VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XDAI Y_AND ISO DAM VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* pin drivers, 10 fF each
+* The pull-ups of a column share one supply switch on ISO, so the low clamps never
+* fight a driver during the cycle after release when ISO is still high. With a
+* series device in every driver the NOR pin rose about 70 ps later at slow. The
+* switch is on whenever VDDP is up, so its width adds no leakage.
+XPSW PIN_SUPPLY ISO VDD VDD sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u    $ up to four pins of a column rise at once
+XDAN Y_AND NAND VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XDAP Y_AND NAND PIN_SUPPLY VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u    $ leaks 3.4 nA at fast in light sleep with its pin low
 XCAN Y_AND ISO VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XDNN Y_NAND AND VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XDNP DNM AND VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XDNI Y_NAND ISO DNM VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XDNN Y_NAND AND VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XDNP Y_NAND AND PIN_SUPPLY VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XCNN Y_NAND ISO VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XDON Y_OR ORB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XDOP DOM ORB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XDOI Y_OR ISO DOM VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XDON Y_OR ORB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XDOP Y_OR ORB PIN_SUPPLY VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XCON Y_OR ISO VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XDRN Y_NOR NORB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XDRP DRM NORB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XDRI Y_NOR ISO DRM VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XDRN Y_NOR NORB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XDRP Y_NOR NORB PIN_SUPPLY VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XCRN Y_NOR ISO VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XDXN Y_XOR XOB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XDXP DXM XOB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XDXI Y_XOR ISO DXM VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XDXN Y_XOR XOB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XDXP Y_XOR XOB PIN_SUPPLY VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XCXN Y_XOR ISO VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * wire
@@ -89,6 +85,7 @@ CORB ORB VSS 0.2f
 CNORB NORB VSS 0.2f
 CXO XO VSS 0.2f
 CXOB XOB VSS 0.2f
+CPIN_SUPPLY PIN_SUPPLY VSS 0.5f
 COY_AND Y_AND VSS 2f
 COY_NAND Y_NAND VSS 2f
 COY_OR Y_OR VSS 2f
