@@ -62,9 +62,9 @@ XMQN reset reset_bar VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd
 * Both edges of an output come from the buffers and never from a latch node. A
 * pull-down gated straight from a latch node coupled the last result back into
 * the next decision, and the offset sweep then flipped three times.
-XMOU OUT set_bar VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u    $ at 0.5 um this pair leaked 0.9 nA more in power-down at fast
+XMOU OUT set_bar VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u    $ the AND line feeds 2.7 um of gates in col_logic
 XMOD OUT reset VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMBU OUTB reset_bar VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMBU OUTB reset_bar VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMBD OUTB set VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMKOP OUT OUTB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKON OUT OUTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
