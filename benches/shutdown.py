@@ -1,4 +1,5 @@
 """Shut-down benches: supply current in the hold, or every row written and read back after the release."""
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -7,8 +8,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import pattern
-import argparse
-
 from benches.retention import (MODES, WAKE_SAVES, Segment, check_cycle, hold_deck, hold_plan, run, settled_levels,
                                settled_mean, wake_deck, window_means)
 from meas.waves import MeasureError, crossing, read_wrdata
@@ -23,12 +22,45 @@ HOLD_SAVES = ["vdd#branch", "v(supply)", "v(xdut.vgnd)", "v(xdut.vddp)", "v(xdut
 ROWS_HOLD_NS = 500.0
 FIRST_EDGE_NS = ROWS_HOLD_NS + 15.0
 
-# The contents are undefined after a shut-down, so every row is written before it is read.
-# Row r holds r in every group of four columns, so each word differs and each column stores both values.
-WORDS = {row: row * 0x1111 for row in range(pattern.ROWS)}
-CYCLES = [pattern.Cycle("idle", pd_req=1, pd_mode=MODES["shut"]), pattern.Cycle("idle")] + \
-    [pattern.Cycle("write", a=row, d=WORDS[row]) for row in range(pattern.ROWS)] + \
-    [pattern.Cycle("read", a=row) for row in range(pattern.ROWS)]
+# Each run writes and reads back its own block of ROWS_PER_RUN rows, from SIGNOFF_ROWS, so the
+# blocks of the spec row's runs together cover the array once. The 34 cycles of all 16 rows in one
+# transient did not finish within an hour at fast.
+ROWS_PER_RUN = 4
+
+
+def row_words(first):
+    """Words of the block of rows from first on.
+
+    Each even row holds its own number in every nibble and the next row the complement, so
+    every word differs and every column stores both values within any block of even start.
+    """
+    if first % 2 or first < 0 or first + ROWS_PER_RUN > pattern.ROWS:
+        raise MeasureError(f"no block of {ROWS_PER_RUN} rows starts at row {first}")
+    words = {}
+    for row in range(first, first + ROWS_PER_RUN):
+        even = row - row % 2
+        words[row] = even * 0x1111 ^ (0xFFFF if row % 2 else 0)
+    return words
+
+
+def row_cycles(words):
+    """Release from shut-down, then a write of every row in words and a read of each."""
+    return [pattern.Cycle("idle", pd_req=1, pd_mode=MODES["shut"]), pattern.Cycle("idle")] + \
+        [pattern.Cycle("write", a=row, d=word) for row, word in words.items()] + \
+        [pattern.Cycle("read", a=row) for row in words]
+
+
+def first_row():
+    value = os.environ.get("SIGNOFF_ROWS")
+    if value is None:
+        raise MeasureError("SIGNOFF_ROWS is not set, so no block of rows is chosen")
+    try:
+        number = float(value)
+    except ValueError:
+        number = None
+    if number is None or number != int(number):
+        raise MeasureError(f"SIGNOFF_ROWS = {value!r} is no row number")
+    return int(number)
 
 
 def hold_current(levels, vdd, folder):
@@ -44,11 +76,11 @@ def hold_current(levels, vdd, folder):
                         "shut-down supply current", falling=True)
 
 
-def read_back_errors(waves, vdd):
+def read_back_errors(waves, cycles, vdd):
     """Wrong output bits over the reads that follow the writes."""
     rows = {row: 0 for row in range(pattern.ROWS)}
     errors = 0
-    for index, cycle in enumerate(CYCLES):
+    for index, cycle in enumerate(cycles):
         if cycle.op == "write":
             rows[cycle.a] = cycle.d
         elif cycle.op == "read":
@@ -57,28 +89,31 @@ def read_back_errors(waves, vdd):
     return errors
 
 
-def read_back(levels, vdd, folder):
-    changes = [0.0] + [pattern.edge_ns(index, FIRST_EDGE_NS) + pattern.HOLD_NS for index in range(len(CYCLES) - 1)]
-    end = pattern.edge_ns(len(CYCLES), FIRST_EDGE_NS) + 1.0
+def read_back(levels, vdd, folder, first):
+    cycles = row_cycles(row_words(first))
+    changes = [0.0] + [pattern.edge_ns(index, FIRST_EDGE_NS) + pattern.HOLD_NS for index in range(len(cycles) - 1)]
+    end = pattern.edge_ns(len(cycles), FIRST_EDGE_NS) + 1.0
     saves = WAKE_SAVES + [f"v(xdut.rwl{r})" for r in range(16)] + \
         [f"v(xdut.rbl{c})" for c in range(16)] + [f"v(xdut.ref_and{g})" for g in range(4)] + \
         [f"v(xdut.ref_nor{g})" for g in range(4)] + pattern.output_vectors()
-    run(wake_deck(levels, CYCLES, changes, FIRST_EDGE_NS, end, vdd, vdd, "shut", saves, ROWS_HOLD_NS), folder, "rows")
+    run(wake_deck(levels, cycles, changes, FIRST_EDGE_NS, end, vdd, vdd, "shut", saves, ROWS_HOLD_NS), folder, "rows")
     waves = read_wrdata(folder / "wake.txt", expect=saves)
     crossing(waves.time * 1e9, waves["v(pd_req)"], vdd / 2, "fall", ROWS_HOLD_NS, end)
-    return read_back_errors(waves, vdd)
+    return read_back_errors(waves, cycles, vdd)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--rows", action="store_true", help="write and read back every row after the release")
+    parser.add_argument("--rows", action="store_true",
+                        help="write and read back the block of rows from SIGNOFF_ROWS on after the release")
     arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    first = first_row() if arguments.rows else None
     levels = settled_levels(folder, vdd, "shut")
     print(f"vgnd_shut_mv = {levels['v(vgnd)'] * 1e3:.1f}")
     if arguments.rows:
-        print(f"errors = {read_back(levels, vdd, folder)}")
+        print(f"errors = {read_back(levels, vdd, folder, first)}")
     else:
         print(f"i_shut_ua = {hold_current(levels, vdd, folder) * 1e6:.4f}")
 
