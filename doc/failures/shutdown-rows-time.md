@@ -10,5 +10,7 @@ Fix: the write and read-back are spread over four runs of the shutdown_errors ro
 |---|---|---|---|
 | 0 to 3 | 0000, FFFF, 2222, DDDD | 0 | 22.8 |
 | 4 to 7 | 4444, BBBB, 6666, 9999 | 0 | 23.6 |
+| 8 to 11 | 8888, 7777, AAAA, 5555 | 0 | 21.9 |
+| 12 to 15 | CCCC, 3333, EEEE, 1111 | 0 | 22.3 |
 
-Runs: `signoff sim signoff/blazerow.toml shutdown_rows --corner fast --at rows=R --samples 0`, one thread each, on a machine loaded to all eight cores. Blocks of four rows still take about 23 minutes, against the 15 that CI can give one run.
+Runs: `signoff sim signoff/blazerow.toml shutdown_rows --corner fast --at rows=R --samples 0`, one thread each, on a machine loaded to all eight cores. Blocks of four rows still take 22 to 24 minutes, against the 15 that CI can give one run.
