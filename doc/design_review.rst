@@ -287,3 +287,138 @@ from Monte Carlo. The figures in the table are the reviewer's unless a bench is 
        the last result through power-down. After release the first operation is issued
        on the edge after READY rises, and its own SAE sets the outputs.
      - retention (wake and ready); controller_reset
+
+Review of the built specification
+----------------------------------
+
+The macro as signed off (double-tail amplifiers, extracted column, column model, controller
+testbench) was read again against its netlists, benches and datasheet, and the compute
+bench was run outside CI with another data pattern where the levels are closest. That run
+gave no wrong bit. The cases below came out of the reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The datasheet let the clock run in power-down. The input latches' enable and the
+       controller's clocked cells then switched every cycle, about 12 to 14 uA at 100 MHz,
+       which the leakage hold never saw because it held CLK low.
+     - blocks leakage in an allowed mode
+     - A latch-based clock gate on VDD at the macro's entry, enabled by PG_EN, stops the
+       clock for the controller and the input latches in every power-down mode. It opens
+       again for the first rising edge after PD_REQ falls.
+     - deep_sleep_current at fast, the highest of the clock stopped low, stopped high and
+       running at 100 MHz, each with the host pins low and high; controller_bench (no edge
+       of the gated clock in any power-down)
+   * - F2
+     - The model is compared with a four-column slice driven through 500 ohm sources, not
+       with the macro, so at slow, -40 C it is 15.5% short of the compute bench's access
+       time, and slow at 85 C is never compared.
+     - degrades the model
+     - Not built yet. The slice is to take its wordlines, dummy wordline and SAE from the
+       macro's decoder, row drivers and full SAE load.
+     - not covered yet (signoff/pending, review-F2)
+   * - F3
+     - RST_N cleared the power-down flip-flop, so a reset while PD_REQ was high raised
+       PG_EN and READY and left retention.
+     - degrades the handshake
+     - While RST_N is low the controller's state follows PD_REQ and PD_MODE, so READY,
+       PG_EN, ISO, SLEEP and SHUT follow PD_REQ, and a reset released with PD_REQ high
+       leaves the macro in the requested mode.
+     - controller_bench (resets in every mode with PD_REQ high and low, the clock running
+       and stopped); controller_reset (every output known in reset in each mode)
+   * - F4
+     - The sensing bench sets no start state on the amplifiers, so an amplifier that never
+       decides passes where its power-up state is the expected value.
+     - coverage gap on sensing
+     - Not built yet. Every amplifier is to start on the wrong side and must make an edge
+       after SAE.
+     - not covered yet (signoff/pending, review-F4)
+   * - F5
+     - margin_mv subtracts five times 8 mV, while the model's estimate with the macro's
+       own SAE edge is 9.19 mV at fast.
+     - degrades margin (stated high)
+     - Not built yet. An offset run with the macro's SAE chain and load at typical and
+       fast.
+     - not covered yet (signoff/pending, review-F5)
+   * - E9
+     - The double-tail amplifier put access at slow, 85 C at 2.31 ns, so the 2 ns stretch
+       row is missed.
+     - misses a stretch row
+     - Not built yet. The time is to come out of SAE to the last output.
+     - access_time_stretch (printed, missed)
+   * - E10
+     - The access-time and compute plots and most crossing rows are from earlier
+       amplifiers.
+     - degrades the datasheet
+     - Not built yet. They are to be run again with the amplifier as built.
+     - not covered yet (signoff/pending, review-E10)
+   * - E11
+     - The wake-up runs started with VGND at 0.42 to 0.5 V, although the deck set the
+       operating point's 0.19 V, so the start was not the settled power-down state.
+     - coverage gap on wake_time
+     - Each wake-up run first holds the macro in the mode it wakes from, entered by a
+       reset with PD_REQ high, until the run's own power-down state has settled, and the
+       release starts from there. Setting every extracted VGND piece with .ic did not help,
+       because a uic start does not hold those values (wake start note).
+     - retention at slow (-40 and 85 C) and fast; light_wake at slow (-40 and 85 C)
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The power modes, the new access budget and the drawn sensing core were read by hand
+against the cells as built before any of them was started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - In deep sleep a FOOT clamp to VDD meets the row driver's PMOS drain, whose well is
+       on VDDP, and a host pin held high meets the input latch's pass PMOS. Both
+       forward-bias into the VDDP well and power the periphery back up, about 2 uA by
+       estimate.
+     - blocks the sleep budgets
+     - Every signal from VDD into VDDP and every host pin enters through a gate. FOOT comes
+       from a last inverter on VDD fed by its clamped WWL, and the input latches sit on VDD.
+     - deep_sleep_vddp (VDDP with every host pin high, clock stopped and running, at fast);
+       deep_sleep_current; planted fault foot_on_vddp (deep_sleep_retained)
+   * - P2
+     - With the bitline precharge on VDD and the reference precharge on VDDP, PRE_B falls
+       in sleep and every precharge device turns on, and a droop of VDDP moves both
+       references against the bitlines in operation.
+     - blocks the sleep budgets and the margin after wake-up
+     - Every precharge device and the PRE_B driver are on VDD, and PRE_B is held high in
+       every power-down mode.
+     - wake_margin and wake_errors (first compute after a deep-sleep release, slow at -40
+       and 85 C, and fast); vddp_at_sae at typical and slow; deep_sleep_current
+   * - P3
+     - Isolation asserted in light sleep would clamp the Y pins against powered pin
+       drivers, about 3 mA by estimate, and the outputs would not hold.
+     - blocks the leakage row
+     - Isolation only in deep sleep and shut-down.
+     - light_sleep_current at fast with the clock running; controller_bench (ISO never high
+       in light sleep); planted fault iso_in_light_sleep (controller_bench)
+   * - P4
+     - The access split was taken at sf, 85 C, while slow gives 2.21 and 2.31 ns.
+     - blocks the new access budget as written
+     - Not built yet. The split at slow is the budget, and the time is to come out of SAE
+       to the last output.
+     - not covered yet (signoff/pending, review-P4)
+   * - P5
+     - Replica lines built from whole strapped cells add 256 latches and tie VGND to VSS,
+       and routing each reference to four columns adds wire that its bitlines lack.
+     - blocks leakage; degrades margin
+     - Not built yet. Replica lines from the read-port half of the cell, with matching wire.
+     - not covered yet (signoff/pending, review-P5)

@@ -1,6 +1,6 @@
 # blazerow
 
-blazerow is a 16-word by 16-bit SRAM hard macro for IHP SG13G2 (sg13_lv devices, 1.2 V) for the data memory of a low-power microcontroller. Besides plain reads and writes it computes AND, NAND, OR, NOR and XOR of two stored rows in one read cycle, and it has a retention power-down with a guaranteed wake-up.
+blazerow is a 16-word by 16-bit SRAM hard macro for IHP SG13G2 (sg13_lv devices, 1.2 V) for the data memory of a low-power microcontroller. Besides plain reads and writes it computes AND, NAND, OR, NOR and XOR of two stored rows in one read cycle, and it has three power-down modes with a guaranteed wake-up: deep sleep keeps the data with the periphery switched off behind a thick-oxide header, light sleep keeps the periphery powered and the outputs held, and shut-down keeps nothing.
 
 A compute cycle turns on two read wordlines at once. Each column's read bitline then falls at a rate set by the number of selected cells that store 0, and two double-tail latch amplifiers per column compare it with two replica reference lines. The AND-mode amplifier tells "no cell conducts" from "one or two", the NOR-mode amplifier tells "two" from "one or none", and XOR is the static NOR of the two. The whole macro is hand-written SPICE on the kit's devices, and the controller is SystemVerilog synthesised to the kit's standard cells, which every macro bench simulates as transistors. One read column (16 cells and the RBL precharge) is drawn by a gdstk script, and every macro bench simulates its extracted netlist sixteen times.
 
@@ -9,12 +9,15 @@ A compute cycle turns on two read wordlines at once. Each column's read bitline 
                                        +-> 16 row drivers -> RWL, WWL, FOOT -> 16 x 16 9T cells -> RBL[c]
  B[3:0] -> input latch -> decoder B --+  (EN_B only in compute)     (cell ground VGND)      |
                                                                                            v
- CLK, OP, PD_REQ -> controller -> PRE, RD_EN, WR_EN, EN_B, PG_EN, SAME      precharge; D -> input latch -> write driver
-                    READY
+ CLK -> clock gate -> CLK_G        precharge; D -> input latch -> write driver
+ OP, PD_REQ, PD_MODE -> controller -> PRE, RD_EN, WR_EN, EN_B, PG_EN, SAME, ISO, SLEEP, SHUT
+                        READY
  RD_EN -> dummy wordline -+-> 4 replica groups (AND line: 1 port on 2C, NOR line: 3 ports on 2C) -> REF_AND[g], REF_NOR[g]
                           +-> SAE chain (read-port stacks) -> SAE -> 2 double-tail amplifiers per column
                                                                -> output logic -> Y_AND Y_NAND Y_OR Y_NOR Y_XOR [c]
- PG_EN -> NMOS power gate with diode clamp -> VGND
+ PG_EN, SHUT -> NMOS power gate with diode clamp and clamp switch -> VGND
+ SLEEP -> thick-oxide header, two stages -> VDDP (decoders, wordline stages, SAE chain, amplifiers, output logic)
+ ISO -> clamps on every wordline, DWL, DWWL, SAE and WEN; Y pins driven low
 ```
 
 ## Results
@@ -124,7 +127,7 @@ make controller-bench
 
 `make model` fits the model at every corner, compares its access time with the transistor slice and runs the long records. `make controller-bench` fits it at typical and runs the reset test and the controller testbench in Icarus. The datasheet describes both.
 
-Other targets: `make tables` regenerates the sizing tables in tables/, `make layout` draws the column into build/gds/column.gds and `make layout-plot` draws its picture, `make area` prints the macro's area estimate, `make leakage` prints every block's power-down leakage at the fast corner, `make sensing` runs the replica-ratio and sensing bench of one replica group at every corner at both temperature ends, `make mismatch` runs it with 30 mismatch samples at sf at both temperature ends, and `make flow` takes the controller through the OpenROAD flow. The decoder bench runs alone with `signoff sim signoff/blazerow.toml decoder --corner slow`.
+Other targets: `make tables` regenerates the sizing tables in tables/, `make layout` draws the column into build/gds/column.gds and `make layout-plot` draws its picture, `make area` prints the macro's area estimate, `make leakage` prints every block's current at the fast corner in deep sleep, light sleep and shut-down and `make leakage-plot` draws them, `make power-modes` runs the deep-sleep, light-sleep and shut-down benches at fast, `make sensing` runs the replica-ratio and sensing bench of one replica group at every corner at both temperature ends, `make mismatch` runs it with 30 mismatch samples at sf at both temperature ends, and `make flow` takes the controller through the OpenROAD flow. The decoder bench runs alone with `signoff sim signoff/blazerow.toml decoder --corner slow`.
 
 A whole run of `bash .ci/run` on this machine (8 cores) took 2477 s (commit c3b8617), over the 30 minutes that CI aims at: 1772 s for the macro's rows, 680 s for its planted faults and under a minute for the column.
 

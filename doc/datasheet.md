@@ -1,6 +1,6 @@
 # blazerow datasheet
 
-blazerow is a 16 x 16 SRAM macro with 9T cells on IHP SG13G2 (sg13_lv devices). It reads and writes one 16-bit word per cycle, and in a compute cycle it returns AND, NAND, OR, NOR and XOR of two stored words on five output buses. A retention power-down keeps all 256 bits on a clamped cell ground, and the macro is ready again on the first rising clock edge after release.
+blazerow is a 16 x 16 SRAM macro with 9T cells on IHP SG13G2 (sg13_lv devices). It reads and writes one 16-bit word per cycle, and in a compute cycle it returns AND, NAND, OR, NOR and XOR of two stored words on five output buses. Three power-down modes are offered. Deep sleep keeps all 256 bits on a clamped cell ground and switches the periphery off behind a header, light sleep keeps the periphery powered and the outputs held, and shut-down keeps nothing. From every mode the macro is ready again on the first rising clock edge after release.
 
 ## Pins
 
@@ -14,6 +14,7 @@ blazerow is a 16 x 16 SRAM macro with 9T cells on IHP SG13G2 (sg13_lv devices). 
 | B[3:0] | input | second row of a compute; ignored in read and write |
 | D[15:0] | input | write data |
 | PD_REQ | input | power-down request, high for as long as the macro sleeps |
+| PD_MODE[1:0] | input | power-down mode, sampled with PD_REQ: 0 deep sleep, 1 light sleep, 2 shut-down, 3 as deep sleep |
 | READY | output | high when the macro accepts operations |
 | Y_AND[15:0] | output | AND of rows A and B; in a read, the word in row A |
 | Y_NAND[15:0] | output | NAND of rows A and B; in a read, its complement |
@@ -71,15 +72,57 @@ Access time and clock to output of the compute bench at every corner, with the e
 
 The runs are those of `make access-runs`: runs A and B of the timing table, and `signoff sim signoff/blazerow.toml compute --corner sf --at temp=-40,85 --samples 0 --out build/run-access/sf` and the same with `fs` and `build/run-access/fs`. `make access-plot` draws the figure from them.
 
-## Power-down
+## Power modes
 
-PD_REQ high at a rising edge lets the current cycle finish, then drops READY, turns the power gate off and turns precharge off. The cell ground VGND rises until the diode clamp holds it, about 0.18 V at slow, 85 C and 0.26 V at slow, -40 C (retention bench). The periphery stays on VDD in a parked state. When PD_REQ falls the power gate turns on at once through gates and precharge returns together with it. READY rises on the first rising edge after release, and the first operation may be issued on the edge after that.
+The macro has three power-down modes, chosen by PD_MODE when PD_REQ is sampled high at a rising edge. The array keeps its data on a clamped cell ground in deep and light sleep, and the periphery sits on its own supply, VDDP, behind a thick-oxide header that is off in deep sleep and shut-down.
 
-| Parameter | Figure | Limit | Condition and run |
-|---|---|---|---|
-| release to first correct compute | 22.6 ns | 30 ns | slow, 85 C (22.4 ns at -40 C), retention bench, sign-off run of commit f7f7e00 |
-| release one setup time before an edge, to first correct compute | 13.8 ns | | slow, 85 C (13.6 ns at -40 C), same run |
-| bits lost over power-down, the 3 us leakage hold and wake-up | 0 | 0 | slow, -40 and 85 C, and fast, same run |
+| PD_MODE | Mode | Array | Periphery (VDDP) | Outputs | Data |
+|---|---|---|---|---|---|
+| 0 or 3 | deep sleep | VGND on the diode clamp | header off | clamped low | kept |
+| 1 | light sleep | VGND on the diode clamp | header on, parked | hold their last value | kept |
+| 2 | shut-down | clamp switch open, VGND floats up | header off | clamped low | lost |
+
+Deep sleep is the retention power-down that the specification's leakage and wake-up rows judge. Light sleep is the power-down that the macro had before the header, for a host that wants the outputs to hold and no inrush at wake-up. Shut-down keeps nothing, and after it every row must be written before it is read.
+
+### Domains
+
+VDD stays on in every mode. It feeds the cells, every precharge device of the read bitlines and the replica lines, the PRE_B driver, the FOOT inverters, the input latches and their enable, the controller, the clock gate, the header with its driver, the power gate and every clamp. VDDP feeds the rest of the periphery: the control buffers, both decoders, the read and write wordline stages, the dummy wordlines, the SAE chain, the sense amplifiers and the output logic with the pin drivers. The write drivers sit on VDD, with WEN clamped low, so both write bitlines stay high through every mode as they do between writes, and no cell node leaks into a collapsed line.
+
+Every signal that crosses from VDD into VDDP, and every host pin, enters through a gate, so nothing on VDD can forward-bias a drain in the VDDP domain when the header is off. The signals that go the other way (the dummy wordlines, SAE and the write wordlines that feed the FOOT inverters) are clamped low by NMOS devices on ISO, as are every read and write wordline. The Y pins are driven low through their drivers' isolation input. Isolation is asserted only in deep sleep and shut-down, because in light sleep the pin drivers are powered and hold the outputs.
+
+### Entry and exit
+
+PD_REQ and PD_MODE are sampled on the rising edge with the same 1 ns setup and 0.2 ns hold as the other inputs. On the sampling edge the cycle in flight has finished, READY falls, PG_EN falls and turns the array's power gate off, and precharge stays off so the read lines float down. In deep sleep and shut-down ISO rises on the same edge and SLEEP turns the header off, so VDDP decays over microseconds while the clamps hold every wordline and output low. In shut-down SHUT also opens the switch in series with the diode clamp and VGND floats up.
+
+A clock gate at the macro's entry stops the clock for the controller and the input latches in every mode, so the host may keep the clock running. When PD_REQ falls, PG_EN, the header and the clamp switch turn on at once through gates. The header turns on in two stages: a narrow first stage charges VDDP, and once a detector sees VDDP at about 0.8 of VDD the main stage turns on. The clock gate reopens, ISO falls and READY rises on the first rising edge after the release, and the first operation may be issued on the edge after that. A reset while PD_REQ is high keeps the macro in the requested mode.
+
+The timing diagram under Operation was drawn before the power modes and shows the power-down of that time, which is light sleep now. A diagram of deep-sleep entry and exit, with ISO and VDDP, is scripted (`make timing-run` and `make timing-plot`) but was not drawn for this datasheet.
+
+### Figures
+
+The figures below are from single runs of the project's benches, `signoff sim signoff/blazerow.toml BENCH --corner CORNER --samples 0`, on the commit named, with the extracted column and the other blocks as schematics. Currents are the mean from VDD once the hold has settled (two windows within 5% or 10 nA, or still falling, which bounds the settled value from above). Wake-up runs from the release of PD_REQ to the last settled output of the first compute, with the release 0.2 ns after a rising edge, the latest for its cycle.
+
+| Parameter | Deep sleep | Light sleep | Shut-down | Limit | Bench and run |
+|---|---|---|---|---|---|
+| supply current, fast, 1.32 V, 85 C | 0.84 to 0.96 uA settled over the clock and pin cases, 1.03 uA as the bench's upper bound | 2.16 uA, clock running | 0.72 uA | 0.75 / 3 / 0.4 uA | deep_sleep and light_sleep at commit 2c45646, shutdown at commit 4ba959b |
+| supply current with the clock stopped low, fast | 0.91 uA | | | 2 uA (specification) | retention, commit df1c9c5 |
+| VDDP with every host pin high, fast | 23.8 mV | | | 0.1 V | deep_sleep, commit 2c45646 |
+| wake-up to the first correct compute, slow, 85 C | 23.0 ns | 23.2 ns | | 30 ns | retention and light_wake, commit 0c64295 |
+| wake-up, slow, -40 C | | 23.1 ns | | 30 ns | light_wake, commit 262d38f |
+| wake-up, fast | 21.3 ns | | | | retention, commit df1c9c5 |
+| first compute after release, margin less five 8 mV sigmas | 57.0 mV (slow, 85 C), 69.6 mV (fast) | 57.1 mV (slow, 85 C) | | 20 mV | same runs |
+| peak supply current at wake-up, fast | 7.1 mA | none (header on) | | 10 mA | retention_0v9, commit d02d908 |
+| release to VDDP within 10 mV of VDD | 1.8 ns (fast) | | | 5 ns at slow | retention_0v9, commit d02d908 |
+| bits lost | 0 | 0 | all (rewritten) | 0 | every run above |
+| write and read back of every row after release | | | 0 errors | 0 | shutdown_rows at fast, four runs of four rows, commit d02d908 |
+
+Deep sleep misses its own 0.75 uA row. In deep sleep only the VDD domain draws current, and at fast the controller takes about 0.29 uA of it (40 standard cells, two of them scan flip-flops with asynchronous set and reset for the power-down state), the array with its clamp most of the rest, the footers' gates about 0.11 uA and the input latches 0.04 to 0.1 uA (short block runs and the per-block deck, deep-sleep current note). The bench's worst case is its first, with the clock stopped low and the pins low, because VDDP starts from the level a uic start leaves and drains over the whole 3 us hold. Shut-down misses its 0.4 uA row for the same reason, with the controller the largest part. The deep-sleep current note in doc/failures gives every attempt, and moving the controller's sequencing onto VDDP, which would save about 0.13 uA by estimate, is the next step.
+
+In operation the header holds VDDP within 10 mV of VDD at every SAE rising edge (9.2 mV at typical, 7.2 mV at slow, 85 C and 7.3 mV at slow, -40 C, against a 30 mV row). VDDP sags further while the amplifiers and the pins switch, to 61.6 mV under VDD at typical and 55 to 57 mV at slow. That sag and the isolation of the pin drivers cost access time. At slow the access time is 2.389 ns at 85 C and 2.334 ns at -40 C, against 2.31 and 2.21 ns before the header, which is more than the 3% that the header was allowed (access with header note). The compute figures are from the compute bench at commit e7a00da (slow) and the typical run of commit d02d908.
+
+The header is 1,800 um of sg13_hv_pmos at L = 0.45 um in a 200 um first stage and a 1,600 um main stage, with its drivers and detector in sg13_lv. It takes about 1,579 um2 by the area estimate, and no decoupling capacitor is added on VDDP.
+
+The bar chart of each mode's current by block (`make leakage` then `make leakage-plot`, doc/figures/leakage_by_mode.png) was not drawn for this datasheet. The chart of the power-down current by block further down is from before the power modes.
 
 ## Power
 
@@ -94,7 +137,7 @@ The supply power of each operation was taken at the typical corner (1.2 V, 27 C)
 | continuous compute, inputs through their complement in every cycle | 0.70 mW | 7.0 pJ | 1.5 mW | typical, power bench, sign-off run of commit f7f7e00 | extracted column |
 | standby current, clock stopped | 0.085 uA | | | typical, `signoff sim signoff/blazerow.toml standby --corner typical,fast --samples 0 -j 2 --out build/run-standby`, commit f64b399 | extracted column |
 | standby current, clock stopped | 3.90 uA | | | fast, 1.32 V, 85 C, same run | extracted column |
-| supply current in power-down | 1.94 uA | | 2 uA | fast, 1.32 V, 85 C, retention bench, sign-off run of commit f7f7e00 | extracted column |
+| supply current in power-down, before the power modes (now light sleep) | 1.94 uA | | 2 uA | fast, 1.32 V, 85 C, retention bench, sign-off run of commit f7f7e00 | extracted column |
 
 `make power-ops` runs the four operations one after the other and `make standby` runs the standby bench. A read and a compute both precharge and sense every column and drive the outputs, so they cost far more than a write, which moves only the write bitlines, one write wordline and the input latches. With the double-tail amplifier a read rose by 0.160 mW and a compute by 0.163 mW against the StrongARM (0.500 mW and 0.495 mW at commit 2423b6b), while write and idle stayed within 0.001 mW, so the increase comes with the cycles that fire the amplifiers. A read and a compute now cost the same to within 0.5%. Against the first double-tail amplifier (0.573 mW and 0.611 mW at commit 9a637d5) a read costs 0.087 mW more and a compute 0.047 mW more. The amplifier changed only by its completion devices and by narrower output PMOS. We think the rise comes with the completion devices, which pull both drains fully down about 0.3 ns after every SAE edge, so both are recharged in every cycle, but this was not run separately. The power bench that the power row judges drives its inputs to their complement after the hold time and back one setup time before the edge, as every macro bench does to check both limits, and with the first double-tail amplifier the extra input switching cost about 0.04 mW (0.647 mW from `signoff sim signoff/blazerow.toml power --corner typical --samples 0 -j 2 --out build/run-power` at commit 9a637d5, against that commit's 0.611 mW). In the sign-off run of commit f7f7e00 the power bench gave 0.696 mW, 0.038 mW above the compute of the table.
 
