@@ -45,8 +45,8 @@ The timing figures come from the compute bench with the extracted column (the ot
 | Parameter | Typical, 27 C | Slow, -40 C | Slow, 85 C | Fast, 85 C |
 |---|---|---|---|---|
 | supply | 1.2 V | 1.08 V | 1.08 V | 1.32 V |
-| setup of A, B, D, OP, PD_REQ before CLK rises | 1 ns | 1 ns | 1 ns | 1 ns |
-| hold of A, B, D, OP after CLK rises | 0.2 ns | 0.2 ns | 0.2 ns | 0.2 ns |
+| setup of A, B, D, OP, PD_REQ, PD_MODE before CLK rises | 1 ns | 1 ns | 1 ns | 1 ns |
+| hold of A, B, D, OP, PD_MODE after CLK rises | 0.2 ns | 0.2 ns | 0.2 ns | 0.2 ns |
 | access time, RWL to last output | 1.36 ns | 2.21 ns | 2.31 ns | 1.05 ns |
 | clock to output | 1.75 ns | 2.82 ns | 2.92 ns | 1.34 ns |
 
@@ -250,7 +250,9 @@ Long records. With each corner's parameters the model writes eight patterns (all
 
 ## Controller
 
-rtl/controller.sv has a self-checking testbench (benches/controller_tb.sv) that runs the controller RTL in Icarus inside the macro's logic (input latches, decoders, row drivers, dummy wordlines, precharge hold and write drivers, with the delays fitted at typical) around sixteen column models and a reference memory. Four fixed-seed sequences run 6,015 cycles of reads, computes (327 of them with A equal to B), writes, idle cycles, 198 power-downs and 70 resets, with A, B, D and OP changing at the hold limit and settling one setup time before the edge. About 235,000 checks cover every output word at the access time and again at the next SAE, the array contents, the wordline selection, wordlines rising only while CLK is high, precharge never on together with a read wordline, and the READY and PG_EN handshake. It found one fault in the circuit, precharge turning off 10 to 18 ps after the wordlines rose, which was mended in the dummy wordline block.
+rtl/controller.sv has a self-checking testbench (benches/controller_tb.sv) that runs the controller RTL in Icarus inside the macro's logic (clock gate, input latches, decoders, row drivers, dummy wordlines, precharge hold, write drivers and the isolation of the outputs, with the delays fitted at typical) around sixteen column models and a reference memory. Fixed-seed sequences run 8,035 cycles of reads, computes, writes and idle cycles, 190 power-downs in all three modes (86 of them with the clock stopped, 157 mode changes between power-downs) and 84 resets (36 released with PD_REQ high), with A, B, D and OP changing at the hold limit and settling one setup time before the edge. About 455,000 checks cover every output word at the access time and again at the next SAE, the array contents (read back after every deep and light sleep, rewritten after every shut-down), the wordline selection, wordlines rising only while CLK is high, precharge never on together with a read wordline, READY, PG_EN, ISO, SLEEP and SHUT in every phase, ISO never high in light sleep, and no edge of the gated clock in a power-down. Earlier it found one fault in the circuit, precharge turning off 10 to 18 ps after the wordlines rose, which was mended in the dummy wordline block.
+
+The power-down state is two flip-flops with asynchronous set and reset, so that a reset while PD_REQ is high keeps the macro in the requested mode. Yosys does not map such a flip-flop onto the kit's cells by itself, so the synthesis script maps it onto sg13g2_sdfbbp_1 with the scan pins tied low. With the three operation latches the controller keeps to five sequential cells, 40 cells and 509.8 um2 in all.
 
 ## Area
 
@@ -258,4 +260,4 @@ The read column (16 cells and the RBL precharge) is drawn and measures 6.30 x 44
 
 ![Drawn read column](figures/column_layout.png)
 
-The rest of the macro is not drawn, so its area is an estimate (`make area`). The array is the drawn column sixteen times, 4,453 um2. Every other block is counted at the kit's standard-cell density, which the synthesised controller gives as 1.94 um2 per um of device width (323 um2 of standard cells for 166 um of width). The periphery's 1,529 um of device width then takes 2,972 um2, and with the controller's 323 um2 the periphery comes to 3,295 um2. The 32 sense amplifiers are half of it. Array and periphery add up to 7,748 um2. This leaves out the wiring between blocks and the supply and pin rings. With the periphery placed at 70% utilisation, as a standard-cell block usually is, the macro comes to about 9,160 um2, roughly 101 x 91 um if the periphery keeps to the array's width.
+The rest of the macro is not drawn, so its area is an estimate (`make area`). The array is the drawn column sixteen times, 4,453 um2. Every thin-oxide block is counted at the kit's standard-cell density, which the synthesised controller gives as 1.92 um2 per um of device width (509.8 um2 of standard cells for 265.3 um of width). The header's thick-oxide devices are counted at their own finger pitch (width times the 0.45 um gate and 0.38 um of diffusion), which with its drivers gives 1,579 um2. The periphery then comes to 5,730 um2, of which the 32 sense amplifiers take 1,961 um2 and the header 1,579 um2, and array and periphery add up to 10,182 um2. This leaves out the wiring between blocks and the supply and pin rings. With the periphery other than the header placed at 70% utilisation, as a standard-cell block usually is, the macro comes to about 12,000 um2.
