@@ -39,3 +39,5 @@ The light-sleep bench (`signoff sim signoff/blazerow.toml light_sleep --corner f
 ## Controller split, not made
 
 The next cut would move the controller's operation sequencing onto VDDP and keep only the power-down state on VDD. Of the 40 cells of `make controller`, 19 would stay on VDD: both state flip-flops (sg13g2_sdfbbp_1), the request decode with the set and reset gates, and the gates of PG_EN, READY, SLEEP, SHUT and PRE. The other 21 (the three operation latches, the operation decode, the A and B compare, RD_EN, WR_EN and the CLK term of PRE) would move. The cell leakage of the kit's slow liberty gives the moved cells 48 % of the controller's total, so we expect about 0.13 uA less in deep sleep and shut-down out of the controller's 0.26 to 0.30 uA, less a clamp on the CLK term of PRE. That alone does not bring the deep-sleep bench under 0.75 uA in every case above. The split needs the synthesis, the SPICE netlist, the flow, the macro netlist, the retention bench's state flip-flop paths and the controller benches to change together, and it was not started.
+
+In the run of `bash .ci/run` on commit b8361bc the shut-down bench gave 0.797 uA at fast with the write drivers on VDD, against 0.724 uA as first built, so holding the write bitlines high did not lower the shut-down current. The same run's retention bench gave 0.963 uA in deep sleep with the clock stopped low (locked leakage row, 2 uA).
