@@ -24,52 +24,68 @@ A compute cycle turns on two read wordlines at once. Each column's read bitline 
 
 The column comes from the extraction of its drawn layout (capacitance only). Every other block is the schematic with estimated wire loads and junction areas, simulated in ngspice with the controller as the kit's standard-cell transistors. The column model (model/column.sv) takes its constants from block runs at each corner and is held to a transistor slice at the same corner.
 
-The figures below are from the sign-off of commit c3b8617 in a fresh clone with an empty HOME (`bash .ci/run`, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml). It ended SIGNOFF PASS for the macro and for the column, with signoff/pending empty. The run of commit f7f7e00 gave the same row figures, and the datasheet cites it. Where a row spans corners the worst is shown.
+The figures below are from `bash .ci/run` on commit b8361bc in a fresh clone with an empty HOME, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml. Its spec check ended OPEN with 39 of 43 items met, and the four it missed are the own rows listed in signoff/pending (deep-sleep and shut-down current, and the two rows that hold the access time with the header to 1.03 times its value before). The run was still in its planted faults when this page was written, so its final verdict is not given here. Where a row spans corners the worst is shown. Every macro figure is from the schematic of every block but the column, which is its extraction; signoff's table calls the whole "schematic" because the macro's configuration has no layout of its own.
 
-| Row | Limit | Figure | Corner | Source | Bench |
-|---|---|---|---|---|---|
-| function_typical, wrong or unchecked bits | 0 | 0 | typical | extracted column | compute |
-| function, wrong or unchecked bits | 0 | 0 | typical; slow at -40 and 85 C; fast; sf; fs | extracted column | compute |
-| access_time | 3.0 ns | 2.31 ns | slow, 85 C (2.21 ns at -40 C) | extracted column | compute |
-| access_time_stretch | 2.0 ns | 2.31 ns, missed | slow, 85 C (2.21 ns at -40 C) | extracted column | compute |
-| margin, less five 8 mV sigmas | 20 mV | 53.9 mV | fs (typical 63.6 mV) | extracted column | compute |
-| offset_sigma | 8 mV | 6.46 mV | typical, 30 samples | schematic | offset |
-| wake_time | 30 ns | 22.6 ns | slow, 85 C (22.4 ns at -40 C) | extracted column | retention |
-| wake_retained, lost bits | 0 | 0 | slow, -40 and 85 C | extracted column | retention |
-| leakage | 2 uA | 1.94 uA | fast | extracted column | retention |
-| leak_retained, lost bits | 0 | 0 | fast | extracted column | retention |
-| retention_0v9 (stretch), lost bits | 0 | 0 | slow and fast | extracted column | retention_0v9 |
-| power | 1.5 mW | 0.70 mW | typical | extracted column | power |
-| controller_reset, unknown outputs | 0 | 0 | typical; gate netlist in Icarus | standard cells | controller |
-| flow_violations | 0 | 0 | own slow and fast | standard cells | flow |
-| flow_setup_slack, flow_hold_slack | 0 ns | 0.000 ns, 0.111 ns | own slow and fast, 5% derate | standard cells | flow |
-| model_agreement, model access against the transistor slice | 15% | 10.4% (1.867 ns against 2.083 ns) | slow; every corner | model against extracted column | model |
-| controller_bench, failed checks | 0 | 0 of about 235,000 in 6,015 cycles | typical | RTL with 16 column models in Icarus | controller |
+| Row | Limit | Figure | Corner | Bench |
+|---|---|---|---|---|
+| function_typical, wrong or unchecked bits | 0 | 0 | typical | compute |
+| function, wrong or unchecked bits | 0 | 0 | typical; slow at -40 and 85 C; fast; sf; fs | compute |
+| access_time | 3.0 ns | 2.389 ns | slow, 85 C (2.338 ns at -40 C) | compute |
+| access_time_stretch | 2.0 ns | 2.389 ns, missed | slow, 85 C | compute |
+| margin, less five 8 mV sigmas | 20 mV | 54.0 mV | fs (typical 63.4 mV) | compute |
+| offset_sigma | 8 mV | 6.46 mV | typical, 30 samples | offset |
+| wake_time (deep sleep) | 30 ns | 22.89 ns | slow, 85 C (22.84 ns at -40 C) | retention |
+| wake_retained, lost bits | 0 | 0 | slow, -40 and 85 C | retention |
+| leakage (deep sleep, clock stopped low) | 2 uA | 0.963 uA | fast | retention |
+| leak_retained, lost bits | 0 | 0 | fast | retention |
+| retention_0v9 (stretch), lost bits | 0 | 0 | slow and fast | retention_0v9 |
+| power | 1.5 mW | 0.700 mW | typical | power |
+| controller_reset, unknown outputs | 0 | 0 | typical; gate netlist in Icarus | controller |
+| flow_violations | 0 | 0 | own slow and fast | flow |
+| flow_setup_slack, flow_hold_slack | 0 ns | 0.000 ns, 0.128 ns | own slow and fast, 5% derate | flow |
+| model_agreement, model access against the transistor slice | 15% | 7.92% (1.896 ns against 2.059 ns) | slow; every corner | model |
+| controller_bench, failed checks | 0 | 0 | typical | controller |
 
 The project's own rows sit in the same configuration and in the column's.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
 | decoder, wrong, missing or extra wordlines | 0 | 0 | every corner | decoder |
-| sensing_drop, one-cell drop at SAE | 180 to 300 mV | 198.3 to 264.6 mV | every corner at -40 and 85 C (lowest at sf, 85 C) | sensing |
-| sensing_closest, closest level to its reference | 60 mV | 85.1 mV | sf, 85 C | sensing |
+| sensing_drop, one-cell drop at SAE | 180 to 300 mV | 198.5 to 264.5 mV | every corner at -40 and 85 C (lowest at sf, 85 C) | sensing |
+| sensing_closest, closest level to its reference | 60 mV | 85.4 mV | sf, 85 C | sensing |
 | sensing_errors | 0 | 0 | every corner at -40 and 85 C | sensing |
-| sensing_mismatch_closest, every one of 30 samples | 60 mV | 65.9 mV | sf, 85 C (67.5 mV at -40 C) | sensing |
+| sensing_mismatch_closest, every one of 30 samples | 60 mV | 73.0 mV | sf, 85 C | sensing |
 | sensing_mismatch_errors | 0 | 0 | sf at -40 and 85 C, 30 samples | sensing |
-| bitline_development, RWL to a 180 mV one-cell drop | 700 ps | 576 ps | slow | column (signoff/column.toml) |
-| model_slice_errors, wrong outputs of the transistor slice and its model | 0 | 0 | every corner | model |
-| model_record_errors, wrong outputs over every pair and read of 8 patterns | 0 | 0 | every corner | model |
-| model_record_closest, closest input to its reference with drawn offsets | 20 mV | 64.3 mV | sf | model |
+| model_slice_errors, model_record_errors | 0 | 0 | every corner | model |
+| model_record_closest, closest input to its reference with drawn offsets | 20 mV | 65.3 mV | sf | model |
+| deep_sleep_current, worst of clock stopped low, stopped high and at 100 MHz, pins low and high | 0.75 uA | 0.965 uA, missed (0.81 to 0.93 uA in the later cases) | fast | deep_sleep |
+| deep_sleep_retained, lost bits | 0 | 0 | fast | deep_sleep |
+| deep_sleep_vddp, VDDP with every host pin high | 100 mV | 10.1 mV | fast | deep_sleep |
+| light_sleep_current, clock running | 3 uA | 2.21 uA | fast | light_sleep |
+| light_wake_time, light_wake_retained | 30 ns, 0 | 22.90 ns, 0 | slow, -40 and 85 C | light_wake |
+| shutdown_current | 0.4 uA | 0.797 uA, missed | fast | shutdown |
+| shutdown_errors, every row written and read back after release | 0 | 0 | fast, four runs of four rows | shutdown_rows |
+| wake_surge, peak supply current at deep-sleep release | 10 mA | 6.88 mA | fast | retention |
+| wake_margin, first compute after a deep-sleep release | 20 mV | 57.2 mV | slow, 85 C (69.9 mV at fast) | retention |
+| wake_errors | 0 | 0 | slow, -40 and 85 C; fast | retention |
+| vddp_at_sae, VDD less VDDP at any SAE rising edge | 30 mV | 9.4 mV | typical (7.4 mV at slow) | compute |
+| vddp_settle, release to VDDP within 10 mV of VDD | 5 ns | 3.36 ns | slow, 85 C (3.32 ns at -40 C) | retention |
+| access_header_cold, access_header_hot | 2.276, 2.379 ns | 2.338 and 2.389 ns, missed | slow, -40 and 85 C | compute |
+| bitline_development, RWL to a 180 mV one-cell drop | 700 ps | 576 ps | slow | column (signoff/column.toml, run of commit c3b8617) |
 
-The column passes DRC in the kit's KLayout deck with no error and matches its schematic in LVS, and its planted layout fault (the precharge drain without its via to RBL) fails LVS.
+The lowest VDDP over a compute cycle is printed but not judged: 62.9 mV under VDD at typical and 58.1 mV at slow, while the amplifiers and the pins switch.
 
-Four planted faults, each a patch that the sign-off applies to a copy, were caught in that run (replica_and_ports with a closest input of 5.9 to 13.0 mV at four corners and 22.0 mV at sf, rwl_pullup_width with 2.30 uA):
+The column passes DRC in the kit's KLayout deck with no error and matches its schematic in LVS, and its planted layout fault (the precharge drain without its via to RBL) fails LVS (run of commit c3b8617; the column has not changed since).
+
+Six planted faults are listed, each a patch that the sign-off applies to a copy. In single runs outside the sign-off, foot_on_vddp lost 8 bits in deep sleep, iso_in_light_sleep gave 781 controller bench failures and ready_on_release 980. rwl_pullup_width is no longer caught and stands in signoff/pending: the pull-up now sits on VDDP, behind the header in the deep sleep where the leakage row is judged (0.898 uA with it against 0.907 uA without).
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| rwl_pullup_width | read wordline pull-up drawn at 8 um instead of 0.8 um | leakage |
+| rwl_pullup_width | read wordline pull-up drawn at 8 um instead of 0.8 um | not caught (listed miss) |
 | replica_and_ports | a second conducting port on the AND replica line | model_record_closest (the model's record fits the faulty line) |
+| foot_on_vddp | the FOOT inverter of row 0 on VDDP, so the row's footers turn off in deep sleep | deep_sleep_retained |
 | ready_on_release | READY taken from the power gate enable, so it rises on release | controller_bench |
+| iso_in_light_sleep | isolation asserted in light sleep as well | controller_bench |
 | precharge_via | precharge drain without its via to RBL in the drawn column | LVS of the column |
 
 ### Extracted against schematic
@@ -86,11 +102,11 @@ The extracted bitline carries 6.34 fF of wire against the 5 fF estimate, so the 
 
 ### Margin with the measured offset
 
-margin_mv subtracts five times the specification's 8 mV sigma from the closest level, because benches share no results. The amplifier measures 6.46 mV (offset_sigma). The closest level in the sign-off run was 93.9 mV from its reference (fs, 85 C), which leaves 53.9 mV with the specification's sigma and 61.6 mV with the measured one. Both are above the 20 mV of the margin row.
+margin_mv subtracts five times the specification's 8 mV sigma from the closest level, because benches share no results. The amplifier measures 6.46 mV (offset_sigma). The closest level in the run of commit b8361bc was 94.0 mV from its reference (fs, 85 C), which leaves 54.0 mV with the specification's sigma and 61.7 mV with the measured one. Both are above the 20 mV of the margin row.
 
 ![Read bitlines against their references in a two-row compute](doc/figures/compute_typical.png)
 
-The plot shows one replica group in the first two-row compute of the compute bench at typical, from the sign-off run of commit f7f7e00 (`make plots` after `make compute` draws it again, and scripts/plot_compute.py drew it from that run's compute.txt). Each column falls at a rate set by its number of conducting cells, and the two references sit between the levels. When SAE rises, the amplifiers' input devices take their channel charge from the lines and every line drops by about 0.5 V. The drop is the same per unit capacitance on the bitlines and on the references, so the decision is kept.
+The plot shows one replica group in the first two-row compute of the compute bench at typical, from the sign-off run of commit f7f7e00, before the power modes (`make plots` after `make compute` draws it again, and scripts/plot_compute.py drew it from that run's compute.txt). Each column falls at a rate set by its number of conducting cells, and the two references sit between the levels. When SAE rises, the amplifiers' input devices take their channel charge from the lines and every line drops by about 0.5 V. The drop is the same per unit capacitance on the bitlines and on the references, so the decision is kept.
 
 The blocks were also run at the crossings of the specification's ranges (slow at 1.32 V, fast at 1.08 V, sf hot and fs cold), outside CI. doc/crossings.md has the table with the command of each run. Most of them were run before the amplifier had its completion devices, and at slow, 1.32 V, -40 C the retention and compute benches failed there until the completion devices went in.
 
@@ -129,7 +145,7 @@ make controller-bench
 
 Other targets: `make tables` regenerates the sizing tables in tables/, `make layout` draws the column into build/gds/column.gds and `make layout-plot` draws its picture, `make area` prints the macro's area estimate, `make leakage` prints every block's current at the fast corner in deep sleep, light sleep and shut-down and `make leakage-plot` draws them, `make power-modes` runs the deep-sleep, light-sleep and shut-down benches at fast, `make sensing` runs the replica-ratio and sensing bench of one replica group at every corner at both temperature ends, `make mismatch` runs it with 30 mismatch samples at sf at both temperature ends, and `make flow` takes the controller through the OpenROAD flow. The decoder bench runs alone with `signoff sim signoff/blazerow.toml decoder --corner slow`.
 
-A whole run of `bash .ci/run` on this machine (8 cores) took 2477 s (commit c3b8617), over the 30 minutes that CI aims at: 1772 s for the macro's rows, 680 s for its planted faults and under a minute for the column.
+A whole run of `bash .ci/run` on this machine (8 cores) took 2477 s before the power modes (commit c3b8617). With them the macro's rows alone took 3968 s in the run of commit b8361bc, and the planted faults follow, with two of them rerunning 25-minute benches, so a whole run now takes well over an hour.
 
 ## Layout of the repository
 
