@@ -77,7 +77,7 @@ The lowest VDDP over a compute cycle is printed but not judged: 62.9 mV under VD
 
 The column passes DRC in the kit's KLayout deck with no error and matches its schematic in LVS, and its planted layout fault (the precharge drain without its via to RBL) fails LVS (run of commit c3b8617; the column has not changed since).
 
-Six planted faults are listed, each a patch that the sign-off applies to a copy. In single runs outside the sign-off, foot_on_vddp lost 8 bits in deep sleep, iso_in_light_sleep gave 781 controller bench failures and ready_on_release 980. rwl_pullup_width is no longer caught and stands in signoff/pending: the pull-up now sits on VDDP, behind the header in the deep sleep where the leakage row is judged (0.898 uA with it against 0.907 uA without).
+Six planted faults are listed, each a patch that the sign-off applies to a copy. In single runs outside the sign-off, foot_on_vddp lost 8 bits in deep sleep, iso_in_light_sleep gave 781 controller bench failures and ready_on_release 980. replica_and_ports was last caught in the sign-off of commit c3b8617 (closest input 5.9 to 22.0 mV). rwl_pullup_width is no longer caught and stands in signoff/pending: the pull-up now sits on VDDP, behind the header in the deep sleep where the leakage row is judged (0.898 uA with it against 0.907 uA without).
 
 | Fault | Slip | Caught by |
 |---|---|---|

@@ -100,25 +100,25 @@ The timing diagram under Operation was drawn before the power modes and shows th
 
 ### Figures
 
-The figures below are from single runs of the project's benches, `signoff sim signoff/blazerow.toml BENCH --corner CORNER --samples 0`, on the commit named, with the extracted column and the other blocks as schematics. Currents are the mean from VDD once the hold has settled (two windows within 5% or 10 nA, or still falling, which bounds the settled value from above). Wake-up runs from the release of PD_REQ to the last settled output of the first compute, with the release 0.2 ns after a rising edge, the latest for its cycle.
+The figures below are from the runs of `bash .ci/run` on commit b8361bc (the project's benches as signoff runs them, with the extracted column and the other blocks as schematics). Currents are the mean from VDD once the hold has settled (two windows within 5% or 10 nA, or still falling, which bounds the settled value from above). Wake-up runs from the release of PD_REQ to the last settled output of the first compute, with the release 0.2 ns after a rising edge, the latest for its cycle.
 
-| Parameter | Deep sleep | Light sleep | Shut-down | Limit | Bench and run |
+| Parameter | Deep sleep | Light sleep | Shut-down | Limit | Bench |
 |---|---|---|---|---|---|
-| supply current, fast, 1.32 V, 85 C | 0.84 to 0.96 uA settled over the clock and pin cases, 1.03 uA as the bench's upper bound | 2.16 uA, clock running | 0.72 uA | 0.75 / 3 / 0.4 uA | deep_sleep and light_sleep at commit 2c45646, shutdown at commit 4ba959b |
-| supply current with the clock stopped low, fast | 0.91 uA | | | 2 uA (specification) | retention, commit df1c9c5 |
-| VDDP with every host pin high, fast | 23.8 mV | | | 0.1 V | deep_sleep, commit 2c45646 |
-| wake-up to the first correct compute, slow, 85 C | 23.0 ns | 23.2 ns | | 30 ns | retention and light_wake, commit 0c64295 |
-| wake-up, slow, -40 C | | 23.1 ns | | 30 ns | light_wake, commit 262d38f |
-| wake-up, fast | 21.3 ns | | | | retention, commit df1c9c5 |
-| first compute after release, margin less five 8 mV sigmas | 57.0 mV (slow, 85 C), 69.6 mV (fast) | 57.1 mV (slow, 85 C) | | 20 mV | same runs |
-| peak supply current at wake-up, fast | 7.1 mA | none (header on) | | 10 mA | retention_0v9, commit d02d908 |
-| release to VDDP within 10 mV of VDD | 1.8 ns (fast) | | | 5 ns at slow | retention_0v9, commit d02d908 |
+| supply current, fast, 1.32 V, 85 C | 0.965 uA, the worst of the clock stopped low, stopped high and at 100 MHz with the pins low and high (0.81 to 0.93 uA in the cases after the first) | 2.21 uA, clock running | 0.797 uA | 0.75 / 3 / 0.4 uA | deep_sleep, light_sleep, shutdown |
+| supply current with the clock stopped low, fast | 0.963 uA | | | 2 uA (specification) | retention |
+| VDDP with every host pin high, fast | 10.1 mV | | | 0.1 V | deep_sleep |
+| wake-up to the first correct compute, slow | 22.89 ns at 85 C, 22.84 ns at -40 C | 22.90 ns at 85 C, 22.84 ns at -40 C | | 30 ns | retention, light_wake |
+| wake-up with the release 1 ns before an edge, slow | 14.08 ns at 85 C, 14.02 ns at -40 C | | | | retention |
+| wake-up, fast | 21.20 ns | | | | retention |
+| first compute after release, margin less five 8 mV sigmas | 57.2 mV (slow, 85 C), 69.9 mV (fast) | 57.3 mV (slow, 85 C), 68.1 mV (slow, -40 C) | | 20 mV | retention, light_wake |
+| peak supply current at wake-up | 6.88 mA at fast, 3.41 mA at slow, 85 C | 1.2 mA at slow (header on) | | 10 mA | retention, light_wake |
+| release to VDDP within 10 mV of VDD | 3.36 ns (slow, 85 C), 3.32 ns (slow, -40 C), 1.96 ns (fast) | 0 (header on) | | 5 ns at slow | retention, light_wake |
 | bits lost | 0 | 0 | all (rewritten) | 0 | every run above |
-| write and read back of every row after release | | | 0 errors | 0 | shutdown_rows at fast, four runs of four rows, commit d02d908 |
+| write and read back of every row after release | | | 0 errors | 0 | shutdown_rows at fast, four runs of four rows |
 
 Deep sleep misses its own 0.75 uA row. In deep sleep only the VDD domain draws current, and at fast the controller takes about 0.29 uA of it (40 standard cells, two of them scan flip-flops with asynchronous set and reset for the power-down state), the array with its clamp most of the rest, the footers' gates about 0.11 uA and the input latches 0.04 to 0.1 uA (short block runs and the per-block deck, deep-sleep current note). The bench's worst case is its first, with the clock stopped low and the pins low, because VDDP starts from the level a uic start leaves and drains over the whole 3 us hold. Shut-down misses its 0.4 uA row for the same reason, with the controller the largest part. The deep-sleep current note in doc/failures gives every attempt, and moving the controller's sequencing onto VDDP, which would save about 0.13 uA by estimate, is the next step.
 
-In operation the header holds VDDP within 10 mV of VDD at every SAE rising edge (9.2 mV at typical, 7.2 mV at slow, 85 C and 7.3 mV at slow, -40 C, against a 30 mV row). VDDP sags further while the amplifiers and the pins switch, to 61.6 mV under VDD at typical and 55 to 57 mV at slow. That sag and the isolation of the pin drivers cost access time. At slow the access time is 2.389 ns at 85 C and 2.334 ns at -40 C, against 2.31 and 2.21 ns before the header, which is more than the 3% that the header was allowed (access with header note). The compute figures are from the compute bench at commit e7a00da (slow) and the typical run of commit d02d908.
+In operation the header holds VDDP within 10 mV of VDD at every SAE rising edge (9.4 mV at typical, 7.3 mV at slow, 85 C and 7.4 mV at slow, -40 C, against a 30 mV row). VDDP sags further while the amplifiers and the pins switch, to 62.9 mV under VDD at typical and 56.5 to 58.1 mV at slow. That sag and the isolation of the pin drivers cost access time. At slow the access time is 2.389 ns at 85 C and 2.338 ns at -40 C, against 2.31 and 2.21 ns before the header, which is more than the 3% that the header was allowed (access with header note). The compute figures are from the same run of commit b8361bc.
 
 The header is 1,800 um of sg13_hv_pmos at L = 0.45 um in a 200 um first stage and a 1,600 um main stage, with its drivers and detector in sg13_lv. It takes about 1,579 um2 by the area estimate, and no decoupling capacitor is added on VDDP.
 
