@@ -47,10 +47,10 @@ The timing figures come from the compute bench with the extracted column (the ot
 | supply | 1.2 V | 1.08 V | 1.08 V | 1.32 V |
 | setup of A, B, D, OP, PD_REQ, PD_MODE before CLK rises | 1 ns | 1 ns | 1 ns | 1 ns |
 | hold of A, B, D, OP, PD_MODE after CLK rises | 0.2 ns | 0.2 ns | 0.2 ns | 0.2 ns |
-| access time, RWL to last output | 1.36 ns | 2.21 ns | 2.31 ns | 1.05 ns |
-| clock to output | 1.75 ns | 2.82 ns | 2.92 ns | 1.34 ns |
+| access time, RWL to last output | 1.39 ns | 2.34 ns | 2.39 ns | 1.06 ns |
+| clock to output | 1.84 ns | 3.06 ns | 3.10 ns | 1.39 ns |
 
-The figures are from the compute bench in the sign-off run of commit f7f7e00. At slow, 85 C the access time of 2.31 ns meets the 3 ns limit and misses the 2 ns stretch goal. With the StrongARM amplifier the same figures were 1.17, 1.94, 2.00 and 0.91 ns. The double-tail amplifier integrates on a current-limited tail before its latch is let go, which is where its offset comes from and also where the extra 0.2 to 0.3 ns go. The access-time plot above and `make access-runs` (run A is `signoff sim signoff/blazerow.toml compute --corner typical --at temp=27 --samples 0 --out build/run-access/typical`, run B the same at `--corner typical,slow,fast --at temp=-40,85 -j 2 --out build/run-access/corners`) were last run with the StrongARM amplifier.
+The figures are from the compute bench in the run of `bash .ci/run` on commit b8361bc, with the periphery behind the header. At slow, 85 C the access time of 2.39 ns meets the 3 ns limit and misses the 2 ns stretch goal. Before the header the same figures were 1.36, 2.21, 2.31 and 1.05 ns for access and 1.75, 2.82, 2.92 and 1.34 ns for clock to output (sign-off run of commit f7f7e00). Clock to output also grew because the clock now passes the clock gate at the macro's entry. With the StrongARM amplifier the same figures were 1.17, 1.94, 2.00 and 0.91 ns. The double-tail amplifier integrates on a current-limited tail before its latch is let go, which is where its offset comes from and also where the extra 0.2 to 0.3 ns go. The access-time plot above and `make access-runs` (run A is `signoff sim signoff/blazerow.toml compute --corner typical --at temp=27 --samples 0 --out build/run-access/typical`, run B the same at `--corner typical,slow,fast --at temp=-40,85 -j 2 --out build/run-access/corners`) were last run with the StrongARM amplifier.
 
 CLK is high and low for 5 ns each at 100 MHz.
 
