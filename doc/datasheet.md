@@ -122,7 +122,21 @@ In operation the header holds VDDP within 10 mV of VDD at every SAE rising edge 
 
 The header is 1,800 um of sg13_hv_pmos at L = 0.45 um in a 200 um first stage and a 1,600 um main stage, with its drivers and detector in sg13_lv. It takes about 1,579 um2 by the area estimate, and no decoupling capacitor is added on VDDP.
 
-The bar chart of each mode's current by block (`make leakage` then `make leakage-plot`, doc/figures/leakage_by_mode.png) was not drawn for this datasheet. The chart of the power-down current by block further down is from before the power modes.
+The per-block decks of `make leakage` (run at commit 8d87079, fast, 1.32 V, 85 C, mean over 2.5 to 3 us) give the always-on blocks in deep sleep as below. In those decks VDDP had not drained by the end of the 3 us in deep sleep and shut-down, so the VDDP blocks and the header still read as charging or discharging, `make leakage-plot` refuses the negative figures, and the bar chart of each mode's current by block was not drawn. The chart of the power-down current by block further down is from before the power modes.
+
+| Block on VDD | Deep sleep | Shut-down |
+|---|---|---|
+| array with its clamp | 381 nA | 129 nA |
+| controller | 280 nA | 292 nA |
+| input latches | 96 nA | 96 nA |
+| replica lines' precharge | 59 nA | 59 nA |
+| write drivers | 43 nA | 40 nA |
+| FOOT inverters | 12 nA | 8 nA |
+| clock gate | 8 nA | 8 nA |
+| PRE_B driver | 5 nA | 5 nA |
+| total | 884 nA | 637 nA |
+
+The array and the controller alone exceed the 0.75 uA of the deep-sleep row, and in shut-down the controller alone takes most of the 0.4 uA.
 
 ## Power
 
