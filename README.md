@@ -24,7 +24,7 @@ A compute cycle turns on two read wordlines at once. Each column's read bitline 
 
 The column comes from the extraction of its drawn layout (capacitance only). Every other block is the schematic with estimated wire loads and junction areas, simulated in ngspice with the controller as the kit's standard-cell transistors. The column model (model/column.sv) takes its constants from block runs at each corner and is held to a transistor slice at the same corner.
 
-The figures below are from `bash .ci/run` on commit b8361bc in a fresh clone with an empty HOME, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml. Its spec check ended OPEN with 39 of 43 items met, and the four it missed are the own rows listed in signoff/pending (deep-sleep and shut-down current, and the two rows that hold the access time with the header to 1.03 times its value before). The run was still in its planted faults when this page was written, so its final verdict is not given here. Where a row spans corners the worst is shown. Every macro figure is from the schematic of every block but the column, which is its extraction; signoff's table calls the whole "schematic" because the macro's configuration has no layout of its own.
+The figures below are from `bash .ci/run` on commit b8361bc in a fresh clone with an empty HOME, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml. Its spec check ended OPEN with 39 of 43 items met, and the four it missed are the own rows listed in signoff/pending (deep-sleep and shut-down current, and the two rows that hold the access time with the header to 1.03 times its value before). The faults check ended OPEN with 4 of 5 caught, the fifth (rwl_pullup_width) being a pending row, so the macro ended SIGNOFF OPEN with every miss on the pending list, and the column ended SIGNOFF PASS. The whole run took 5284 s on 8 cores, well over the 60 minutes that CI aims at. Where a row spans corners the worst is shown. Every macro figure is from the schematic of every block but the column, which is its extraction; signoff's table calls the whole "schematic" because the macro's configuration has no layout of its own.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
@@ -145,7 +145,7 @@ make controller-bench
 
 Other targets: `make tables` regenerates the sizing tables in tables/, `make layout` draws the column into build/gds/column.gds and `make layout-plot` draws its picture, `make area` prints the macro's area estimate, `make leakage` prints every block's current at the fast corner in deep sleep, light sleep and shut-down and `make leakage-plot` draws them, `make power-modes` runs the deep-sleep, light-sleep and shut-down benches at fast, `make sensing` runs the replica-ratio and sensing bench of one replica group at every corner at both temperature ends, `make mismatch` runs it with 30 mismatch samples at sf at both temperature ends, and `make flow` takes the controller through the OpenROAD flow. The decoder bench runs alone with `signoff sim signoff/blazerow.toml decoder --corner slow`.
 
-A whole run of `bash .ci/run` on this machine (8 cores) took 2477 s before the power modes (commit c3b8617). With them the macro's rows alone took 3968 s in the run of commit b8361bc, and the planted faults follow, with two of them rerunning 25-minute benches, so a whole run now takes well over an hour.
+A whole run of `bash .ci/run` on this machine (8 cores) took 2477 s before the power modes (commit c3b8617). With the power modes the run of commit b8361bc took 5284 s: 3968 s for the macro's rows and 1280 s for its planted faults, two of which rerun 25-minute benches.
 
 ## Layout of the repository
 
