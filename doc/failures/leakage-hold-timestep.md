@@ -9,3 +9,5 @@ Later, with the power modes in, each wake-up of the retention bench follows its 
 ## Linear solver
 
 The runs above used ngspice's default Sparse 1.3 solver. The kit's ngspice is built with KLU, and `klu` in the sign-off options now selects it for every bench. On the first 25 ns of the typical compute deck (two runs side by side on an otherwise idle machine) KLU took 181 s against 225 s, with the same 663 time points and every saved node within 10 nV of the Sparse run. Device evaluation, not the matrix, takes most of each step, so the gain is about a fifth.
+
+With KLU, the retention bench took 1053 s of one thread at fast, 85 C and 1071 s at slow, -40 C, every row met (`signoff sim signoff/blazerow.toml retention --corner fast --samples 0`, and `--corner slow --at temp=-40`), against 1493 s and 1570 s in the CI run of commit b8361bc with Sparse 1.3. The machine was less loaded in the KLU runs, so part of that gain is load.
