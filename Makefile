@@ -30,7 +30,7 @@ LEAKAGE_MODES := deep light shut
 
 decks: $(foreach mode,$(LEAKAGE_MODES),build/bench/leakage_$(mode).sp) build/bench/sense_amp_integration.spice
 
-build/bench/leakage_%.sp: scripts/leakage_deck.py
+build/bench/leakage_%.sp: scripts/leakage_deck.py cells/blazerow.spice
 	$(PYTHON) scripts/leakage_deck.py $@ --mode $*
 
 build/bench/sense_amp_integration.spice: scripts/sa_integration.py cells/sense_amp.spice
@@ -69,7 +69,7 @@ signoff: all
 
 # leakage of each block in deep sleep, light sleep and shut-down, fast corner
 leakage: all
-	signoff sim $(SIGNOFF_CONFIG) $(foreach mode,$(LEAKAGE_MODES),leakage_$(mode)) --corner fast --samples 0 -j 3 \
+	signoff sim $(SIGNOFF_CONFIG) $(foreach mode,$(LEAKAGE_MODES),leakage_$(mode)) --corner fast --samples 0 -j 2 \
 		--out build/leakage
 
 # supply power of each operation at typical, 27 C, one run after the other
@@ -126,15 +126,13 @@ access-runs: all
 access-plot:
 	$(PYTHON) scripts/plot_access.py build/run-access doc/figures/access_time.png
 
-# timing diagram from the typical compute run (access-runs), a retention run and a power-down entry
+# deep-sleep entry and exit at typical, 27 C, on the models and cells of a short deck run at that corner
 timing-run: all
-	signoff sim $(SIGNOFF_CONFIG) retention --corner typical --at temp=27 --out build/run-retention
-	$(PYTHON) scripts/pd_entry_run.py build/run-retention/spec/retention/typical_temp_27.0 build/run-pd-entry
+	signoff sim $(SIGNOFF_CONFIG) leakage_light --corner typical --at temp=27 --samples 0 --out build/run-timing-netlist
+	$(PYTHON) scripts/pd_entry_run.py build/run-timing-netlist/spec/leakage_light/typical_temp_27.0 build/run-pd-entry
 
 timing-plot:
-	$(PYTHON) scripts/plot_timing.py build/run-access/typical/spec/compute/typical_temp_27.0/compute.txt \
-		build/run-pd-entry/pd_entry.txt build/run-retention/spec/retention/typical_temp_27.0/wake_late.txt \
-		doc/figures/timing.png
+	$(PYTHON) scripts/plot_timing.py build/run-pd-entry/pd_entry.txt doc/figures/deep_sleep_timing.png
 
 clean:
 	rm -rf build

@@ -1,7 +1,13 @@
 #!/usr/bin/env python3
 """Write the per-block leakage decks, one for each power-down mode, each block group on its own supply."""
 import argparse
+import fnmatch
+import re
+import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "cells" / "blazerow.spice"
 
 ROWS = 16
 WIDTH = 16
@@ -9,16 +15,134 @@ END_NS = 3000
 WINDOW_NS = (2500, 3000)
 MODES = {"deep": 0, "light": 1, "shut": 2}
 
-# Groups on VDD have their own source. Groups on VDDP draw from the header's output through
-# a 0 V source each, so the header's own figure holds all of them.
-VDD_GROUPS = ["array", "replicas", "latches", "controller", "clock", "feet", "precharge", "writers", "header"]
-VDDP_GROUPS = ["buffers", "decoders", "rows", "timing", "amps", "logic"]
-GROUPS = VDD_GROUPS + VDDP_GROUPS
+# Block groups and their supply. Groups on VDD have their own source. Groups on VDDP draw
+# from the header's output through a 0 V source each, so the header's own figure holds all of them.
+GROUP_SUPPLY = {
+    "array": "VDD", "replicas": "VDD", "latches": "VDD", "controller": "VDD", "clock": "VDD", "feet": "VDD",
+    "precharge": "VDD", "writers": "VDD", "header": "VDD",
+    "buffers": "VDDP", "decoders": "VDDP", "rows": "VDDP", "timing": "VDDP", "amps": "VDDP", "logic": "VDDP",
+}
+GROUPS = list(GROUP_SUPPLY)
+VDD_GROUPS = [group for group in GROUPS if GROUP_SUPPLY[group] == "VDD"]
+VDDP_GROUPS = [group for group in GROUPS if GROUP_SUPPLY[group] == "VDDP"]
+
+# Instance of cells/blazerow.spice to group, first match wins. A single group takes every
+# supply port of the instance; a pair gives the group of its VDD and of its VDDP port.
+# OUTPUT marks the header's VDDP port, which drives the VDDP net itself.
+OUTPUT = "output"
+INSTANCE_GROUP = [
+    ("XCG", "clock"),
+    ("XLC", "latches"),
+    ("XLA*", "latches"),
+    ("XLB*", "latches"),
+    ("XLD*", "latches"),
+    ("XCTL", "controller"),
+    ("XHDR", {"VDD": "header", "VDDP": OUTPUT}),
+    ("XB*", "buffers"),
+    ("XDA", "decoders"),
+    ("XDB", "decoders"),
+    ("XRD*", {"VDD": "feet", "VDDP": "rows"}),
+    ("XDW", {"VDD": "precharge", "VDDP": "timing"}),
+    ("XSAE", "timing"),
+    ("XREP*", "replicas"),
+    ("XCOL*", "array"),
+    ("XPG", "array"),
+    ("XWD*", "writers"),
+    ("XSA*", "amps"),
+    ("XCL*", "logic"),
+]
+
+# host pins parked low; the others get their own source or load
+PARKED = {"CLK", "OP1", "OP0"} | {f"A{i}" for i in range(4)} | {f"B{i}" for i in range(4)} | \
+    {f"D{i}" for i in range(WIDTH)}
 FUNCTIONS = ("AND", "NAND", "OR", "NOR", "XOR")
 
 
-def deck(mode):
+class DeckError(Exception):
+    pass
+
+
+def read_macro(path=NETLIST):
+    """Port list and element lines (continuations joined) of the blazerow subcircuit."""
+    text = Path(path).read_text().replace("\n+", " ")
+    found = re.search(r"(?ms)^\.subckt blazerow (.*?)$(.*?)^\.ends", text)
+    if not found:
+        raise DeckError(f"{path}: no blazerow subcircuit")
+    elements = [line.split() for line in found[2].splitlines() if line.strip() and not line.startswith("*")]
+    return found[1].split(), elements
+
+
+def group_of(instance):
+    for pattern, group in INSTANCE_GROUP:
+        if fnmatch.fnmatchcase(instance, pattern):
+            return group if isinstance(group, dict) else {"VDD": group, "VDDP": group}
+    raise DeckError(f"instance {instance} of the macro has no group in INSTANCE_GROUP")
+
+
+def place(elements):
+    """The macro's elements at the top level, each supply port on its group's net."""
+    lines, used = [], set()
+    for tokens in elements:
+        name = tokens[0]
+        if not name.upper().startswith("X"):
+            raise DeckError(f"element {name} of the macro is not an instance; give it a group")
+        groups = group_of(name)
+        placed = [name]
+        for net in tokens[1:-1]:
+            if net in ("VDD", "VDDP"):
+                group = groups[net]
+                if group == OUTPUT:
+                    placed.append("vddp")
+                    continue
+                if GROUP_SUPPLY.get(group) != net:
+                    raise DeckError(f"{name} has its {net} port in group {group}, which sits on "
+                                    f"{GROUP_SUPPLY.get(group, 'no supply')}")
+                used.add(group)
+                placed.append(group)
+            elif net == "VSS" or net in PARKED:
+                placed.append("0")
+            else:
+                placed.append(net)
+        lines.append(" ".join(placed + [tokens[-1]]))
+    missing = [group for group in GROUPS if group not in used]
+    if missing:
+        raise DeckError(f"no instance of the macro is in group {', '.join(missing)}")
+    return lines
+
+
+def start_ic(mode):
+    """Nodes forced while the operating point is taken, released when the transient starts.
+
+    VDDP, VGND, the read lines and every block's internal nodes are left to the operating
+    point, so the run starts from the mode's settled levels rather than from where a uic
+    start would leave them (the macro's power-down state is not held by a uic start).
+    """
+    lines = ["* cells hold a checkerboard, only the high side is forced"]
+    for row in range(ROWS):
+        for column in range(WIDTH):
+            side = "q" if (row + column) % 2 else "qb"
+            lines.append(f".ic v(xcol{column}.xc{row}_{side})={{vdd}}")
+    lines += ["* clock gate's enable latch shut, as PG_EN low and CLK low leave it",
+              ".ic v(xcg.held)=0 v(xcg.heldb)={vdd}"]
+
+    # With VDDP up and SAE low, the amplifiers' outputs and the output logic's SAME latch
+    # are held only by keepers. Left free, the operating point put them at their
+    # metastable points and drew 1.8 mA from VDDP.
+    if mode == "light":
+        lines.append("* amplifier outputs and SAME latches hold their last value")
+        for column in range(WIDTH):
+            lines.append(f".ic v(nand{column})={{vdd}} v(or{column})={{vdd}} v(xcl{column}.slb)={{vdd}}")
+    return lines
+
+
+def deck(mode, netlist=NETLIST):
     code = MODES[mode]
+    ports, elements = read_macro(netlist)
+    expected = {"RST_N", "PD_REQ", "PD_MODE1", "PD_MODE0", "READY", "VDD", "VSS"} | PARKED
+    outputs = {f"Y_{function}{column}" for function in FUNCTIONS for column in range(WIDTH)}
+    if set(ports) != expected | outputs:
+        raise DeckError(f"{netlist}: blazerow ports are not the ones this deck drives")
+
     lines = [f"blazerow per-block leakage in {mode} power-down (generated by scripts/leakage_deck.py)",
              ".option num_threads=1", ""]
     lines.append("* supplies and current probes")
@@ -28,78 +152,26 @@ def deck(mode):
         lines.append(f"V{group.upper()} vddp {group} 0")
     lines.append("")
 
-    # A reset with PD_REQ high loads the requested mode, so no clock edge is needed.
-    lines += ["* controller held in power-down, clock stopped low",
-              "VCLK CLK 0 0",
+    # A reset with PD_REQ high loads the requested mode, so no clock edge is needed. RST_N
+    # is low at the operating point, so the controller's state is set there too.
+    lines += ["* power-down request and mode, reset released at 2 ns, clock stopped low",
               "VRST rst_src 0 pwl(0 0 2n 0 2.1n {vdd})",
               "RRST rst_src RST_N 500",
               "VPDREQ PD_REQ 0 {vdd}",
               f"VPDM1 PD_MODE1 0 {'{vdd}' if code >> 1 & 1 else 0}",
               f"VPDM0 PD_MODE0 0 {'{vdd}' if code & 1 else 0}",
-              "XCG CLK PG_EN CLK_G clock 0 clock_gate",
-              "XCTL CLK_G RST_N 0 0 PD_REQ PD_MODE1 PD_MODE0 0 0 0 0 0 0 0 0 PRE RD_EN_C WR_EN_C EN_B_C PG_EN SAME_C "
-              "READY ISO SLEEP SHUT controller 0 controller",
-              "CREADY READY 0 10f",
-              "XHDR SLEEP vddp header 0 header", ""]
-
-    lines += ["* control buffers and timing replicas",
-              "XBRD RD_EN_C RD_EN buffers 0 buffer", "XBWR WR_EN_C WR_EN buffers 0 buffer",
-              "XBEN EN_B_C EN_B buffers 0 buffer", "XBSA SAME_C SAME buffers 0 buffer",
-              "XDW RD_EN WR_EN PRE ISO DWL DWWL PRE_B WEN timing precharge 0 dummy_wl",
-              "XSAE DWL ISO SAE timing 0 sae_chain",
-              "XLC CLK_G DWL DWWL SAE LAT LATB latches 0 latch_control"]
-    for group in range(4):
-        lines.append(f"XREP{group} DWL REF_AND{group} REF_NOR{group} PRE_B replicas 0 replica")
+              "CREADY READY 0 10f"]
+    lines += [f"CY_{function}{column} Y_{function}{column} 0 10f" for function in FUNCTIONS for column in range(WIDTH)]
     lines.append("")
 
-    lines.append("* input latches, inputs parked low")
-    for name in [f"A{i}" for i in range(4)] + [f"B{i}" for i in range(4)] + [f"D{i}" for i in range(WIDTH)]:
-        lines.append(f"XL{name} 0 LAT LATB {name}L latches 0 input_latch")
+    lines.append("* macro, flattened one level")
+    lines += place(elements)
+    lines.append("")
+    lines += start_ic(mode)
     lines.append("")
 
-    lines.append("* decoders and row drivers")
-    sel_a = " ".join(f"SA{r}" for r in range(ROWS))
-    sel_b = " ".join(f"SB{r}" for r in range(ROWS))
-    lines.append(f"XDA A3L A2L A1L A0L decoders {sel_a} decoders 0 decoder")
-    lines.append(f"XDB B3L B2L B1L B0L EN_B {sel_b} decoders 0 decoder")
-    for r in range(ROWS):
-        lines.append(f"XRD{r} SA{r} SB{r} RD_EN WR_EN ISO RWL{r} WWL{r} FOOT{r} rows feet 0 row_driver")
-    lines.append("")
-
-    lines.append("* array with its power gate, write drivers")
-    lines.append("XPG PG_EN SHUT VGND array 0 power_gate")
-    rwl = " ".join(f"RWL{r}" for r in range(ROWS))
-    wwl = " ".join(f"WWL{r}" for r in range(ROWS))
-    foot = " ".join(f"FOOT{r}" for r in range(ROWS))
-    for c in range(WIDTH):
-        lines.append(f"XCOL{c} RBL{c} WBL{c} WBLB{c} {rwl} {wwl} {foot} PRE_B array VGND 0 column")
-        lines.append(f"XWD{c} D{c}L WEN WBL{c} WBLB{c} writers 0 write_driver")
-    lines.append("")
-
-    lines.append("* amplifiers and output logic")
-    for c in range(WIDTH):
-        g = c // 4
-        lines.append(f"XSAA{c} RBL{c} REF_AND{g} SAE AND{c} NAND{c} amps 0 sense_amp")
-        lines.append(f"XSAN{c} RBL{c} REF_NOR{g} SAE OR{c} NOR{c} amps 0 sense_amp")
-        outputs = " ".join(f"Y_{f}{c}" for f in FUNCTIONS)
-        lines.append(f"XLOG{c} AND{c} NAND{c} OR{c} NOR{c} SAME SAE ISO {outputs} logic 0 col_logic")
-        lines += [f"CY_{f}{c} Y_{f}{c} 0 10f" for f in FUNCTIONS]
-    lines.append("")
-
-    # VDDP starts where the mode leaves it, and drains or holds from there
-    lines.append("* cells hold a checkerboard, read lines start discharged as after a long power-down")
-    vgnd = "{vdd}" if mode == "shut" else 0.25
-    for r in range(ROWS):
-        for c in range(WIDTH):
-            q = (r + c) % 2
-            lines.append(f".ic v(xcol{c}.xc{r}_q)={'{vdd}' if q else vgnd} v(xcol{c}.xc{r}_qb)={vgnd if q else '{vdd}'}")
-    lines += [f".ic v(rbl{c})=0" for c in range(WIDTH)]
-    lines += [f".ic v(ref_and{g})=0 v(ref_nor{g})=0" for g in range(4)]
-    lines += [f".ic v(wbl{c})={{vdd}} v(wblb{c})={{vdd}}" for c in range(WIDTH)]
-    lines.append(f".ic v(vgnd)={vgnd} v(vddp)={'{vdd}' if mode == 'light' else 0}")
-    lines.append("")
-
-    lines.append(f".tran 1n {END_NS}n 0 20n uic")
+    # no uic: the transient starts from the operating point of the mode
+    lines.append(f".tran 1n {END_NS}n 0 20n")
     start, stop = WINDOW_NS
     for group in GROUPS:
         sign = "-" if group in VDD_GROUPS else ""
@@ -108,8 +180,11 @@ def deck(mode):
                      f"from={start - 500}n to={start}n")
     total = " + ".join(f"i_{group}_na" for group in VDD_GROUPS)
     lines.append(f".meas tran i_total_ua param='({total})*1e-3'")
-    lines.append(".meas tran pd_state find v(pg_en) at=2900n")
-    lines.append(".meas tran vddp_v find v(vddp) at=2900n")
+    for node in ("pg_en", "iso", "sleep", "shut", "ready"):
+        lines.append(f".meas tran {node}_v find v({node}) at={stop - 100}n")
+    lines.append(f".meas tran vddp_v find v(vddp) at={stop - 100}n")
+    lines.append(f".meas tran vddp_early_v find v(vddp) at={start - 100}n")
+    lines.append(f".meas tran vgnd_v find v(vgnd) at={stop - 100}n")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -119,5 +194,10 @@ if __name__ == "__main__":
     parser.add_argument("out", type=Path, nargs="?", default=Path("build/bench/leakage_deep.sp"))
     parser.add_argument("--mode", choices=MODES, default="deep")
     arguments = parser.parse_args()
+    try:
+        text = deck(arguments.mode)
+    except DeckError as error:
+        print(f"leakage_deck: {error}", file=sys.stderr)
+        sys.exit(1)
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    arguments.out.write_text(deck(arguments.mode))
+    arguments.out.write_text(text)

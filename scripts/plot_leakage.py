@@ -22,6 +22,10 @@ TITLES = {"deep": "deep sleep", "light": "light sleep", "shut": "shut-down"}
 # the sum of the groups and the deck's own total may differ by rounding in the printout
 TOTAL_TOLERANCE = 0.01
 
+# a group is settled when its two windows agree within 5% or 1 nA
+SETTLED_PART = 0.05
+SETTLED_NA = 1.0
+
 
 def read_figure(path, text, name):
     found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
@@ -50,6 +54,9 @@ def read_currents(path):
     currents = {}
     for group in GROUPS:
         value = read_figure(path, text, f"i_{group}_na")
+        early = read_figure(path, text, f"i_{group}_early_na")
+        if not math.isfinite(early) or abs(value - early) > max(SETTLED_PART * abs(value), SETTLED_NA):
+            raise MeasureError(f"{path}: i_{group}_na is {value}, {early} in the window before; not settled")
         # a VDDP group near 0 V can read a hair below zero
         lowest = -TOTAL_TOLERANCE * total * 1e3 if group in VDDP_GROUPS else 0.0
         if not math.isfinite(value) or value < lowest:

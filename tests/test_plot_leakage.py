@@ -14,11 +14,20 @@ CASES = ROOT / "tests" / "cases"
 DEEP = (CASES / "leakage_deep.log").read_text()
 
 
-def variant(tmp_path, old, new, name="run.log"):
-    assert old in DEEP
+def variant(tmp_path, old, new, name="run.log", text=DEEP):
+    assert old in text
     path = tmp_path / name
-    path.write_text(DEEP.replace(old, new))
+    path.write_text(text.replace(old, new))
     return path
+
+
+def both_windows(group, value):
+    """The deep-sleep case with a group's two windows set to value."""
+    text = DEEP
+    for name in (f"i_{group}_na", f"i_{group}_early_na"):
+        old = next(line for line in text.splitlines() if line.startswith(name + " ") or line.startswith(name + "="))
+        text = text.replace(old, f"{name:<20}=  {value:e} from=  0 to=  0")
+    return text
 
 
 def test_known_run():
@@ -44,14 +53,29 @@ def test_bad_runs_fail(tmp_path):
     with pytest.raises(MeasureError, match="i_array_na is"):
         read_currents(variant(tmp_path, "i_array_na          =  3.79989", "i_array_na          =  -3.79989"))
     with pytest.raises(MeasureError, match="more than the header"):
-        read_currents(variant(tmp_path, "i_amps_na           =  1.130000e+01", "i_amps_na           =  5.130000e+01"))
+        (tmp_path / "amps.log").write_text(both_windows("amps", 51.3))
+        read_currents(tmp_path / "amps.log")
     with pytest.raises(MeasureError, match="cannot read"):
         read_currents(CASES / "no_such_run.log")
 
 
+def test_unsettled_groups_fail(tmp_path):
+    # a VDD group still falling, and a VDDP group still rising, both by more than 5% and 1 nA
+    with pytest.raises(MeasureError, match="i_array_na is 379.989, 420.0 .*not settled"):
+        read_currents(variant(tmp_path, "i_array_early_na    =  3.837889e+02", "i_array_early_na    =  4.200000e+02"))
+    with pytest.raises(MeasureError, match="i_logic_na .*not settled"):
+        read_currents(variant(tmp_path, "i_logic_early_na    =  9.898000e+00", "i_logic_early_na    =  7.000000e+00"))
+    with pytest.raises(MeasureError, match="0 lines give i_feet_early_na"):
+        read_currents(variant(tmp_path, "i_feet_early_na ", "i_foot_early_na "))
+    # within 1 nA a small group counts as settled even when the change is large in part
+    currents, _ = read_currents(variant(tmp_path, "i_buffers_early_na  =  9.090000e-01",
+                                        "i_buffers_early_na  =  1.800000e+00"))
+    assert currents["buffers"] == pytest.approx(0.9)
+
+
 def test_tiny_negative_vddp_group_reads_as_zero(tmp_path):
-    currents, _ = read_currents(variant(tmp_path, "i_timing_na         =  1.500000e+00",
-                                        "i_timing_na         =  -2.000000e-03"))
+    (tmp_path / "timing.log").write_text(both_windows("timing", -2e-3))
+    currents, _ = read_currents(tmp_path / "timing.log")
     assert currents["timing"] == 0.0
     assert currents["header"] == pytest.approx(17.7)
 
@@ -82,3 +106,22 @@ def test_decks_set_each_mode():
         assert f"VPDM0 PD_MODE0 0 {'{vdd}' if code & 1 else 0}" in text
         for group in GROUPS:
             assert f"i_{group}_na " in text
+
+
+def test_deck_places_every_instance(tmp_path):
+    from scripts.leakage_deck import NETLIST, DeckError
+    text = deck("deep")
+    assert "XRD0 SA0 SB0 RD_EN WR_EN ISO RWL0 WWL0 FOOT0 rows feet 0 row_driver" in text
+    assert "XHDR SLEEP vddp header 0 header" in text
+    assert "uic" not in text
+
+    # an instance with no group, and a VDDP port in a VDD group, must not give a deck
+    netlist = NETLIST.read_text()
+    stray = tmp_path / "stray.spice"
+    stray.write_text(netlist.replace("XCG CLK PG_EN", "XNEW CLK PG_EN"))
+    with pytest.raises(DeckError, match="XNEW"):
+        deck("deep", stray)
+    moved = tmp_path / "moved.spice"
+    moved.write_text(netlist.replace("XLA0 A0 LAT LATB AL0 VDD VSS", "XLA0 A0 LAT LATB AL0 VDDP VSS"))
+    with pytest.raises(DeckError, match="XLA0 has its VDDP port in group latches"):
+        deck("deep", moved)

@@ -96,7 +96,11 @@ PD_REQ and PD_MODE are sampled on the rising edge with the same 1 ns setup and 0
 
 A clock gate at the macro's entry stops the clock for the controller and the input latches in every mode, so the host may keep the clock running. When PD_REQ falls, PG_EN, the header and the clamp switch turn on at once through gates. The header turns on in two stages: a narrow first stage charges VDDP, and once a detector sees VDDP at about 0.8 of VDD the main stage turns on. The clock gate reopens, ISO falls and READY rises on the first rising edge after the release, and the first operation may be issued on the edge after that. A reset while PD_REQ is high keeps the macro in the requested mode.
 
-The timing diagram under Operation was drawn before the power modes and shows the power-down of that time, which is light sleep now. A diagram of deep-sleep entry and exit, with ISO and VDDP, is scripted (`make timing-run` and `make timing-plot`) but was not drawn for this datasheet.
+The timing diagram under Operation was drawn before the power modes and shows the power-down of that time, which is light sleep now. The diagram below shows deep-sleep entry and exit. A compute of rows 0 and 5 is issued at 5 ns, PD_REQ rises 0.2 ns later and is sampled at 15 ns, where READY and PG_EN fall and ISO and SLEEP rise. CLK_G stops while the host clock keeps running, and the outputs are clamped low. After a hold of 29 cycles PD_REQ falls 0.2 ns after the edge at 305 ns, PG_EN rises and SLEEP falls at once, and READY rises and ISO falls on the edge at 315 ns. The outputs then show the amplifiers' last value until the compute of rows 15 and 5, issued at 325 ns, drives both to 0.
+
+![Deep-sleep entry and exit around a compute](figures/deep_sleep_timing.png)
+
+The diagram is from `make timing-run` at typical, 1.2 V, 27 C, with the extracted column: `signoff sim signoff/blazerow.toml leakage_light --corner typical --at temp=27 --samples 0 --out build/run-timing-netlist` for the models and cells, then `python3 scripts/pd_entry_run.py build/run-timing-netlist/spec/leakage_light/typical_temp_27.0 build/run-pd-entry` (345 ns of transient, 9 minutes of one thread). `make timing-plot` draws it. At typical the periphery leaks only a few nA, so VDDP has not drained by the release. It even rises to 1.28 V as the main header's gate goes high and couples into it, and it is still at 1.26 V at 305 ns. At fast, 85 C it settles at 3.5 mV (table below), and the release from a drained VDDP is described by the wake-up rows.
 
 ### Figures
 
@@ -122,21 +126,32 @@ In operation the header holds VDDP within 10 mV of VDD at every SAE rising edge 
 
 The header is 1,800 um of sg13_hv_pmos at L = 0.45 um in a 200 um first stage and a 1,600 um main stage, with its drivers and detector in sg13_lv. It takes about 1,579 um2 by the area estimate, and no decoupling capacitor is added on VDDP.
 
-The per-block decks of `make leakage` (run at commit 8d87079, fast, 1.32 V, 85 C, mean over 2.5 to 3 us) give the always-on blocks in deep sleep as below. In those decks VDDP had not drained by the end of the 3 us in deep sleep and shut-down, so the VDDP blocks and the header still read as charging or discharging, `make leakage-plot` refuses the negative figures, and the bar chart of each mode's current by block was not drawn. The chart of the power-down current by block further down is from before the power modes.
+The per-block decks of `make leakage` give each mode's current by block. Each block group has its own supply, and the groups on VDDP draw through a 0 V source each from the header's output, so the header's figure below is its own, less the VDDP groups. The decks start from an operating point taken in the mode itself, with reset low and PD_REQ high, so VDDP, VGND and the read lines start at their settled levels. Only the high side of every cell, the clock gate's enable latch and, in light sleep, the amplifier outputs and the output logic's SAME latches are forced while the operating point is taken. Every figure is the mean over 2.5 to 3 us and agrees with the mean over 2 to 2.5 us within 5% or 1 nA, which `make leakage-plot` checks. In deep sleep and light sleep the two windows agree to five digits. In shut-down the cells drift slowly on the floating VGND, and the array, FOOT inverters and write drivers move by 0.4%, 3.4% and 1.7% between the windows.
 
-| Block on VDD | Deep sleep | Shut-down |
-|---|---|---|
-| array with its clamp | 381 nA | 129 nA |
-| controller | 280 nA | 292 nA |
-| input latches | 96 nA | 96 nA |
-| replica lines' precharge | 59 nA | 59 nA |
-| write drivers | 43 nA | 40 nA |
-| FOOT inverters | 12 nA | 8 nA |
-| clock gate | 8 nA | 8 nA |
-| PRE_B driver | 5 nA | 5 nA |
-| total | 884 nA | 637 nA |
+| Block | Domain | Deep sleep | Light sleep | Shut-down |
+|---|---|---|---|---|
+| array with its clamp | VDD | 380.7 nA | 380.6 nA | 131.5 nA |
+| controller | VDD | 265.1 nA | 265.6 nA | 276.6 nA |
+| input latches and latch control | VDD | 96.5 nA | 96.5 nA | 96.5 nA |
+| replica lines' precharge | VDD | 58.8 nA | 58.8 nA | 58.8 nA |
+| write drivers | VDD | 43.0 nA | 43.0 nA | 46.3 nA |
+| header and its driver | VDD | 29.7 nA | 38.8 nA | 29.7 nA |
+| FOOT inverters | VDD | 12.3 nA | 12.3 nA | 11.0 nA |
+| clock gate | VDD | 7.8 nA | 7.8 nA | 7.8 nA |
+| PRE_B driver | VDD | 5.4 nA | 5.4 nA | 5.4 nA |
+| sense amplifiers | VDDP | 8.4 nA | 572.3 nA | 8.4 nA |
+| output logic and pin drivers | VDDP | 1.3 nA | 385.5 nA | 1.3 nA |
+| row drivers | VDDP | 3.7 nA | 112.8 nA | 3.7 nA |
+| decoders | VDDP | 1.2 nA | 103.1 nA | 1.2 nA |
+| dummy wordlines and SAE chain | VDDP | 1.6 nA | 100.2 nA | 1.6 nA |
+| control buffers | VDDP | 0.2 nA | 28.2 nA | 0.2 nA |
+| total from VDD | | 0.916 uA | 2.211 uA | 0.680 uA |
+| VDDP | | 3.5 mV | 1.320 V | 3.5 mV |
+| VGND | | 0.250 V | 0.250 V | 1.071 V |
 
-The array and the controller alone exceed the 0.75 uA of the deep-sleep row, and in shut-down the controller alone takes most of the 0.4 uA.
+![Current by block in each power-down mode](figures/leakage_by_mode.png)
+
+The runs are `signoff sim signoff/blazerow.toml leakage_deep leakage_light leakage_shut --corner fast --samples 0 -j 2 --out build/leakage` (`make leakage`) at fast, 1.32 V, 85 C, on commit dc68147 with the decks of this section, each about 1.5 minutes of one thread. `make leakage-plot` draws the chart from them. With the header off, VDDP settles a few mV above ground and the whole periphery behind it draws under 17 nA. The array and the controller alone exceed the 0.75 uA of the deep-sleep row, and in shut-down the controller alone takes most of the 0.4 uA. The deep-sleep total is 0.92 uA against the bench's 0.965 uA, whose first case still drains VDDP, and light sleep agrees with its bench to within 2%. Shut-down reads 0.68 uA against the bench's 0.797 uA. The bench starts from a uic state and holds for 2 us, but where the difference comes from was not run. The decks place every instance of the macro's netlist by a table of instance to group, so a block moved to VDDP needs only its row in that table.
 
 ## Power
 
