@@ -117,14 +117,46 @@ def test_access_refuses_bad_runs(case, required):
 
 # timing diagram
 
+import numpy as np  # noqa: E402
 import plot_timing  # noqa: E402
+import pd_entry_run  # noqa: E402
 from benches import pattern  # noqa: E402
+from meas.waves import Waves  # noqa: E402
 
 
-def test_timing_windows_sit_on_their_operations(monkeypatch):
-    plot_timing.check_cycles()
-    moved = list(pattern.COMPUTE_SEQUENCE)
-    moved[4], moved[5] = moved[5], moved[4]
-    monkeypatch.setattr(pattern, "COMPUTE_SEQUENCE", moved)
-    with pytest.raises(MeasureError, match="cycle 4"):
-        plot_timing.check_cycles()
+def ideal_entry(ready_edge=pd_entry_run.READY_EDGE, second_and=0):
+    """Waves of an ideal run: each signal steps 0.5 ns after the edge that moves it."""
+    time = np.arange(0.0, pattern.edge_ns(len(pd_entry_run.CYCLES)), 0.05)
+    edge = pattern.edge_ns
+    step = lambda t: (time > t).astype(float) * 1.2
+    sample, release = edge(pd_entry_run.REQUEST_EDGE) + 0.5, edge(pd_entry_run.RELEASE_EDGE) + 0.2
+    after = edge(pd_entry_run.COMPUTE_EDGE) + 2.0
+    columns = {
+        "v(pd_req)": step(edge(0) + 0.2) - step(release),
+        "v(ready)": 1.2 - step(sample) + step(edge(ready_edge) + 0.5),
+        "v(xdut.pg_en)": 1.2 - step(sample) + step(release),
+        "v(xdut.iso)": step(sample) - step(edge(pd_entry_run.READY_EDGE) + 0.5),
+        "v(xdut.sleep)": step(sample) - step(release),
+    }
+    shown = step(edge(0) + 2.0) - step(sample) + step(edge(pd_entry_run.READY_EDGE) + 0.5)
+    columns["v(y_and0)"] = shown - (0 if second_and else step(after))
+    columns["v(y_xor1)"] = shown - step(after)
+    names = list(columns)
+    return Waves("ideal", "time", names, [time * 1e-9] + [columns[name] for name in names])
+
+
+def test_timing_events_of_an_ideal_run():
+    entry, release = plot_timing.check_events(ideal_entry(), 1.2)
+    assert entry == (pattern.edge_ns(0) - 2.0, pattern.edge_ns(1) + 14.0)
+    assert release[0] == pattern.edge_ns(pd_entry_run.RELEASE_EDGE) - 2.0
+
+
+def test_timing_events_out_of_place_fail():
+    with pytest.raises(MeasureError, match="READY rises"):
+        plot_timing.check_events(ideal_entry(ready_edge=pd_entry_run.READY_EDGE + 1), 1.2)
+    with pytest.raises(MeasureError, match="y_and0"):
+        plot_timing.check_events(ideal_entry(second_and=1), 1.2)
+    waves = ideal_entry()
+    with pytest.raises(MeasureError, match="no vector"):
+        plot_timing.check_events(Waves("cut", "time", waves.names[1:], [waves.time] + [waves[name] for name in
+                                                                                        waves.names[1:]]), 1.2)
