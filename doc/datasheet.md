@@ -28,7 +28,7 @@ Inputs are sampled on the rising edge of CLK. The macro catches A, B and D in in
 
 ![Timing diagram of a write, a compute, a read, power-down and wake-up](figures/timing.png)
 
-The diagram is drawn from simulation at typical, 1.2 V, 27 C, with the extracted column, and every trace is on the same scale from 0 to VDD. Dotted lines mark the rising edges of CLK, and each panel keeps its run's own time axis. The write, compute and read panels are cycles 0, 4 and 9 of the compute bench in its typical run of `make access-runs` (`signoff sim signoff/blazerow.toml compute --corner typical --at temp=27 --samples 0 --out build/run-access/typical`). The power-down panel comes from `scripts/pd_entry_run.py`, which runs the macro from reset through one compute into power-down on the models and cells of the retention run, and the wake-up panel is the retention bench's late release (`signoff sim signoff/blazerow.toml retention --corner typical --at temp=27 --out build/run-retention`). `make timing-run` makes both runs and `make timing-plot` draws the diagram. The OP rows show the bench's input timing: OP takes its next value 1 ns before the edge and turns to its complement 0.2 ns after it.
+The diagram is drawn from simulation at typical, 1.2 V, 27 C, with the extracted column, and every trace is on the same scale from 0 to VDD. Dotted lines mark the rising edges of CLK, and each panel keeps its run's own time axis. The write, compute and read panels are cycles 0, 4 and 9 of the compute bench in its typical run of `make access-runs` (`signoff sim signoff/blazerow.toml compute --corner typical --at temp=27 --samples 0 --out build/run-access/typical`). The power-down panel comes from `scripts/pd_entry_run.py`, which runs the macro from reset through one compute into power-down on the models and cells of the retention run, and the wake-up panel is the retention bench's late release (`signoff sim signoff/blazerow.toml retention --corner typical --at temp=27 --out build/run-retention`). This picture dates from before the power modes and was made by an earlier version of the timing scripts, which no longer regenerate it; `make timing-run` and `make timing-plot` now make the deep-sleep diagram of the section Power modes. The OP rows show the bench's input timing: OP takes its next value 1 ns before the edge and turns to its complement 0.2 ns after it.
 
 A write (OP = 3) raises the write wordline of row A (WWL0) 0.43 ns after CLK rises, and it falls again with CLK. The row's footer turns off while it is written, so the cell flips without fighting its own pull-down. The read bitlines stay precharged (PRE_B low) and the outputs keep their last value.
 
