@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from benches import pattern  # noqa: E402
-from meas.waves import MeasureError, crossing, read_wrdata, value_at  # noqa: E402
+from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at  # noqa: E402
 import pd_entry_run as run  # noqa: E402
 
 BEFORE_NS = 2.0
@@ -82,8 +82,7 @@ def plot(waves, windows, vdd, path, caption):
     titles = ("compute, then deep-sleep entry", "release after the hold, then compute")
     for column, (start, stop) in enumerate(windows):
         inside = (time >= start) & (time <= stop)
-        above = waves["v(clk)"] > vdd / 2
-        edges = [time[i] for i in range(1, len(time)) if above[i] and not above[i - 1] and start <= time[i] <= stop]
+        edges = [edge for edge in crossings(time, waves["v(clk)"], vdd / 2, "rise") if start <= edge <= stop]
         for row, (label, name) in enumerate(ROWS):
             axes = grid[row][column]
             axes.plot(time[inside], waves[name][inside], linewidth=0.9, color="tab:blue")
