@@ -116,7 +116,7 @@ def controller_state_ic(vdd, mode):
     if not ports or not instance:
         raise MeasureError("no controller subcircuit in the netlist or no XCTL instance in cells/blazerow.spice")
     outer = dict(zip(ports[1].split(), instance[1].replace("\n+", " ").split()))
-    flops = re.findall(r"(?m)^X\S+ (\S+) (\S+) CLK (\w+)_request .* sg13g2_sdfbbp_1$", netlist)
+    flops = re.findall(r"(?m)^X\S+ (\S+) (\S+) CLK (?:state_)?(\w+)_request .* sg13g2_sdfbbp_1$", netlist)
     if sorted(name for _, _, name in flops) != sorted(STATE_BITS[mode]):
         raise MeasureError(f"expected the state flip-flops {', '.join(STATE_BITS[mode])} in the controller, "
                            f"found {', '.join(name for _, _, name in flops) or 'none'}")

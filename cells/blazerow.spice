@@ -41,9 +41,9 @@ XLD13 D13 LAT LATB DL13 VDD VSS input_latch
 XLD14 D14 LAT LATB DL14 VDD VSS input_latch
 XLD15 D15 LAT LATB DL15 VDD VSS input_latch
 
-* controller on VDD
+* controller, power-down state on VDD and operation sequencing on VDDP
 XCTL CLK_G RST_N OP1 OP0 PD_REQ PD_MODE1 PD_MODE0 AL3 AL2 AL1 AL0 BL3 BL2 BL1 BL0
-+ PRE RD_EN_C WR_EN_C EN_B_C PG_EN SAME_C READY ISO SLEEP SHUT VDD VSS controller
++ PRE RD_EN_C WR_EN_C EN_B_C PG_EN SAME_C READY ISO SLEEP SHUT VDDP VDD VSS controller
 
 * periphery supply
 XHDR SLEEP VDDP VDD VSS header

@@ -118,17 +118,34 @@ def resolve(reference, ranges):
     return (name, None if index is None else int(index))
 
 
-def convert(verilog, top, cell_ports, port_order):
+def parse_domains(items):
+    """Instance name prefixes and the supply that their cells' VDD pin takes."""
+    domains = []
+    for item in items:
+        prefix, _, supply = item.partition("=")
+        if not prefix or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", supply) or supply in SUPPLIES:
+            raise NetlistError(f"domain {item!r} is not PREFIX=SUPPLY with a supply other than VDD and VSS")
+        domains.append((prefix, supply))
+    return domains
+
+
+def convert(verilog, top, cell_ports, port_order, domains=()):
     directions, ranges, assigns, instances = parse_module(strip_comments(verilog), top)
+    domain_supplies = {supply for _, supply in domains}
 
     port_bits = {}
     for name in directions:
         for bit in expand(name, ranges[name]):
             port_bits[bit] = bit_name(*bit)
     module_ports = set(port_bits.values())
-    wanted = [port for port in port_order if port not in SUPPLIES]
+    wanted = [port for port in port_order if port not in SUPPLIES and port not in domain_supplies]
     if sorted(wanted) != sorted(module_ports) or list(port_order[-2:]) != list(SUPPLIES):
         raise NetlistError(f"port order {port_order} does not match module ports {sorted(module_ports)} plus VDD VSS")
+    missing = domain_supplies - set(port_order)
+    if missing:
+        raise NetlistError(f"domain supplies {sorted(missing)} are not in the port order")
+    if domain_supplies & module_ports:
+        raise NetlistError(f"domain supplies {sorted(domain_supplies & module_ports)} are also module ports")
 
     # merge assigned nets, keeping port names
     parent = {}
@@ -161,7 +178,7 @@ def convert(verilog, top, cell_ports, port_order):
             union(target, source)
 
     names = {}
-    used = set(module_ports) | set(SUPPLIES)
+    used = set(module_ports) | set(SUPPLIES) | domain_supplies
 
     def spice_net(bit):
         root = find(bit)
@@ -206,12 +223,21 @@ def convert(verilog, top, cell_ports, port_order):
 
     driven = set()
     instance_names = set()
+    prefixes_used = set()
     text = []
     for name, cell, nets in lines:
         order = cell_ports[cell]
+        supply = "VDD"
+        for prefix, domain_supply in domains:
+            if name.startswith(prefix):
+                supply = domain_supply
+                prefixes_used.add(prefix)
+                break
         row = []
         for pin_name in order:
-            if pin_name in SUPPLIES:
+            if pin_name == "VDD":
+                row.append(supply)
+            elif pin_name in SUPPLIES:
                 row.append(pin_name)
             elif pin_name in nets:
                 row.append(nets[pin_name])
@@ -234,6 +260,9 @@ def convert(verilog, top, cell_ports, port_order):
     for bit, port in port_bits.items():
         if directions[bit[0]] == "output" and port not in driven:
             raise NetlistError(f"output {port} has no driver")
+    for prefix, _ in domains:
+        if prefix not in prefixes_used:
+            raise NetlistError(f"no instance name starts with the domain prefix {prefix}")
 
     return text
 
@@ -245,13 +274,16 @@ def main():
     parser.add_argument("--top", required=True)
     parser.add_argument("--cells", required=True, help="standard-cell SPICE library, for pin order")
     parser.add_argument("--ports", required=True, help="subcircuit ports in order, VDD and VSS last")
+    parser.add_argument("--domain", action="append", default=[], metavar="PREFIX=SUPPLY",
+                        help="cells whose instance name starts with PREFIX take SUPPLY on their VDD pin")
     args = parser.parse_args()
 
     port_order = args.ports.split()
     try:
         with open(args.verilog) as handle:
             verilog = handle.read()
-        body = convert(verilog, args.top, read_cell_ports(args.cells), port_order)
+        body = convert(verilog, args.top, read_cell_ports(args.cells), port_order,
+                       parse_domains(args.domain))
     except (OSError, NetlistError) as error:
         print(f"verilog_to_spice: {error}", file=sys.stderr)
         return 1
