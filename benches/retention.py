@@ -1,10 +1,4 @@
-"""Retention bench: deep-sleep leakage, wake-up time and retained bits.
-
-Runs as a command bench, and holds the helpers that the other power-down benches share.
-An operating point of the array in power-down gives the levels that VGND, each cell's own
-footer node, the read bitlines and the reference lines settle to, which take microseconds
-to reach in a transient. Every macro transient starts from them.
-"""
+"""Retention bench: deep-sleep leakage, wake-up time and retained bits, and the power-down helpers."""
 import argparse
 import os
 import re
@@ -26,8 +20,8 @@ from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at,
 MODES = {"deep": 0, "light": 1, "shut": 2}
 STATE_BITS = {"deep": {"iso": 1, "retain": 1}, "light": {"iso": 0, "retain": 1}, "shut": {"iso": 1, "retain": 0}}
 
-LEAK_END_NS = 3000.0
-LEAK_WINDOWS_NS = ((2000.0, 2500.0), (2500.0, 3000.0))
+LEAK_END_NS = float(os.environ.get("EXP_LEAK_END_NS", "400"))
+LEAK_WINDOWS_NS = ((LEAK_END_NS - 200.0, LEAK_END_NS - 100.0), (LEAK_END_NS - 100.0, LEAK_END_NS))
 # Cold corners still drift after microseconds, by a few nA, and VDDP drains for several
 # microseconds with the current falling behind it. A change between the two windows of under
 # 5 % or under 10 nA (half a percent of the leakage limit) counts as settled, and so does a
@@ -42,7 +36,7 @@ VDDP_BAND = 0.010
 def run(deck, folder, name):
     """ngspice run that also fails on an .ic that names no node, so a renamed net cannot start unset."""
     text = run_ngspice(deck, folder, name)
-    missing = re.search(r"(?m)^Warning : IC on non-existent node - (\S+)", text)
+    missing = re.search(r"(?mi)^Warning : (?:IC|nodeset) on non-existent node - ([^\s,]+)", text)
     if missing:
         raise MeasureError(f"{name}.sp sets {missing[1]}, which the netlist does not have")
     return text
@@ -134,11 +128,14 @@ def controller_state_ic(vdd, mode):
     return lines
 
 
-def start_ic(levels, supply, mode):
-    """.ic lines of the settled power-down state.
+def start_ic(levels, supply, mode, drained=False):
+    """Start of a macro transient in the power-down state of mode.
 
-    Every piece of VGND is set: the port net and each cell's footer node of the extracted
-    column. VDDP starts at 0 with the header off, which is also the largest wake-up charge.
+    ngspice solves the whole macro's operating point before the transient, with RST_N low and
+    PD_REQ high, so the header's stages, the power gate, the clock gate and the controller start
+    at their power-down levels. The array's levels are held through that solution with .ic,
+    because a .nodeset alone let dynamic gmin stepping flip half the cells. With drained, VDDP
+    is held at 0 V as well, the largest wake-up charge.
     """
     lines = []
     for row in range(pattern.ROWS):
@@ -153,15 +150,16 @@ def start_ic(levels, supply, mode):
               for g in range(4)]
     lines += [f".ic v(xdut.wbl{c})={supply} v(xdut.wblb{c})={supply}" for c in range(16)]
     lines += [f".ic v(xdut.foot{r})={supply}" for r in range(16)]
-    lines.append(f".ic v(xdut.vddp)={supply if mode == 'light' else 0}")
+    if drained:
+        lines.append(".ic v(xdut.vddp)=0")
     lines += controller_state_ic(supply, mode)
     return lines
 
 
-def deck_head(title, levels, supply, mode):
+def deck_head(title, levels, supply, mode, drained=False):
     lines = [title] + includes() + [f".include {ROOT / 'cells/blazerow.spice'}"]
-    lines.append(f"* start: {mode} power-down levels from the array's operating point, every VGND node set")
-    lines += start_ic(levels, supply, mode)
+    lines.append(f"* start: operating point in {mode} power-down, the array held at its own levels")
+    lines += start_ic(levels, supply, mode, drained)
     lines += pattern.macro_lines()
     return lines
 
@@ -237,9 +235,7 @@ def hold_deck(levels, supply, mode, plan, saves, data):
     lines = deck_head(f"blazerow held in {mode} power-down", levels, supply, mode)
     lines.append(f"VDD supply 0 {supply}")
     lines += hold_stimulus(plan, mode)
-    # Nothing in the array switches, but steps of 5 ns or more stop with "timestep too small"
-    # at slow, -40 C while the uic start settles, so the step is held to 1 ns.
-    return deck_tail(lines, saves, data, f".tran 1n {plan[-1][2]}n 0 1n uic")
+    return deck_tail(lines, saves, data, f".tran 1n {plan[-1][2]}n 0 1n")
 
 
 def window_means(time_ns, current, windows, run_name):
@@ -384,7 +380,7 @@ def pace(start_ns, end_ns):
 
 
 def wake_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, mode, saves, hold_ns):
-    lines = deck_head(f"blazerow wake-up from {mode} power-down", levels, supply_pd, mode)
+    lines = deck_head(f"blazerow wake-up from {mode} power-down", levels, supply_pd, mode, drained=mode != "light")
     lines.append(f"* the macro holds in {mode} power-down for {hold_ns:.0f} ns and settles there before the release")
     if supply_pd == vdd:
         lines.append("VDD supply 0 {vdd}")
@@ -393,9 +389,7 @@ def wake_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, mode, save
         lines.append(f"VDD supply 0 PWL(0 {supply_pd} {ramp - 1.0}n {supply_pd} {ramp}n {{vdd}})")
     lines += pattern.stimulus(cycles, end_ns, reset_ns=RESET_NS, first=first, pd_changes=changes)
     lines += pace(hold_ns, end_ns)
-    # Steps of 5 ns or more stop with "timestep too small" at slow, -40 C while the uic
-    # start settles, so the hold runs at 1 ns steps.
-    return deck_tail(lines, saves, "wake.txt", f".tran 50p {end_ns}n 0 1n uic")
+    return deck_tail(lines, saves, "wake.txt", f".tran 50p {end_ns}n 0 1n")
 
 
 def wake(levels, hold_ns, offset_ns, supply_pd, vdd, folder, name, mode="deep"):
