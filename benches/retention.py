@@ -20,8 +20,8 @@ from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at,
 MODES = {"deep": 0, "light": 1, "shut": 2}
 STATE_BITS = {"deep": {"iso": 1, "retain": 1}, "light": {"iso": 0, "retain": 1}, "shut": {"iso": 1, "retain": 0}}
 
-LEAK_END_NS = float(os.environ.get("EXP_LEAK_END_NS", "400"))
-LEAK_WINDOWS_NS = ((LEAK_END_NS - 200.0, LEAK_END_NS - 100.0), (LEAK_END_NS - 100.0, LEAK_END_NS))
+LEAK_END_NS = 400.0
+LEAK_WINDOWS_NS = ((200.0, 300.0), (300.0, 400.0))
 # Cold corners still drift after microseconds, by a few nA, and VDDP drains for several
 # microseconds with the current falling behind it. A change between the two windows of under
 # 5 % or under 10 nA (half a percent of the leakage limit) counts as settled, and so does a

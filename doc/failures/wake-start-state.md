@@ -5,3 +5,7 @@ The retention bench set VGND, the read lines and every cell's latch from the arr
 Fix: every power-down run now settles in the run itself. The macro holds in its mode from the start (3 us of deep sleep in the retention bench, 2 us in the deep-sleep and shut-down benches, 1 us of light sleep before the light-sleep wake-up), and only then is released, with the time step held to 0.2 ns through the wake-up. The retention bench takes its leakage windows from the hold of the late release.
 
 Runs: the deep-sleep bench's hold at fast, 85 C, and a 4 ns rerun of its deck at 10 ps steps that saved the controller, header and power-gate nodes.
+
+## Later: start from the operating point
+
+The long holds described above are no longer used. The power-down transients start from ngspice's operating point of the macro with the power-down inputs applied (no uic), which the controller's reset now makes a power-down state, and the holds are 400 ns in the retention bench and for the first case of the deep-sleep bench. The power-down start from an operating point has its own note.
