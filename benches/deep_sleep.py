@@ -14,7 +14,7 @@ from meas.waves import MeasureError, crossings, read_wrdata, worst
 # case waits for the start to settle. VDDP drains over microseconds, and the current with it,
 # so a case counts as settled when its last quarter is under its third quarter or agrees with
 # it within 5 % or 10 nA. A falling figure then bounds the settled one from above.
-SEGMENTS = [Segment("clock_low_pins_low", "low", 0, 3000.0),
+SEGMENTS = [Segment("clock_low_pins_low", "low", 0, 400.0),
             Segment("clock_running_pins_low", "run", 0, 400.0),
             Segment("clock_high_pins_low", "high", 0, 400.0),
             Segment("clock_high_pins_high", "high", 1, 400.0),
