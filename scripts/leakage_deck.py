@@ -20,7 +20,7 @@ MODES = {"deep": 0, "light": 1, "shut": 2}
 GROUP_SUPPLY = {
     "array": "VDD", "replicas": "VDD", "latches": "VDD", "controller": "VDD", "clock": "VDD", "feet": "VDD",
     "precharge": "VDD", "writers": "VDD", "header": "VDD",
-    "buffers": "VDDP", "decoders": "VDDP", "rows": "VDDP", "timing": "VDDP", "amps": "VDDP", "logic": "VDDP",
+    "sequencer": "VDDP", "buffers": "VDDP", "decoders": "VDDP", "rows": "VDDP", "timing": "VDDP", "amps": "VDDP", "logic": "VDDP",
 }
 GROUPS = list(GROUP_SUPPLY)
 VDD_GROUPS = [group for group in GROUPS if GROUP_SUPPLY[group] == "VDD"]
@@ -36,7 +36,7 @@ INSTANCE_GROUP = [
     ("XLA*", "latches"),
     ("XLB*", "latches"),
     ("XLD*", "latches"),
-    ("XCTL", "controller"),
+    ("XCTL", {"VDD": "controller", "VDDP": "sequencer"}),
     ("XHDR", {"VDD": "header", "VDDP": OUTPUT}),
     ("XB*", "buffers"),
     ("XDA", "decoders"),

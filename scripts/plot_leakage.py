@@ -13,7 +13,7 @@ from meas.waves import MeasureError  # noqa: E402
 from scripts.leakage_deck import GROUPS, MODES, VDD_GROUPS, VDDP_GROUPS  # noqa: E402
 
 LABELS = {"array": "array and clamp", "replicas": "replica lines", "latches": "input latches and control",
-          "controller": "controller", "clock": "clock gate", "feet": "FOOT drivers",
+          "controller": "controller state", "sequencer": "controller sequencer", "clock": "clock gate", "feet": "FOOT drivers",
           "precharge": "PRE_B driver", "header": "header and its driver", "buffers": "control buffers",
           "decoders": "decoders", "rows": "row drivers", "timing": "dummy wordlines and SAE chain",
           "writers": "write drivers", "amps": "sense amplifiers", "logic": "output logic and pins"}

@@ -36,11 +36,11 @@ def test_known_run():
     assert currents["amps"] == pytest.approx(11.3)
     # the early windows are separate measures and must not be taken
     assert currents["controller"] == pytest.approx(169.1902)
-    # the header's figure less the six VDDP groups (29.8 nA)
+    # the header's figure less the seven VDDP groups (30.3 nA)
     assert currents["header"] == pytest.approx(16.2)
-    assert total == pytest.approx(0.707426)
+    assert total == pytest.approx(0.707926)
     assert sum(currents.values()) * 1e-3 == pytest.approx(total, rel=1e-4)
-    assert len(currents) == len(GROUPS) == 15
+    assert len(currents) == len(GROUPS) == 16
 
 
 def test_bad_runs_fail(tmp_path):
@@ -49,7 +49,7 @@ def test_bad_runs_fail(tmp_path):
     with pytest.raises(MeasureError, match="0 lines give i_amps_na"):
         read_currents(variant(tmp_path, "i_amps_na ", "i_amp_na  "))
     with pytest.raises(MeasureError, match="add up"):
-        read_currents(variant(tmp_path, "i_total_ua          =  7.07426e-01", "i_total_ua          =  1.41485e+00"))
+        read_currents(variant(tmp_path, "i_total_ua          =  7.07926e-01", "i_total_ua          =  1.41585e+00"))
     with pytest.raises(MeasureError, match="i_array_na is"):
         read_currents(variant(tmp_path, "i_array_na          =  3.79989", "i_array_na          =  -3.79989"))
     with pytest.raises(MeasureError, match="more than the header"):
