@@ -17,7 +17,7 @@ XKP2 KP QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=
 
 * output
 XON Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ two predecoder or write-driver gates and wire
-XOP Q QB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XOP Q QB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ off whenever a pin is low in power-down, so kept narrow. Q still rises well inside the setup time
 
 * wire
 CN N VSS 0.2f
