@@ -3,7 +3,7 @@
 
 * data inverter
 XIN DB D VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIP DB D VDD VDD sg13_lv_pmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+XIP DB D VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u    $ off with a high pin in power-down; DB has until WEN rises
 
 * WBL = not (WEN and DB)
 * Both stacks share a footer on WEN, so with WEN low the line on the data side
