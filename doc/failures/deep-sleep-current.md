@@ -144,8 +144,8 @@ A FOOT inverter with a 0.15 um pull-down leaks 0.58 nA, the same as with 0.3 um,
 | deep-sleep bench, worst case | | 0.7578 uA | 0.7505 uA | 0.7458 uA | 0.75 uA |
 | deep-sleep bench, lost bits | | 0 | 0 | 0 | 0 |
 | deep-sleep bench, VDDP with pins high | | 12.9 mV | 12.9 mV | 12.9 mV | 0.1 V |
-| shut-down bench | | 0.511 uA | 0.4946 uA | | 0.4 uA |
+| shut-down bench | | 0.511 uA | 0.4946 uA | 0.4946 uA | 0.4 uA |
 | per-block deck, deep sleep | 0.779 uA | 0.756 uA | | 0.740 uA | |
 | per-block deck, shut-down | 0.541 uA | 0.518 uA | | 0.502 uA | |
 
-The bench runs are `signoff sim signoff/blazerow.toml deep_sleep --corner fast --samples 0` and the same with shutdown, one for each column, and the per-block decks are those named at the top of this section. No deep-sleep or shut-down bench was run on the tree after the split alone. The deep-sleep row is met by 4 nA, and its worst case is now the clock held high with the pins high, the case that follows the pins' rising edge. In a copy of the per-block deck with the write-driver footer and with every pin and the clock raised at 100 ns, the total read 0.736 uA 300 to 400 ns after the edge against 0.722 uA with them high from the start, and most of the difference was in the header's group (62.6 nA, then 56.3 nA, against 46.9 nA). The bench's 400 ns case does not wait for that to settle. Shut-down still misses its row by about 95 nA. There the controller (137 nA), the array on its floating VGND (132 nA), the latches, the replicas and the header make up most of it, and the replica header above is the one cut of that size still open.
+The bench runs are `signoff sim signoff/blazerow.toml deep_sleep --corner fast --samples 0` and the same with shutdown, one for each column, and the per-block decks are those named at the top of this section. No deep-sleep or shut-down bench was run on the tree after the split alone. The deep-sleep row is met by 4 nA, and its worst case is now the clock held high with the pins high, the case that follows the pins' rising edge. In a copy of the per-block deck with the write-driver footer and with every pin and the clock raised at 100 ns, the total read 0.736 uA 300 to 400 ns after the edge against 0.722 uA with them high from the start, and most of the difference was in the header's group (62.6 nA, then 56.3 nA, against 46.9 nA). The bench takes the still-falling figure of its 400 ns case as an upper bound, so the settled current of that case is lower. Shut-down still misses its row by about 95 nA. There the controller (137 nA), the array on its floating VGND (132 nA), the latches, the replicas and the header make up most of it, and the replica header above is the one cut of that size still open.
