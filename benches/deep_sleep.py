@@ -10,16 +10,19 @@ from benches.retention import (Segment, flipped, hold_deck, hold_plan, hold_wind
                                settled_mean, storage_nodes, window_means)
 from meas.waves import MeasureError, crossings, read_wrdata, worst
 
-# One hold walks through every clock and pin case, changing one at a time, so only the first
-# case waits for the start to settle. VDDP drains over microseconds, and the current with it,
-# so a case counts as settled when its last quarter is under its third quarter or agrees with
-# it within 5 % or 10 nA. A falling figure then bounds the settled one from above.
-SEGMENTS = [Segment("clock_low_pins_low", "low", 0, 400.0),
-            Segment("clock_running_pins_low", "run", 0, 400.0),
-            Segment("clock_high_pins_low", "high", 0, 400.0),
-            Segment("clock_high_pins_high", "high", 1, 400.0),
-            Segment("clock_running_pins_high", "run", 1, 400.0),
-            Segment("clock_low_pins_high", "low", 1, 400.0)]
+# One hold walks through every clock and pin case, changing one at a time. VDDP drains over
+# microseconds after a pin edge, and the current with it, so a case counts as settled when its
+# last quarter is under its third quarter or agrees with it within 5 % or 10 nA. A falling
+# figure then bounds the settled one from above. The running cases are short, because every
+# clock edge costs about a dozen time points. The still cases are long, so that the hold lasts
+# 2.8 us: a row whose footers are off in deep sleep keeps more than half its swing for about
+# 2 us from the settled start, and must have lost it by the end.
+SEGMENTS = [Segment("clock_low_pins_low", "low", 0, 600.0),
+            Segment("clock_running_pins_low", "run", 0, 200.0),
+            Segment("clock_high_pins_low", "high", 0, 600.0),
+            Segment("clock_high_pins_high", "high", 1, 600.0),
+            Segment("clock_running_pins_high", "run", 1, 200.0),
+            Segment("clock_low_pins_high", "low", 1, 600.0)]
 # VDDP must not rise by more than a tenth of its 0.1 V limit between the two windows
 VDDP_SETTLED = 0.010
 SAVES = ["vdd#branch", "v(supply)", "v(xdut.vgnd)", "v(xdut.vddp)", "v(xdut.clk_g)", "v(xdut.pg_en)",

@@ -10,10 +10,10 @@ from benches.retention import (Segment, flipped, hold_deck, hold_plan, hold_wind
                                settled_mean, storage_nodes, window_means)
 from meas.waves import MeasureError, read_wrdata
 
-# The hold settles from its start with the clock low, which keeps the steps long, and the
-# clock then runs at 100 MHz. The running part counts as settled when its last two quarters
-# agree within 5 % or 10 nA.
-SEGMENTS = [Segment("clock_low", "low", 0, 1500.0), Segment("clock_running", "run", 0, 400.0)]
+# The hold starts settled in light sleep from its operating point, so the clock stays low only
+# until the reset is over and then runs at 100 MHz. The running part counts as settled when its
+# last two quarters agree within 5 % or 10 nA.
+SEGMENTS = [Segment("clock_low", "low", 0, 20.0), Segment("clock_running", "run", 0, 200.0)]
 SAVES = ["vdd#branch", "v(supply)", "v(xdut.vgnd)", "v(xdut.vddp)", "v(xdut.iso)", "v(xdut.pg_en)"]
 
 

@@ -7,12 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import pattern
-from benches.retention import report_wakes, settled_levels, wake
+from benches.retention import WAKE_HOLD_NS, report_wakes, settled_levels, wake
 from meas.waves import MeasureError
-
-# The uic start upsets every node that has no .ic. A microsecond in light sleep brings the
-# array and the periphery back to their held levels before the release.
-HOLD_NS = 1000.0
 
 
 def main():
@@ -20,7 +16,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     levels = settled_levels(folder, vdd, "light")
     # only the release just after an edge, the longer wake-up of the two
-    _, result = wake(levels, HOLD_NS, pattern.HOLD_NS, vdd, vdd, folder, "wake_late", mode="light")
+    _, result = wake(levels, WAKE_HOLD_NS, pattern.HOLD_NS, vdd, vdd, folder, "wake_late", mode="light")
     print(f"lost_bits = {result['lost']}")
     report_wakes({"wake_late": result})
     print(f"t_wake_ns = {result['t_wake']:.3f}")

@@ -20,25 +20,30 @@ from meas.waves import MeasureError, crossing, crossings, read_wrdata, value_at,
 MODES = {"deep": 0, "light": 1, "shut": 2}
 STATE_BITS = {"deep": {"iso": 1, "retain": 1}, "light": {"iso": 0, "retain": 1}, "shut": {"iso": 1, "retain": 0}}
 
-LEAK_END_NS = 400.0
-LEAK_WINDOWS_NS = ((200.0, 300.0), (300.0, 400.0))
-# Cold corners still drift after microseconds, by a few nA, and VDDP drains for several
-# microseconds with the current falling behind it. A change between the two windows of under
-# 5 % or under 10 nA (half a percent of the leakage limit) counts as settled, and so does a
-# fall, since the later window then bounds the settled current from above.
+# The hold starts from the power-down operating point, so the current is flat within tens of
+# ns. A change between the two windows of under 5 % or under 10 nA (half a percent of the
+# leakage limit) counts as settled, and so does a fall, since the later window then bounds the
+# settled current from above.
+LEAK_END_NS = 200.0
+LEAK_WINDOWS_NS = ((100.0, 150.0), (150.0, 200.0))
 LEAK_SETTLED = 0.05
 LEAK_SETTLED_A = 10e-9
 COMPUTE = pattern.Cycle("compute", a=0, b=5)
 RESET_NS = 2.0
+# hold before a release that measures no leakage, long enough for the reset to end
+WAKE_HOLD_NS = 20.0
 VDDP_BAND = 0.010
 
 
 def run(deck, folder, name):
-    """ngspice run that also fails on an .ic that names no node, so a renamed net cannot start unset."""
+    """ngspice run that also fails on an .ic that names no node, so a renamed net cannot start unset,
+    and on an operating point that no stepping found, so ngspice's transient fallback never picks a start."""
     text = run_ngspice(deck, folder, name)
     missing = re.search(r"(?mi)^Warning : (?:IC|nodeset) on non-existent node - ([^\s,]+)", text)
     if missing:
         raise MeasureError(f"{name}.sp sets {missing[1]}, which the netlist does not have")
+    if re.search(r"(?i)source stepping failed", text):
+        raise MeasureError(f"source stepping found no operating point for {name}.sp")
     return text
 
 
@@ -135,7 +140,9 @@ def start_ic(levels, supply, mode, drained=False):
     PD_REQ high, so the header's stages, the power gate, the clock gate and the controller start
     at their power-down levels. The array's levels are held through that solution with .ic,
     because a .nodeset alone let dynamic gmin stepping flip half the cells. With drained, VDDP
-    is held at 0 V as well, the largest wake-up charge.
+    is held at 0 V as well, the largest wake-up charge. FOOT is left to its drivers, because a
+    FOOT held at the supply through the solution feeds any driver that sits on VDDP and lifts
+    VDDP with it.
     """
     lines = []
     for row in range(pattern.ROWS):
@@ -149,17 +156,38 @@ def start_ic(levels, supply, mode, drained=False):
     lines += [f".ic v(xdut.ref_and{g})={levels[f'v(ref_and{g})']} v(xdut.ref_nor{g})={levels[f'v(ref_nor{g})']}"
               for g in range(4)]
     lines += [f".ic v(xdut.wbl{c})={supply} v(xdut.wblb{c})={supply}" for c in range(16)]
-    lines += [f".ic v(xdut.foot{r})={supply}" for r in range(16)]
     if drained:
         lines.append(".ic v(xdut.vddp)=0")
     lines += controller_state_ic(supply, mode)
     return lines
 
 
-def deck_head(title, levels, supply, mode, drained=False):
+def start_solution(text):
+    """Node voltages of a transient's operating point, from the table in its ngspice log."""
+    table = re.search(r"Initial Transient Solution\n-+\n\s*\nNode\s+Voltage\n-+\s+-+\n((?:\S+\s+\S+\n)+)", text)
+    if not table:
+        raise MeasureError("the ngspice log has no table of the initial transient solution")
+    solution = {}
+    for line in table[1].splitlines():
+        name, value = line.split()
+        if "#" not in name:
+            solution[name] = float(value)
+    return solution
+
+
+def deck_head(title, levels, supply, mode, drained=False, guess=None):
     lines = [title] + includes() + [f".include {ROOT / 'cells/blazerow.spice'}"]
     lines.append(f"* start: operating point in {mode} power-down, the array held at its own levels")
     lines += start_ic(levels, supply, mode, drained)
+
+    # Without a guess, Newton iteration from the plain start fails after its 100 tries, so
+    # the deck goes straight to gmin stepping (about 200 more). Source stepping alone took 90 at
+    # fast but failed at slow, -40 C. A guess from an earlier run of the same start lets plain
+    # Newton iteration converge in about ten.
+    if guess:
+        lines += [f".nodeset v({node})={value:.6g}" for node, value in guess.items()]
+    else:
+        lines.append(".option noopiter")
     lines += pattern.macro_lines()
     return lines
 
@@ -365,22 +393,15 @@ def peak_current(time, current, start, stop):
 
 WAKE_SAVES = ["vdd#branch", "v(supply)", "v(pd_req)", "v(xdut.sae)", "v(clk)", "v(ready)", "v(xdut.pg_en)",
               "v(xdut.vgnd)", "v(xdut.vddp)", "v(xdut.iso)", "v(xdut.pre_b)", "v(op1)", "v(op0)", "v(xdut.wwl0)"]
-PACE_NS = 0.2
+# Largest step through a wake-up, the compute bench's. A source with a corner every 0.2 ns did
+# the same at about twice the time points, because ngspice cuts its step to a tenth of the
+# interval after every corner.
+STEP = "200p"
 
 
-def pace(start_ns, end_ns):
-    """A source with a corner every PACE_NS from start_ns on.
-
-    ngspice takes a time point at every corner, which holds the step to PACE_NS through the
-    wake-up while the hold before it runs at 1 ns steps.
-    """
-    corners = np.arange(start_ns, end_ns, PACE_NS)
-    points = " ".join(f"{t:.4f}n {index % 2}m" for index, t in enumerate(corners))
-    return [f"VPACE pace 0 PWL(0 0 {points})"]
-
-
-def wake_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, mode, saves, hold_ns):
-    lines = deck_head(f"blazerow wake-up from {mode} power-down", levels, supply_pd, mode, drained=mode != "light")
+def wake_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, mode, saves, hold_ns, guess=None):
+    lines = deck_head(f"blazerow wake-up from {mode} power-down", levels, supply_pd, mode, drained=mode != "light",
+                      guess=guess)
     lines.append(f"* the macro holds in {mode} power-down for {hold_ns:.0f} ns and settles there before the release")
     if supply_pd == vdd:
         lines.append("VDD supply 0 {vdd}")
@@ -388,17 +409,16 @@ def wake_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, mode, save
         ramp = changes[1] - 2.0
         lines.append(f"VDD supply 0 PWL(0 {supply_pd} {ramp - 1.0}n {supply_pd} {ramp}n {{vdd}})")
     lines += pattern.stimulus(cycles, end_ns, reset_ns=RESET_NS, first=first, pd_changes=changes)
-    lines += pace(hold_ns, end_ns)
-    return deck_tail(lines, saves, "wake.txt", f".tran 50p {end_ns}n 0 1n")
+    return deck_tail(lines, saves, "wake.txt", f".tran 50p {end_ns}n 0 {STEP}")
 
 
-def wake(levels, hold_ns, offset_ns, supply_pd, vdd, folder, name, mode="deep"):
+def wake(levels, hold_ns, offset_ns, supply_pd, vdd, folder, name, mode="deep", guess=None):
     """Power-down held for hold_ns, released offset_ns after the next rising edge, READY on
     the edge after the release and a compute on the edge after that.
 
     Returns the waves and the wake-up time, the bits lost, the first compute's wrong bits and
     levels at SAE, and from release to the compute's edge the peak supply current and VDDP's
-    settling time.
+    settling time. A guess of the operating point from an earlier run gives its .nodeset.
     """
     first = hold_ns + 15.0
     cycles = [pattern.Cycle("idle", pd_req=1, pd_mode=MODES[mode]), pattern.Cycle("idle"), COMPUTE]
@@ -407,7 +427,7 @@ def wake(levels, hold_ns, offset_ns, supply_pd, vdd, folder, name, mode="deep"):
     saves = WAKE_SAVES + [f"v(xdut.rwl{r})" for r in range(16)] + [f"v(xdut.rbl{c})" for c in range(16)] + \
         [f"v(xdut.ref_and{g})" for g in range(4)] + [f"v(xdut.ref_nor{g})" for g in range(4)] + \
         pattern.output_vectors() + storage_nodes()
-    run(wake_deck(levels, cycles, changes, first, end, supply_pd, vdd, mode, saves, hold_ns), folder, name)
+    run(wake_deck(levels, cycles, changes, first, end, supply_pd, vdd, mode, saves, hold_ns, guess), folder, name)
     (folder / "wake.txt").rename(folder / f"{name}.txt")
     waves = read_wrdata(folder / f"{name}.txt", expect=saves)
     time = waves.time * 1e9
@@ -471,9 +491,10 @@ def main():
     if supply_pd == vdd:
         print(f"i_leak_ua = {current * 1e6:.4f}")
 
-        # release one setup time before a rising edge, the shortest settling
-        _, early = wake(levels, LEAK_END_NS, pattern.PERIOD_NS - pattern.SETUP_NS, supply_pd, vdd, folder,
-                        "wake_early")
+        # release one setup time before a rising edge, the shortest settling, from the same start
+        guess = start_solution((folder / "wake_late.log").read_text(errors="replace"))
+        _, early = wake(levels, WAKE_HOLD_NS, pattern.PERIOD_NS - pattern.SETUP_NS, supply_pd, vdd, folder,
+                        "wake_early", guess=guess)
         wakes["wake_early"] = early
         print(f"t_wake_early_ns = {early['t_wake']:.3f}")
         lost_bits += early["lost"]

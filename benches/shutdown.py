@@ -8,19 +8,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import pattern
-from benches.retention import (MODES, WAKE_SAVES, Segment, check_cycle, hold_deck, hold_plan, run, settled_levels,
-                               settled_mean, wake_deck, window_means)
+from benches.retention import (MODES, WAKE_HOLD_NS, WAKE_SAVES, Segment, check_cycle, hold_deck, hold_plan, run,
+                               settled_levels, settled_mean, wake_deck, window_means)
 from meas.waves import MeasureError, crossing, read_wrdata
 
 # VGND floats up to its shut-down level, which the operating point gives. Two windows
-# of 500 ns that agree within 5 % or 10 nA, or a falling current, count as settled.
-HOLD = Segment("clock_low", "low", 0, 2000.0)
-WINDOWS_NS = ((1000.0, 1500.0), (1500.0, 2000.0))
+# of 100 ns that agree within 5 % or 10 nA, or a falling current, count as settled.
+HOLD = Segment("clock_low", "low", 0, 400.0)
+WINDOWS_NS = ((200.0, 300.0), (300.0, 400.0))
 HOLD_SAVES = ["vdd#branch", "v(supply)", "v(xdut.vgnd)", "v(xdut.vddp)", "v(xdut.shut)", "v(xdut.iso)"]
 
-# The read-back needs only VGND well up and the contents lost, which half a microsecond gives.
-ROWS_HOLD_NS = 500.0
-FIRST_EDGE_NS = ROWS_HOLD_NS + 15.0
+# The read-back needs VGND at its shut-down level, which the operating point starts it at.
+FIRST_EDGE_NS = WAKE_HOLD_NS + 15.0
 
 # Each run writes and reads back its own block of ROWS_PER_RUN rows, from SIGNOFF_ROWS, so the
 # blocks of the spec row's runs together cover the array once. The 34 cycles of all 16 rows in one
@@ -96,9 +95,9 @@ def read_back(levels, vdd, folder, first):
     saves = WAKE_SAVES + [f"v(xdut.rwl{r})" for r in range(16)] + \
         [f"v(xdut.rbl{c})" for c in range(16)] + [f"v(xdut.ref_and{g})" for g in range(4)] + \
         [f"v(xdut.ref_nor{g})" for g in range(4)] + pattern.output_vectors()
-    run(wake_deck(levels, cycles, changes, FIRST_EDGE_NS, end, vdd, vdd, "shut", saves, ROWS_HOLD_NS), folder, "rows")
+    run(wake_deck(levels, cycles, changes, FIRST_EDGE_NS, end, vdd, vdd, "shut", saves, WAKE_HOLD_NS), folder, "rows")
     waves = read_wrdata(folder / "wake.txt", expect=saves)
-    crossing(waves.time * 1e9, waves["v(pd_req)"], vdd / 2, "fall", ROWS_HOLD_NS, end)
+    crossing(waves.time * 1e9, waves["v(pd_req)"], vdd / 2, "fall", WAKE_HOLD_NS, end)
     return read_back_errors(waves, cycles, vdd)
 
 
