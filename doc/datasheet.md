@@ -130,28 +130,29 @@ The per-block decks of `make leakage` give each mode's current by block. Each bl
 
 | Block | Domain | Deep sleep | Light sleep | Shut-down |
 |---|---|---|---|---|
-| array with its clamp | VDD | 380.7 nA | 380.6 nA | 131.5 nA |
-| controller | VDD | 265.1 nA | 265.6 nA | 276.6 nA |
-| input latches and latch control | VDD | 96.5 nA | 96.5 nA | 96.5 nA |
+| array with its clamp | VDD | 380.6 nA | 380.6 nA | 131.5 nA |
+| controller state | VDD | 128.3 nA | 130.2 nA | 137.3 nA |
+| input latches and latch control | VDD | 80.1 nA | 80.1 nA | 80.1 nA |
 | replica lines' precharge | VDD | 58.8 nA | 58.8 nA | 58.8 nA |
-| write drivers | VDD | 43.0 nA | 43.0 nA | 46.3 nA |
 | header and its driver | VDD | 29.7 nA | 38.8 nA | 29.7 nA |
+| write drivers | VDD | 20.2 nA | 20.2 nA | 23.5 nA |
 | FOOT inverters | VDD | 12.3 nA | 12.3 nA | 11.0 nA |
 | clock gate | VDD | 7.8 nA | 7.8 nA | 7.8 nA |
 | PRE_B driver | VDD | 5.4 nA | 5.4 nA | 5.4 nA |
-| sense amplifiers | VDDP | 8.4 nA | 572.3 nA | 8.4 nA |
+| controller sequencer | VDDP | 0.7 nA | 134.3 nA | 0.7 nA |
+| sense amplifiers | VDDP | 8.0 nA | 572.3 nA | 8.0 nA |
 | output logic and pin drivers | VDDP | 1.3 nA | 385.5 nA | 1.3 nA |
-| row drivers | VDDP | 3.7 nA | 112.8 nA | 3.7 nA |
+| row drivers | VDDP | 3.6 nA | 112.8 nA | 3.6 nA |
 | decoders | VDDP | 1.2 nA | 103.1 nA | 1.2 nA |
 | dummy wordlines and SAE chain | VDDP | 1.6 nA | 100.2 nA | 1.6 nA |
 | control buffers | VDDP | 0.2 nA | 28.2 nA | 0.2 nA |
-| total from VDD | | 0.916 uA | 2.211 uA | 0.680 uA |
-| VDDP | | 3.5 mV | 1.320 V | 3.5 mV |
+| total from VDD | | 0.740 uA | 2.171 uA | 0.502 uA |
+| VDDP | | 3.3 mV | 1.320 V | 3.3 mV |
 | VGND | | 0.250 V | 0.250 V | 1.071 V |
 
 ![Current by block in each power-down mode](figures/leakage_by_mode.png)
 
-The runs are `signoff sim signoff/blazerow.toml leakage_deep leakage_light leakage_shut --corner fast --samples 0 -j 2 --out build/leakage` (`make leakage`) at fast, 1.32 V, 85 C, on commit dc68147 with the decks of this section, each about 1.5 minutes of one thread. `make leakage-plot` draws the chart from them. With the header off, VDDP settles a few mV above ground and the whole periphery behind it draws under 17 nA. The array and the controller alone exceed the 0.75 uA of the deep-sleep row, and in shut-down the controller alone takes most of the 0.4 uA. The deep-sleep total is 0.92 uA against the bench's 0.965 uA, whose first case still drains VDDP, and light sleep agrees with its bench to within 2%. Shut-down reads 0.68 uA against the bench's 0.797 uA. The bench starts from a uic state and holds for 2 us, but where the difference comes from was not run. The decks place every instance of the macro's netlist by a table of instance to group, so a block moved to VDDP needs only its row in that table.
+The runs are `signoff sim signoff/blazerow.toml leakage_deep leakage_light leakage_shut --corner fast --samples 0 -j 3 --out build/leakage` (`make leakage` runs the same with two cores) at fast, 1.32 V, 85 C, on commit d3d4c30, each about two minutes of one thread. `make leakage-plot` draws the chart from them. With the header off, VDDP settles a few mV above ground and the whole periphery behind it, the controller's sequencer included, draws under 17 nA. The array alone takes about half of the deep-sleep current, and the controller's state, the input latches and the replica lines' precharge most of the rest. In shut-down the array's share falls to 131.5 nA because VGND floats up to 1.07 V, and the controller state and the input latches are then the largest parts. The deep-sleep total of 0.740 uA is within 1% of the bench's settled cases, and light sleep agrees with its bench within 3%. Shut-down reads 0.502 uA against the shut-down bench's 0.496 uA on the same commit. The decks place every instance of the macro's netlist by a table of instance to group, so a block moved to VDDP needs only its row in that table.
 
 ## Power
 
