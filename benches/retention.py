@@ -162,32 +162,15 @@ def start_ic(levels, supply, mode, drained=False):
     return lines
 
 
-def start_solution(text):
-    """Node voltages of a transient's operating point, from the table in its ngspice log."""
-    table = re.search(r"Initial Transient Solution\n-+\n\s*\nNode\s+Voltage\n-+\s+-+\n((?:\S+\s+\S+\n)+)", text)
-    if not table:
-        raise MeasureError("the ngspice log has no table of the initial transient solution")
-    solution = {}
-    for line in table[1].splitlines():
-        name, value = line.split()
-        if "#" not in name:
-            solution[name] = float(value)
-    return solution
-
-
-def deck_head(title, levels, supply, mode, drained=False, guess=None):
+def deck_head(title, levels, supply, mode, drained=False):
     lines = [title] + includes() + [f".include {ROOT / 'cells/blazerow.spice'}"]
     lines.append(f"* start: operating point in {mode} power-down, the array held at its own levels")
     lines += start_ic(levels, supply, mode, drained)
 
-    # Without a guess, Newton iteration from the plain start fails after its 100 tries, so
-    # the deck goes straight to gmin stepping (about 200 more). Source stepping alone took 90 at
-    # fast but failed at slow, -40 C. A guess from an earlier run of the same start lets plain
-    # Newton iteration converge in about ten.
-    if guess:
-        lines += [f".nodeset v({node})={value:.6g}" for node, value in guess.items()]
-    else:
-        lines.append(".option noopiter")
+    # Newton iteration from the plain start fails after its 100 tries, so the deck goes
+    # straight to gmin stepping (about 200 more). Source stepping alone took 90 at fast but
+    # failed at slow, -40 C.
+    lines.append(".option noopiter")
     lines += pattern.macro_lines()
     return lines
 
@@ -399,9 +382,8 @@ WAKE_SAVES = ["vdd#branch", "v(supply)", "v(pd_req)", "v(xdut.sae)", "v(clk)", "
 STEP = "200p"
 
 
-def wake_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, mode, saves, hold_ns, guess=None):
-    lines = deck_head(f"blazerow wake-up from {mode} power-down", levels, supply_pd, mode, drained=mode != "light",
-                      guess=guess)
+def wake_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, mode, saves, hold_ns):
+    lines = deck_head(f"blazerow wake-up from {mode} power-down", levels, supply_pd, mode, drained=mode != "light")
     lines.append(f"* the macro holds in {mode} power-down for {hold_ns:.0f} ns and settles there before the release")
     if supply_pd == vdd:
         lines.append("VDD supply 0 {vdd}")
@@ -412,13 +394,13 @@ def wake_deck(levels, cycles, changes, first, end_ns, supply_pd, vdd, mode, save
     return deck_tail(lines, saves, "wake.txt", f".tran 50p {end_ns}n 0 {STEP}")
 
 
-def wake(levels, hold_ns, offset_ns, supply_pd, vdd, folder, name, mode="deep", guess=None):
+def wake(levels, hold_ns, offset_ns, supply_pd, vdd, folder, name, mode="deep"):
     """Power-down held for hold_ns, released offset_ns after the next rising edge, READY on
     the edge after the release and a compute on the edge after that.
 
     Returns the waves and the wake-up time, the bits lost, the first compute's wrong bits and
     levels at SAE, and from release to the compute's edge the peak supply current and VDDP's
-    settling time. A guess of the operating point from an earlier run gives its .nodeset.
+    settling time.
     """
     first = hold_ns + 15.0
     cycles = [pattern.Cycle("idle", pd_req=1, pd_mode=MODES[mode]), pattern.Cycle("idle"), COMPUTE]
@@ -427,7 +409,7 @@ def wake(levels, hold_ns, offset_ns, supply_pd, vdd, folder, name, mode="deep", 
     saves = WAKE_SAVES + [f"v(xdut.rwl{r})" for r in range(16)] + [f"v(xdut.rbl{c})" for c in range(16)] + \
         [f"v(xdut.ref_and{g})" for g in range(4)] + [f"v(xdut.ref_nor{g})" for g in range(4)] + \
         pattern.output_vectors() + storage_nodes()
-    run(wake_deck(levels, cycles, changes, first, end, supply_pd, vdd, mode, saves, hold_ns, guess), folder, name)
+    run(wake_deck(levels, cycles, changes, first, end, supply_pd, vdd, mode, saves, hold_ns), folder, name)
     (folder / "wake.txt").rename(folder / f"{name}.txt")
     waves = read_wrdata(folder / f"{name}.txt", expect=saves)
     time = waves.time * 1e9
@@ -491,10 +473,11 @@ def main():
     if supply_pd == vdd:
         print(f"i_leak_ua = {current * 1e6:.4f}")
 
-        # release one setup time before a rising edge, the shortest settling, from the same start
-        guess = start_solution((folder / "wake_late.log").read_text(errors="replace"))
+        # release one setup time before a rising edge, the shortest settling, from the same start.
+        # Its own operating point is taken again: started from the late release's solution as a
+        # .nodeset, the run stopped on a time step too small at the clock gate at slow, -40 C.
         _, early = wake(levels, WAKE_HOLD_NS, pattern.PERIOD_NS - pattern.SETUP_NS, supply_pd, vdd, folder,
-                        "wake_early", guess=guess)
+                        "wake_early")
         wakes["wake_early"] = early
         print(f"t_wake_early_ns = {early['t_wake']:.3f}")
         lost_bits += early["lost"]

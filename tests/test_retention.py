@@ -224,38 +224,9 @@ def test_wrong_first_compute_ends_the_bench(capsys):
         report_wakes({"late": {"distances": {}, "errors": 0, "surge": 0, "t_vddp": 0}})
 
 
-# operating point from an earlier run
+# operating point
 
 from benches import retention  # noqa: E402
-from benches.retention import start_solution  # noqa: E402
-
-SOLUTION_LOG = """Note: Source stepping completed
-
-Initial Transient Solution
---------------------------
-
-Node                                   Voltage
-----                                   -------
-xdut.xcg.enb                              1.32
-xdut.vddp                           0.00333569
-xdut.xcol3.xc7_q                   -1.5e-05
-vdd#branch                        -7.29046e-07
-
-No. of Data Rows : 1
-"""
-
-
-def test_start_solution_reads_every_node_and_no_branch():
-    solution = start_solution(SOLUTION_LOG)
-    assert solution == {"xdut.xcg.enb": 1.32, "xdut.vddp": 0.00333569, "xdut.xcol3.xc7_q": -1.5e-05}
-
-
-def test_start_solution_missing_or_empty_fails():
-    with pytest.raises(MeasureError, match="initial transient solution"):
-        start_solution("Note: Source stepping completed\n")
-    empty = SOLUTION_LOG.split("xdut.xcg.enb")[0] + "\nNo. of Data Rows : 1\n"
-    with pytest.raises(MeasureError, match="initial transient solution"):
-        start_solution(empty)
 
 
 def test_failed_source_stepping_fails_the_run(monkeypatch, tmp_path):
