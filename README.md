@@ -24,25 +24,25 @@ A compute cycle turns on two read wordlines at once. Each column's read bitline 
 
 The column comes from the extraction of its drawn layout (capacitance only). Every other block is the schematic with estimated wire loads and junction areas, simulated in ngspice with the controller as the kit's standard-cell transistors. The column model (model/column.sv) takes its constants from block runs at each corner and is held to a transistor slice at the same corner.
 
-The figures below are from `bash .ci/run` on commit b8361bc in a fresh clone with an empty HOME, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml. Its spec check ended OPEN with 39 of 43 items met, and the four it missed are the own rows listed in signoff/pending (deep-sleep and shut-down current, and the two rows that hold the access time with the header to 1.03 times its value before). The faults check ended OPEN with 4 of 5 caught, the fifth (rwl_pullup_width) being a pending row, so the macro ended SIGNOFF OPEN with every miss on the pending list, and the column ended SIGNOFF PASS. The whole run took 5284 s on 8 cores, well over the 60 minutes that CI aims at. Where a row spans corners the worst is shown. Every macro figure is from the schematic of every block but the column, which is its extraction; signoff's table calls the whole "schematic" because the macro's configuration has no layout of its own.
+The figures below are from `bash .ci/run` on commit 16b78e2 in a fresh clone with an empty HOME, which runs `signoff run` on signoff/blazerow.toml and signoff/column.toml. The whole run took 3551 s on 8 cores. The macro ended SIGNOFF FAIL, for one reason outside the pending list: at slow, -40 C the retention bench's early release (PD_REQ falling 1 ns before an edge) stopped in ngspice with "timestep too small" at the clock gate's enable node 5.5 ns after the release, so the bench gave no figures there and wake_time, wake_retained, wake_margin, wake_errors and vddp_settle each had one of their two runs without a value. At slow, 85 C the same bench ran and met every one of these rows. The early release now takes its own operating point (early-release time step note), and the bench then met every row at slow, -40 and 85 C and at fast in single runs (wake-up 22.83 ns, margin 68.4 mV and VDDP settled in 4.04 ns at slow, -40 C), but no whole CI run was made after that change. The other spec items that failed are the pending rows (shut-down current and the two rows that hold the access time with the header to 1.03 times its value before), and the faults check ended OPEN with 4 of 5 caught, the fifth (rwl_pullup_width) being a pending row. The column ended SIGNOFF PASS. Where a row spans corners the worst is shown. Every macro figure is from the schematic of every block but the column, which is its extraction; signoff's table calls the whole "schematic" because the macro's configuration has no layout of its own.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
 | function_typical, wrong or unchecked bits | 0 | 0 | typical | compute |
 | function, wrong or unchecked bits | 0 | 0 | typical; slow at -40 and 85 C; fast; sf; fs | compute |
-| access_time | 3.0 ns | 2.389 ns | slow, 85 C (2.338 ns at -40 C) | compute |
+| access_time | 3.0 ns | 2.389 ns | slow, 85 C (2.334 ns at -40 C) | compute |
 | access_time_stretch | 2.0 ns | 2.389 ns, missed | slow, 85 C | compute |
-| margin, less five 8 mV sigmas | 20 mV | 54.0 mV | fs (typical 63.4 mV) | compute |
+| margin, less five 8 mV sigmas | 20 mV | 54.2 mV | fs (typical 63.8 mV) | compute |
 | offset_sigma | 8 mV | 6.46 mV | typical, 30 samples | offset |
-| wake_time (deep sleep) | 30 ns | 22.89 ns | slow, 85 C (22.84 ns at -40 C) | retention |
-| wake_retained, lost bits | 0 | 0 | slow, -40 and 85 C | retention |
-| leakage (deep sleep, clock stopped low) | 2 uA | 0.963 uA | fast | retention |
+| wake_time (deep sleep) | 30 ns | 22.88 ns | slow, 85 C (no value at -40 C, see above) | retention |
+| wake_retained, lost bits | 0 | 0 | slow, 85 C (no value at -40 C) | retention |
+| leakage (deep sleep, clock stopped low) | 2 uA | 0.741 uA | fast | retention |
 | leak_retained, lost bits | 0 | 0 | fast | retention |
 | retention_0v9 (stretch), lost bits | 0 | 0 | slow and fast | retention_0v9 |
-| power | 1.5 mW | 0.700 mW | typical | power |
+| power | 1.5 mW | 0.698 mW | typical | power |
 | controller_reset, unknown outputs | 0 | 0 | typical; gate netlist in Icarus | controller |
 | flow_violations | 0 | 0 | own slow and fast | flow |
-| flow_setup_slack, flow_hold_slack | 0 ns | 0.000 ns, 0.128 ns | own slow and fast, 5% derate | flow |
+| flow_setup_slack, flow_hold_slack | 0 ns | 0.000 ns, 0.159 ns | own slow and fast, 5% derate | flow |
 | model_agreement, model access against the transistor slice | 15% | 7.92% (1.896 ns against 2.059 ns) | slow; every corner | model |
 | controller_bench, failed checks | 0 | 0 | typical | controller |
 
@@ -58,26 +58,26 @@ The project's own rows sit in the same configuration and in the column's.
 | sensing_mismatch_errors | 0 | 0 | sf at -40 and 85 C, 30 samples | sensing |
 | model_slice_errors, model_record_errors | 0 | 0 | every corner | model |
 | model_record_closest, closest input to its reference with drawn offsets | 20 mV | 65.3 mV | sf | model |
-| deep_sleep_current, worst of clock stopped low, stopped high and at 100 MHz, pins low and high | 0.75 uA | 0.965 uA, missed (0.81 to 0.93 uA in the later cases) | fast | deep_sleep |
+| deep_sleep_current, worst of clock stopped low, stopped high and at 100 MHz, pins low and high | 0.75 uA | 0.7405 uA (clock low, pins low) | fast | deep_sleep |
 | deep_sleep_retained, lost bits | 0 | 0 | fast | deep_sleep |
 | deep_sleep_vddp, VDDP with every host pin high | 100 mV | 10.1 mV | fast | deep_sleep |
-| light_sleep_current, clock running | 3 uA | 2.21 uA | fast | light_sleep |
-| light_wake_time, light_wake_retained | 30 ns, 0 | 22.90 ns, 0 | slow, -40 and 85 C | light_wake |
-| shutdown_current | 0.4 uA | 0.797 uA, missed | fast | shutdown |
+| light_sleep_current, clock running | 3 uA | 2.20 uA | fast | light_sleep |
+| light_wake_time, light_wake_retained | 30 ns, 0 | 22.91 ns, 0 | slow, -40 and 85 C | light_wake |
+| shutdown_current | 0.4 uA | 0.496 uA, missed | fast | shutdown |
 | shutdown_errors, every row written and read back after release | 0 | 0 | fast, four runs of four rows | shutdown_rows |
-| wake_surge, peak supply current at deep-sleep release | 10 mA | 6.88 mA | fast | retention |
-| wake_margin, first compute after a deep-sleep release | 20 mV | 57.2 mV | slow, 85 C (69.9 mV at fast) | retention |
-| wake_errors | 0 | 0 | slow, -40 and 85 C; fast | retention |
-| vddp_at_sae, VDD less VDDP at any SAE rising edge | 30 mV | 9.4 mV | typical (7.4 mV at slow) | compute |
-| vddp_settle, release to VDDP within 10 mV of VDD | 5 ns | 3.36 ns | slow, 85 C (3.32 ns at -40 C) | retention |
-| access_header_cold, access_header_hot | 2.276, 2.379 ns | 2.338 and 2.389 ns, missed | slow, -40 and 85 C | compute |
+| wake_surge, peak supply current at deep-sleep release | 10 mA | 7.07 mA | fast | retention |
+| wake_margin, first compute after a deep-sleep release | 20 mV | 57.1 mV | slow, 85 C (68.8 mV at fast; no value at slow, -40 C) | retention |
+| wake_errors | 0 | 0 | slow, 85 C; fast (no value at slow, -40 C) | retention |
+| vddp_at_sae, VDD less VDDP at any SAE rising edge | 30 mV | 9.4 mV | typical (7.5 mV at slow) | compute |
+| vddp_settle, release to VDDP within 10 mV of VDD | 5 ns | 4.09 ns | slow, 85 C (no value at -40 C) | retention |
+| access_header_cold, access_header_hot | 2.276, 2.379 ns | 2.334 and 2.389 ns, missed | slow, -40 and 85 C | compute |
 | bitline_development, RWL to a 180 mV one-cell drop | 700 ps | 576 ps | slow | column (signoff/column.toml, run of commit c3b8617) |
 
-The lowest VDDP over a compute cycle is printed but not judged: 62.9 mV under VDD at typical and 58.1 mV at slow, while the amplifiers and the pins switch.
+The lowest VDDP over a compute cycle is printed but not judged: 62.6 mV under VDD at typical and 57.9 mV at slow (74.5 mV at fast), while the amplifiers and the pins switch.
 
 The column passes DRC in the kit's KLayout deck with no error and matches its schematic in LVS, and its planted layout fault (the precharge drain without its via to RBL) fails LVS (run of commit c3b8617; the column has not changed since).
 
-Six planted faults are listed, each a patch that the sign-off applies to a copy. In single runs outside the sign-off, foot_on_vddp lost 8 bits in deep sleep, iso_in_light_sleep gave 781 controller bench failures and ready_on_release 980. replica_and_ports was last caught in the sign-off of commit c3b8617 (closest input 5.9 to 22.0 mV). rwl_pullup_width is no longer caught and stands in signoff/pending: the pull-up now sits on VDDP, behind the header in the deep sleep where the leakage row is judged (0.898 uA with it against 0.907 uA without).
+Six planted faults are listed, each a patch that the sign-off applies to a copy. In the CI run of commit 16b78e2 the faults check caught foot_on_vddp, replica_and_ports, ready_on_release and iso_in_light_sleep (972 s). rwl_pullup_width is no longer caught and stands in signoff/pending: the pull-up now sits on VDDP, behind the header in the deep sleep where the leakage row is judged.
 
 | Fault | Slip | Caught by |
 |---|---|---|

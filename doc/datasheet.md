@@ -47,10 +47,10 @@ The timing figures come from the compute bench with the extracted column (the ot
 | supply | 1.2 V | 1.08 V | 1.08 V | 1.32 V |
 | setup of A, B, D, OP, PD_REQ, PD_MODE before CLK rises | 1 ns | 1 ns | 1 ns | 1 ns |
 | hold of A, B, D, OP, PD_MODE after CLK rises | 0.2 ns | 0.2 ns | 0.2 ns | 0.2 ns |
-| access time, RWL to last output | 1.39 ns | 2.34 ns | 2.39 ns | 1.06 ns |
-| clock to output | 1.84 ns | 3.06 ns | 3.10 ns | 1.39 ns |
+| access time, RWL to last output | 1.39 ns | 2.33 ns | 2.39 ns | 1.06 ns |
+| clock to output | 1.84 ns | 3.05 ns | 3.10 ns | 1.39 ns |
 
-The figures are from the compute bench in the run of `bash .ci/run` on commit b8361bc, with the periphery behind the header. At slow, 85 C the access time of 2.39 ns meets the 3 ns limit and misses the 2 ns stretch goal. Before the header the same figures were 1.36, 2.21, 2.31 and 1.05 ns for access and 1.75, 2.82, 2.92 and 1.34 ns for clock to output (sign-off run of commit f7f7e00). Clock to output also grew because the clock now passes the clock gate at the macro's entry. With the StrongARM amplifier the same figures were 1.17, 1.94, 2.00 and 0.91 ns. The double-tail amplifier integrates on a current-limited tail before its latch is let go, which is where its offset comes from and also where the extra 0.2 to 0.3 ns go. The access-time plot above and `make access-runs` (run A is `signoff sim signoff/blazerow.toml compute --corner typical --at temp=27 --samples 0 --out build/run-access/typical`, run B the same at `--corner typical,slow,fast --at temp=-40,85 -j 2 --out build/run-access/corners`) were last run with the StrongARM amplifier.
+The figures are from the compute bench in the run of `bash .ci/run` on commit 16b78e2, with the periphery behind the header and the controller split between VDD and VDDP. At slow, 85 C the access time of 2.39 ns meets the 3 ns limit and misses the 2 ns stretch goal. Before the header the same figures were 1.36, 2.21, 2.31 and 1.05 ns for access and 1.75, 2.82, 2.92 and 1.34 ns for clock to output (sign-off run of commit f7f7e00). Clock to output also grew because the clock now passes the clock gate at the macro's entry. With the StrongARM amplifier the same figures were 1.17, 1.94, 2.00 and 0.91 ns. The double-tail amplifier integrates on a current-limited tail before its latch is let go, which is where its offset comes from and also where the extra 0.2 to 0.3 ns go. The access-time plot above and `make access-runs` (run A is `signoff sim signoff/blazerow.toml compute --corner typical --at temp=27 --samples 0 --out build/run-access/typical`, run B the same at `--corner typical,slow,fast --at temp=-40,85 -j 2 --out build/run-access/corners`) were last run with the StrongARM amplifier.
 
 CLK is high and low for 5 ns each at 100 MHz.
 
@@ -104,25 +104,27 @@ The diagram is from `make timing-run` at typical, 1.2 V, 27 C, with the extracte
 
 ### Figures
 
-The figures below are from the runs of `bash .ci/run` on commit b8361bc (the project's benches as signoff runs them, with the extracted column and the other blocks as schematics). Currents are the mean from VDD once the hold has settled (two windows within 5% or 10 nA, or still falling, which bounds the settled value from above). Wake-up runs from the release of PD_REQ to the last settled output of the first compute, with the release 0.2 ns after a rising edge, the latest for its cycle.
+The figures below are from the runs of `bash .ci/run` on commit 16b78e2 (the project's benches as signoff runs them, with the extracted column and the other blocks as schematics). Every power-down run starts from the macro's operating point in the mode, with reset low and PD_REQ high, so VDDP, VGND and the read lines start settled. Currents are the mean from VDD once the hold has settled (two windows within 5% or 10 nA, or still falling, which bounds the settled value from above). Wake-up runs from the release of PD_REQ to the last settled output of the first compute, with the release 0.2 ns after a rising edge, the latest for its cycle.
 
 | Parameter | Deep sleep | Light sleep | Shut-down | Limit | Bench |
 |---|---|---|---|---|---|
-| supply current, fast, 1.32 V, 85 C | 0.965 uA, the worst of the clock stopped low, stopped high and at 100 MHz with the pins low and high (0.81 to 0.93 uA in the cases after the first) | 2.21 uA, clock running | 0.797 uA | 0.75 / 3 / 0.4 uA | deep_sleep, light_sleep, shutdown |
-| supply current with the clock stopped low, fast | 0.963 uA | | | 2 uA (specification) | retention |
+| supply current, fast, 1.32 V, 85 C | 0.741 uA, the worst of the clock stopped low, stopped high and at 100 MHz with the pins low and high (0.692 to 0.734 uA in the other cases) | 2.20 uA, clock running | 0.496 uA | 0.75 / 3 / 0.4 uA | deep_sleep, light_sleep, shutdown |
+| supply current with the clock stopped low, fast | 0.741 uA | | | 2 uA (specification) | retention |
 | VDDP with every host pin high, fast | 10.1 mV | | | 0.1 V | deep_sleep |
-| wake-up to the first correct compute, slow | 22.89 ns at 85 C, 22.84 ns at -40 C | 22.90 ns at 85 C, 22.84 ns at -40 C | | 30 ns | retention, light_wake |
-| wake-up with the release 1 ns before an edge, slow | 14.08 ns at 85 C, 14.02 ns at -40 C | | | | retention |
+| wake-up to the first correct compute, slow | 22.88 ns at 85 C (22.83 ns at -40 C after the mend below) | 22.91 ns at 85 C, 22.90 ns at -40 C | | 30 ns | retention, light_wake |
+| wake-up with the release 1 ns before an edge, slow, 85 C | 14.07 ns | | | | retention |
 | wake-up, fast | 21.20 ns | | | | retention |
-| first compute after release, margin less five 8 mV sigmas | 57.2 mV (slow, 85 C), 69.9 mV (fast) | 57.3 mV (slow, 85 C), 68.1 mV (slow, -40 C) | | 20 mV | retention, light_wake |
-| peak supply current at wake-up | 6.88 mA at fast, 3.41 mA at slow, 85 C | 1.2 mA at slow (header on) | | 10 mA | retention, light_wake |
-| release to VDDP within 10 mV of VDD | 3.36 ns (slow, 85 C), 3.32 ns (slow, -40 C), 1.96 ns (fast) | 0 (header on) | | 5 ns at slow | retention, light_wake |
+| first compute after release, margin less five 8 mV sigmas | 57.1 mV (slow, 85 C), 68.8 mV (fast) | 57.2 mV (slow, 85 C), 68.7 mV (slow, -40 C) | | 20 mV | retention, light_wake |
+| peak supply current at wake-up | 7.07 mA at fast, 3.28 mA at slow, 85 C | 1.31 mA at slow (header on) | | 10 mA | retention, light_wake |
+| release to VDDP within 10 mV of VDD | 4.09 ns (slow, 85 C), 2.03 ns (fast) | 0 (header on) | | 5 ns at slow | retention, light_wake |
 | bits lost | 0 | 0 | all (rewritten) | 0 | every run above |
 | write and read back of every row after release | | | 0 errors | 0 | shutdown_rows at fast, four runs of four rows |
 
-Deep sleep misses its own 0.75 uA row. In deep sleep only the VDD domain draws current, and at fast the controller takes about 0.29 uA of it (40 standard cells, two of them scan flip-flops with asynchronous set and reset for the power-down state), the array with its clamp most of the rest, the footers' gates about 0.11 uA and the input latches 0.04 to 0.1 uA (short block runs and the per-block deck, deep-sleep current note). The bench's worst case is its first, with the clock stopped low and the pins low, because VDDP starts from the level a uic start leaves and drains over the whole 3 us hold. Shut-down misses its 0.4 uA row for the same reason, with the controller the largest part. The deep-sleep current note in doc/failures gives every attempt, and moving the controller's sequencing onto VDDP, which would save about 0.13 uA by estimate, is the next step.
+In that run the retention bench at slow, -40 C gave no wake-up figures. Its early release (PD_REQ falling 1 ns before an edge) stopped in ngspice with a time step too small at the clock gate's enable node, 5.5 ns after the release, so the run failed as a whole (early-release time step note). The early release now takes its own operating point, and the bench then gave at slow, -40 C a wake-up of 22.83 ns (14.01 ns for the early release), a margin of 68.4 mV, a surge of 3.03 mA, 4.04 ns to VDDP settled and no lost bit, and at slow, 85 C and at fast the same figures as in the CI run (`signoff sim signoff/blazerow.toml retention --corner slow --at temp=-40,85 --samples 0 -j 2` and the same at `--corner fast`, on the commit that made the change). No whole CI run was made with it.
 
-In operation the header holds VDDP within 10 mV of VDD at every SAE rising edge (9.4 mV at typical, 7.3 mV at slow, 85 C and 7.4 mV at slow, -40 C, against a 30 mV row). VDDP sags further while the amplifiers and the pins switch, to 62.9 mV under VDD at typical and 56.5 to 58.1 mV at slow. That sag and the isolation of the pin drivers cost access time. At slow the access time is 2.389 ns at 85 C and 2.338 ns at -40 C, against 2.31 and 2.21 ns before the header, which is more than the 3% that the header was allowed (access with header note). The compute figures are from the same run of commit b8361bc.
+Deep sleep now meets its 0.75 uA row with about 9 nA to spare. The controller's power-down state is the only part of it on VDD, and its operation sequencing sits on VDDP behind the header. The write drivers have a shared footer on WEN, so a line with its data device on still sees two devices off in power-down, and the input latches' output PMOS is narrower. Shut-down still misses its 0.4 uA row. The deep-sleep current note in doc/failures gives every attempt, and a switch on ISO in front of each replica group's precharge supply, which would save about 47 nA by a deck estimate, is the next step.
+
+In operation the header holds VDDP within 10 mV of VDD at every SAE rising edge (9.4 mV at typical and 7.5 mV at slow, against a 30 mV row). VDDP sags further while the amplifiers and the pins switch, to 62.6 mV under VDD at typical and 56.2 to 57.9 mV at slow. That sag and the isolation of the pin drivers cost access time. At slow the access time is 2.389 ns at 85 C and 2.334 ns at -40 C, against 2.31 and 2.21 ns before the header, which is more than the 3% that the header was allowed (access with header note). The compute figures are from the same run of commit 16b78e2.
 
 The header is 1,800 um of sg13_hv_pmos at L = 0.45 um in a 200 um first stage and a 1,600 um main stage, with its drivers and detector in sg13_lv. It takes about 1,579 um2 by the area estimate, and no decoupling capacitor is added on VDDP.
 
