@@ -120,7 +120,7 @@ The figures below are from the runs of `bash .ci/run` on commit 16b78e2 (the pro
 | bits lost | 0 | 0 | all (rewritten) | 0 | every run above |
 | write and read back of every row after release | | | 0 errors | 0 | shutdown_rows at fast, four runs of four rows |
 
-In that run the retention bench at slow, -40 C gave no wake-up figures. Its early release (PD_REQ falling 1 ns before an edge) stopped in ngspice with a time step too small at the clock gate's enable node, 5.5 ns after the release, so the run failed as a whole (early-release time step note). The early release now takes its own operating point, and the bench then gave at slow, -40 C a wake-up of 22.83 ns (14.01 ns for the early release), a margin of 68.4 mV, a surge of 3.03 mA, 4.04 ns to VDDP settled and no lost bit, and at slow, 85 C and at fast the same figures as in the CI run (`signoff sim signoff/blazerow.toml retention --corner slow --at temp=-40,85 --samples 0 -j 2` and the same at `--corner fast`, on the commit that made the change). No whole CI run was made with it.
+In that run the retention bench at slow, -40 C gave no wake-up figures. Its early release (PD_REQ falling 1 ns before an edge) stopped in ngspice with a time step too small at the clock gate's enable node, 5.5 ns after the release, so the run failed as a whole (early-release time step note). The early release now takes its own operating point, and the bench then gave at slow, -40 C a wake-up of 22.83 ns (14.01 ns for the early release), a margin of 68.4 mV, a surge of 3.03 mA, 4.04 ns to VDDP settled and no lost bit, and at slow, 85 C and at fast the same figures as in the CI run (`signoff sim signoff/blazerow.toml retention --corner slow --at temp=-40,85 --samples 0 -j 2` and the same at `--corner fast`, on commit 4fe012c). No whole CI run was made with it.
 
 Deep sleep now meets its 0.75 uA row with about 9 nA to spare. The controller's power-down state is the only part of it on VDD, and its operation sequencing sits on VDDP behind the header. The write drivers have a shared footer on WEN, so a line with its data device on still sees two devices off in power-down, and the input latches' output PMOS is narrower. Shut-down still misses its 0.4 uA row. The deep-sleep current note in doc/failures gives every attempt, and a switch on ISO in front of each replica group's precharge supply, which would save about 47 nA by a deck estimate, is the next step.
 

@@ -36,3 +36,7 @@ Each run had one thread, on a machine shared with up to five other ngspice runs,
 | scaled by 0.8 (KLU) | 42.9 min | 13.7 min | 58 min |
 
 Only the scaled estimate is under the hour, and neither is a measured CI run. The sign-off phase is within half a minute of its bound, the work divided by eight slots, so a different row order gains nothing more. The seven compute runs (about 8150 s recorded) and the shut-down read-back (3300 s) are the largest parts of the work. The faults phase is set by the deep-sleep run on the foot_on_vddp copy, which needs its 2.8 us hold, and by the model runs of replica_and_ports.
+
+## Measured
+
+`bash .ci/run` in a fresh clone of commit 16b78e2, with the new order and time-outs and KLU, took 3551 s on 8 cores: 2542 s for the sign-off's spec check and 972 s for the faults, against the estimate of 58 minutes with the other runs scaled for KLU. The early release of the retention bench has since gone back to its own operating point (early-release time step note), which adds about two minutes to each retention and retention_0v9 run, and no whole run has been timed with it. The spec check ran well ahead of its bound, so the added minutes may not all reach the wall time, but the run stays close to the hour.
