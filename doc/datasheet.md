@@ -100,7 +100,7 @@ The timing diagram under Operation was drawn before the power modes and shows th
 
 ![Deep-sleep entry and exit around a compute](figures/deep_sleep_timing.png)
 
-The diagram is from `make timing-run` at typical, 1.2 V, 27 C, with the extracted column: `signoff sim signoff/blazerow.toml leakage_light --corner typical --at temp=27 --samples 0 --out build/run-timing-netlist` for the models and cells, then `python3 scripts/pd_entry_run.py build/run-timing-netlist/spec/leakage_light/typical_temp_27.0 build/run-pd-entry` (345 ns of transient, 9 minutes of one thread). `make timing-plot` draws it. At typical the periphery leaks only a few nA, so VDDP has not drained by the release. It even rises to 1.28 V as the main header's gate goes high and couples into it, and it is still at 1.26 V at 305 ns. At fast, 85 C it settles at 3.5 mV (table below), and the release from a drained VDDP is described by the wake-up rows.
+The diagram is from `make timing-run` at typical, 1.2 V, 27 C, with the extracted column: `signoff sim signoff/blazerow.toml leakage_light --corner typical --at temp=27 --samples 0 --out build/run-timing-netlist` for the models and cells, then `python3 scripts/pd_entry_run.py build/run-timing-netlist/spec/leakage_light/typical_temp_27.0 build/run-pd-entry` (345 ns of transient, 9 minutes of one thread), run on the cells of commit cd8eaa6. That was before the controller's sequencing moved onto VDDP and before the write-driver footer and the narrower latch outputs, and the diagram has not been made again since, so its edges may differ slightly from the macro as it is now. `make timing-plot` draws it. At typical the periphery leaks only a few nA, so VDDP has not drained by the release. It even rises to 1.28 V as the main header's gate goes high and couples into it, and it is still at 1.26 V at 305 ns. At fast, 85 C it settles at 3.5 mV (table below), and the release from a drained VDDP is described by the wake-up rows.
 
 ### Figures
 
