@@ -368,6 +368,12 @@ gave no wrong bit. The cases below came out of the reading.
        release starts from there. Setting every extracted VGND piece with .ic did not help,
        because a uic start does not hold those values (wake start note).
      - retention at slow (-40 and 85 C) and fast; light_wake at slow (-40 and 85 C)
+   * - F6
+     - Margin and deep-sleep current were stated for the benches' one data pattern as
+       general; model_agreement was shown met, against the slice only.
+     - degrades the datasheet
+     - Narrowed to that data; model 18.8% short of macro.
+     - no bench; review-F2
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -32,18 +32,18 @@ The figures below are from `bash .ci/run` on commit 16b78e2 in a fresh clone wit
 | function, wrong or unchecked bits | 0 | 0 | typical; slow at -40 and 85 C; fast; sf; fs | compute |
 | access_time | 3.0 ns | 2.389 ns | slow, 85 C (2.334 ns at -40 C) | compute |
 | access_time_stretch | 2.0 ns | 2.389 ns, missed | slow, 85 C | compute |
-| margin, less five 8 mV sigmas | 20 mV | 54.2 mV | fs (typical 63.8 mV) | compute |
+| margin, less five 8 mV sigmas | 20 mV | 54.2 mV | fs (typical 63.8 mV), with every replica group holding n = 0, 1, 1 and 2. Data that gives a whole group the same pair of bits moves its references and sits closer, and is not run | compute |
 | offset_sigma | 8 mV | 6.46 mV | typical, 30 samples | offset |
 | wake_time (deep sleep) | 30 ns | 22.88 ns | slow, 85 C (no value at -40 C, see above) | retention |
 | wake_retained, lost bits | 0 | 0 | slow, 85 C (no value at -40 C) | retention |
-| leakage (deep sleep, clock stopped low) | 2 uA | 0.741 uA | fast | retention |
+| leakage (deep sleep, clock stopped low) | 2 uA | 0.741 uA with the benches' data, about half the cells at 0. The current rises with the number of cells that store 0, and with every cell at 0 it misses the 0.75 uA row (the 2 uA row still holds) | fast | retention |
 | leak_retained, lost bits | 0 | 0 | fast | retention |
 | retention_0v9 (stretch), lost bits | 0 | 0 | slow and fast | retention_0v9 |
 | power | 1.5 mW | 0.698 mW | typical | power |
 | controller_reset, unknown outputs | 0 | 0 | typical; gate netlist in Icarus | controller |
 | flow_violations | 0 | 0 | own slow and fast | flow |
 | flow_setup_slack, flow_hold_slack | 0 ns | 0.000 ns, 0.159 ns | own slow and fast, 5% derate | flow |
-| model_agreement, model access against the transistor slice | 15% | 7.92% (1.896 ns against 2.059 ns) | slow; every corner | model |
+| model_agreement, model access against the transistor slice | 15% | 7.92% (1.896 ns against 2.059 ns). Against the compute bench's access at slow, -40 C in the same run (2.334 ns) the model is 18.8% short, so the row is missed against the macro and stays pending (review-F2) | slow; every corner | model |
 | controller_bench, failed checks | 0 | 0 | typical | controller |
 
 The project's own rows sit in the same configuration and in the column's.
@@ -58,7 +58,7 @@ The project's own rows sit in the same configuration and in the column's.
 | sensing_mismatch_errors | 0 | 0 | sf at -40 and 85 C, 30 samples | sensing |
 | model_slice_errors, model_record_errors | 0 | 0 | every corner | model |
 | model_record_closest, closest input to its reference with drawn offsets | 20 mV | 65.3 mV | sf | model |
-| deep_sleep_current, worst of clock stopped low, stopped high and at 100 MHz, pins low and high | 0.75 uA | 0.7405 uA (clock low, pins low) | fast | deep_sleep |
+| deep_sleep_current, worst of clock stopped low, stopped high and at 100 MHz, pins low and high | 0.75 uA | 0.7405 uA (clock low, pins low) with the benches' data, about half the cells at 0. The current rises with the number of cells that store 0, and with every cell at 0 it misses the 0.75 uA row (the 2 uA row still holds) | fast | deep_sleep |
 | deep_sleep_retained, lost bits | 0 | 0 | fast | deep_sleep |
 | deep_sleep_vddp, VDDP with every host pin high | 100 mV | 10.1 mV | fast | deep_sleep |
 | light_sleep_current, clock running | 3 uA | 2.20 uA | fast | light_sleep |
@@ -102,7 +102,7 @@ The extracted bitline carries 6.34 fF of wire against the 5 fF estimate, so the 
 
 ### Margin with the measured offset
 
-margin_mv subtracts five times the specification's 8 mV sigma from the closest level, because benches share no results. The amplifier measures 6.46 mV (offset_sigma). The closest level in the run of commit b8361bc was 94.0 mV from its reference (fs, 85 C), which leaves 54.0 mV with the specification's sigma and 61.7 mV with the measured one. Both are above the 20 mV of the margin row.
+margin_mv subtracts five times the specification's 8 mV sigma from the closest level, because benches share no results. The amplifier measures 6.46 mV (offset_sigma). The closest level in the run of commit b8361bc was 94.0 mV from its reference (fs, 85 C), which leaves 54.0 mV with the specification's sigma and 61.7 mV with the measured one. Both are above the 20 mV of the margin row. These figures hold with every replica group holding n = 0, 1, 1 and 2, as the compute bench's data gives; data that gives a whole group the same pair of bits moves its references and sits closer, and is not run.
 
 ![Read bitlines against their references in a two-row compute](doc/figures/compute_typical.png)
 

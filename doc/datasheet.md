@@ -58,7 +58,7 @@ CLK is high and low for 5 ns each at 100 MHz.
 
 ### Line levels at sense enable
 
-The figure gives the four read lines and the two references of one replica group at the moment SAE rises, as their drop below VDD, at every corner and both temperature ends. The selected two rows hold no, one, one and two conducting cells on the four columns (n = 0, 1, 1, 2). A line with n = 0 must stay above REF_AND, a line with n = 1 must lie between REF_AND and REF_NOR, and a line with n = 2 must fall below REF_NOR. The number over each corner is the smallest of these gaps. At every corner it is the n = 1 line against REF_NOR, and it is smallest at sf, 85 C with 84.3 mV, where the sensing_closest row asks for 60 mV. REF_AND sits about 0.47 and REF_NOR about 1.45 one-cell drops below VDD at every corner, so the levels move together as the read current changes.
+The figure gives the four read lines and the two references of one replica group at the moment SAE rises, as their drop below VDD, at every corner and both temperature ends. The selected two rows hold no, one, one and two conducting cells on the four columns (n = 0, 1, 1, 2). A line with n = 0 must stay above REF_AND, a line with n = 1 must lie between REF_AND and REF_NOR, and a line with n = 2 must fall below REF_NOR. The number over each corner is the smallest of these gaps. At every corner it is the n = 1 line against REF_NOR, and it is smallest at sf, 85 C with 84.3 mV, where the sensing_closest row asks for 60 mV. REF_AND sits about 0.47 and REF_NOR about 1.45 one-cell drops below VDD at every corner for this data, so the levels move together as the read current changes. The references move with the data of their own group.
 
 ![Read line and reference levels at SAE](figures/levels_at_sae.png)
 
@@ -108,8 +108,8 @@ The figures below are from the runs of `bash .ci/run` on commit 16b78e2 (the pro
 
 | Parameter | Deep sleep | Light sleep | Shut-down | Limit | Bench |
 |---|---|---|---|---|---|
-| supply current, fast, 1.32 V, 85 C | 0.741 uA, the worst of the clock stopped low, stopped high and at 100 MHz with the pins low and high (0.692 to 0.734 uA in the other cases) | 2.20 uA, clock running | 0.496 uA | 0.75 / 3 / 0.4 uA | deep_sleep, light_sleep, shutdown |
-| supply current with the clock stopped low, fast | 0.741 uA | | | 2 uA (specification) | retention |
+| supply current, fast, 1.32 V, 85 C | 0.741 uA, the worst of the clock stopped low, stopped high and at 100 MHz with the pins low and high (0.692 to 0.734 uA in the other cases), with the benches' data, about half the cells at 0. The current rises with the number of cells that store 0, and with every cell at 0 it misses the 0.75 uA row (the 2 uA row still holds) | 2.20 uA, clock running | 0.496 uA | 0.75 / 3 / 0.4 uA | deep_sleep, light_sleep, shutdown |
+| supply current with the clock stopped low, fast | 0.741 uA with the benches' data, about half the cells at 0 (the row above gives how it rises with cells at 0) | | | 2 uA (specification) | retention |
 | VDDP with every host pin high, fast | 10.1 mV | | | 0.1 V | deep_sleep |
 | wake-up to the first correct compute, slow | 22.88 ns at 85 C (22.83 ns at -40 C after the mend below) | 22.91 ns at 85 C, 22.90 ns at -40 C | | 30 ns | retention, light_wake |
 | wake-up with the release 1 ns before an edge, slow, 85 C | 14.07 ns | | | | retention |
@@ -226,7 +226,7 @@ The bench's inputs sit behind 1 kOhm, so it does not reproduce the kickback that
 
 ## Sensing
 
-At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset, and the amplifier must then carry its decision to the outputs. In the sign-off run of commit f7f7e00 the compute bench's closest level was 93.9 mV from its reference (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 53.9 mV. The amplifier measures 6.46 mV sigma on the offset bench (typical, 30 samples), and five of those leave 61.6 mV. The column model's estimate for the amplifier in the macro, with its own SAE edge, is 6.26 mV in AND mode at typical and at most 9.19 mV (AND mode, fast) at any corner (see Column model).
+At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset, and the amplifier must then carry its decision to the outputs. In the sign-off run of commit f7f7e00 the compute bench's closest level was 93.9 mV from its reference (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 53.9 mV. The amplifier measures 6.46 mV sigma on the offset bench (typical, 30 samples), and five of those leave 61.6 mV. These figures hold with every replica group holding n = 0, 1, 1 and 2, as the compute bench's data gives; data that gives a whole group the same pair of bits moves its references and sits closer, and is not run. The column model's estimate for the amplifier in the macro, with its own SAE edge, is 6.26 mV in AND mode at typical and at most 9.19 mV (AND mode, fast) at any corner (see Column model).
 
 The sensing bench of the same run holds one replica group with its four columns (n = 0, 1, 1 and 2), the extracted column and the other blocks as schematics.
 
@@ -276,7 +276,7 @@ Model against transistors. The model bench simulates one replica group with four
 | sf | 1.499 ns | 1.595 ns | 6.0% |
 | fs | 1.695 ns | 1.700 ns | 0.3% |
 
-The slice has no decoder or controller in its path and starts its read enable from a buffer, so its access is shorter than the compute bench's at slow (2.08 ns against 2.21 to 2.31 ns). The model is fast at slow and sf because its amplifier block does not reproduce the late decisions of the NOR-mode amplifier on the n = 2 line, which wait for the completion devices there. Held inputs in the amplifier block once made the model 8.5% fast at slow, which moving inputs corrected.
+The slice has no decoder or controller in its path and starts its read enable from a buffer, so its access is shorter than the compute bench's at slow (2.08 ns against 2.21 to 2.31 ns). In the CI run of commit 16b78e2 the model gave 1.896 ns at slow; against the compute bench's access at slow, -40 C in the same run (2.334 ns) the model is 18.8% short, so the model_agreement row is missed against the macro and stays pending (review-F2). The model is fast at slow and sf because its amplifier block does not reproduce the late decisions of the NOR-mode amplifier on the n = 2 line, which wait for the completion devices there. Held inputs in the amplifier block once made the model 8.5% fast at slow, which moving inputs corrected.
 
 Long records. With each corner's parameters the model writes eight patterns (all 0, all 1, a checkerboard and five seeded random fills) into all 16 rows, then computes every pair of rows, every row with itself, and reads every row, 1,344 cycles and 16 columns with offsets drawn from fixed seeds. It gave no wrong output at any corner. The closest amplifier input to its reference at SAE, signed by the side it must be on and with its drawn offset, was 64.3 mV at sf and 76 to 84 mV elsewhere (sign-off run of commit f7f7e00).
 
