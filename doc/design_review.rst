@@ -369,11 +369,11 @@ gave no wrong bit. The cases below came out of the reading.
        because a uic start does not hold those values (wake start note).
      - retention at slow (-40 and 85 C) and fast; light_wake at slow (-40 and 85 C)
    * - F6
-     - Margin and deep-sleep current were stated for the benches' one data pattern as
-       general; model_agreement was shown met, against the slice only.
+     - Margin and deep-sleep current were stated for one data pattern as general, and
+       model_agreement as met against the slice only.
      - degrades the datasheet
-     - Narrowed to that data; model 18.8% short of macro.
-     - no bench; review-F2
+     - Statements narrowed. The model is 18.8% short of the macro.
+     - no bench (review-F2 pending)
 
 Review of the plan beyond the specification
 -------------------------------------------

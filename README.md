@@ -102,7 +102,7 @@ The extracted bitline carries 6.34 fF of wire against the 5 fF estimate, so the 
 
 ### Margin with the measured offset
 
-margin_mv subtracts five times the specification's 8 mV sigma from the closest level, because benches share no results. The amplifier measures 6.46 mV (offset_sigma). The closest level in the run of commit b8361bc was 94.0 mV from its reference (fs, 85 C), which leaves 54.0 mV with the specification's sigma and 61.7 mV with the measured one. Both are above the 20 mV of the margin row. These figures hold with every replica group holding n = 0, 1, 1 and 2, as the compute bench's data gives; data that gives a whole group the same pair of bits moves its references and sits closer, and is not run.
+margin_mv subtracts five times the specification's 8 mV sigma from the closest level, because benches share no results. The amplifier measures 6.46 mV (offset_sigma). The closest level in the run of commit b8361bc was 94.0 mV from its reference (fs, 85 C), which leaves 54.0 mV with the specification's sigma and 61.7 mV with the measured one. Both are above the 20 mV of the margin row. These figures hold only with every replica group holding n = 0, 1, 1 and 2, as the compute bench's data gives, and data that gives a whole group the same pair of bits moves its references, sits closer and is not run.
 
 ![Read bitlines against their references in a two-row compute](doc/figures/compute_typical.png)
 

@@ -226,7 +226,7 @@ The bench's inputs sit behind 1 kOhm, so it does not reproduce the kickback that
 
 ## Sensing
 
-At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset, and the amplifier must then carry its decision to the outputs. In the sign-off run of commit f7f7e00 the compute bench's closest level was 93.9 mV from its reference (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 53.9 mV. The amplifier measures 6.46 mV sigma on the offset bench (typical, 30 samples), and five of those leave 61.6 mV. These figures hold with every replica group holding n = 0, 1, 1 and 2, as the compute bench's data gives; data that gives a whole group the same pair of bits moves its references and sits closer, and is not run. The column model's estimate for the amplifier in the macro, with its own SAE edge, is 6.26 mV in AND mode at typical and at most 9.19 mV (AND mode, fast) at any corner (see Column model).
+At sense enable every bitline level must sit on the right side of its reference, far enough to beat the amplifier's offset, and the amplifier must then carry its decision to the outputs. In the sign-off run of commit f7f7e00 the compute bench's closest level was 93.9 mV from its reference (fs, 85 C, extracted column). The margin row subtracts five of the specification's 8 mV sigmas and reports 53.9 mV. The amplifier measures 6.46 mV sigma on the offset bench (typical, 30 samples), and five of those leave 61.6 mV. These figures hold only with every replica group holding n = 0, 1, 1 and 2, as the compute bench's data gives, and data that gives a whole group the same pair of bits moves its references, sits closer and is not run. The column model's estimate for the amplifier in the macro, with its own SAE edge, is 6.26 mV in AND mode at typical and at most 9.19 mV (AND mode, fast) at any corner (see Column model).
 
 The sensing bench of the same run holds one replica group with its four columns (n = 0, 1, 1 and 2), the extracted column and the other blocks as schematics.
 
@@ -276,7 +276,7 @@ Model against transistors. The model bench simulates one replica group with four
 | sf | 1.499 ns | 1.595 ns | 6.0% |
 | fs | 1.695 ns | 1.700 ns | 0.3% |
 
-The slice has no decoder or controller in its path and starts its read enable from a buffer, so its access is shorter than the compute bench's at slow (2.08 ns against 2.21 to 2.31 ns). In the CI run of commit 16b78e2 the model gave 1.896 ns at slow; against the compute bench's access at slow, -40 C in the same run (2.334 ns) the model is 18.8% short, so the model_agreement row is missed against the macro and stays pending (review-F2). The model is fast at slow and sf because its amplifier block does not reproduce the late decisions of the NOR-mode amplifier on the n = 2 line, which wait for the completion devices there. Held inputs in the amplifier block once made the model 8.5% fast at slow, which moving inputs corrected.
+The slice has no decoder or controller in its path and starts its read enable from a buffer, so its access is shorter than the compute bench's at slow (2.08 ns against 2.21 to 2.31 ns). In the CI run of commit 16b78e2 the model gave 1.896 ns at slow, and against the compute bench's access at slow, -40 C in the same run (2.334 ns) the model is 18.8% short, so the model_agreement row is missed against the macro and stays pending (review-F2). The model is fast at slow and sf because its amplifier block does not reproduce the late decisions of the NOR-mode amplifier on the n = 2 line, which wait for the completion devices there. Held inputs in the amplifier block once made the model 8.5% fast at slow, which moving inputs corrected.
 
 Long records. With each corner's parameters the model writes eight patterns (all 0, all 1, a checkerboard and five seeded random fills) into all 16 rows, then computes every pair of rows, every row with itself, and reads every row, 1,344 cycles and 16 columns with offsets drawn from fixed seeds. It gave no wrong output at any corner. The closest amplifier input to its reference at SAE, signed by the side it must be on and with its drawn offset, was 64.3 mV at sf and 76 to 84 mV elsewhere (sign-off run of commit f7f7e00).
 
