@@ -39,4 +39,4 @@ Only the scaled estimate is under the hour, and neither is a measured CI run. Th
 
 ## Measured
 
-`bash .ci/run` in a fresh clone of commit 16b78e2, with the new order and time-outs and KLU, took 3551 s on 8 cores: 2542 s for the sign-off's spec check and 972 s for the faults, against the estimate of 58 minutes with the other runs scaled for KLU. The early release of the retention bench has since gone back to its own operating point (early-release time step note), which adds about two minutes to each of the three retention runs (retention_0v9 has no early release), and no whole run has been timed with it. Only the 37 s left under the hour stand against them, so the next run may pass 60 minutes.
+`bash .ci/run` in a fresh clone of commit 16b78e2, with the new order and time-outs and KLU, took 3551 s on 8 cores: 2542 s for the sign-off's spec check and 972 s for the faults, against the estimate of 58 minutes with the other runs scaled for KLU. The early release of the retention bench has since gone back to its own operating point (early-release time step note), which adds about two minutes to each of the three retention runs (retention_0v9 has no early release). With it, `bash .ci/run` in a fresh clone of commit 84d886c with a fresh venv took 3430 s on 8 cores: 2470 s for the spec check and 923 s for the faults. The run is under the hour by about three minutes, which leaves little room for a longer bench.
